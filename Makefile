@@ -1,0 +1,41 @@
+RTL := rtl/tdc_ctrl_cosim.sv rtl/tdc_ctrl.sv
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORNERS := tt ss_cold ff_hot
+SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
+
+.PHONY: all rtl test test-rtl check sim bias-tc tables
+
+all: rtl
+
+# CONTROL FOR D_COSIM
+rtl: build/tdc_ctrl.vvp
+
+build/tdc_ctrl.vvp: $(RTL)
+	mkdir -p build
+	iverilog -g2012 -s tdc_ctrl_cosim -o $@ $(RTL)
+
+# TESTS AND SIGN-OFF
+test: rtl
+	python3 -m pytest -q tests
+
+test-rtl:
+	python3 -m pytest -q tests/test_tdc_ctrl_rtl.py
+
+check: test
+	@status=0; for config in $(CONFIGS); do \
+		echo "== signoff run $$config"; \
+		signoff run $$config || status=1; \
+	done; exit $$status
+
+# TYPICAL SWEEP
+sim: rtl
+	signoff sim signoff/ulltick.toml sweep --corner tt
+	python3 -m tdc.transfer $(SWEEP_TT)/sweep.csv
+
+# BLOCK RUNS OUTSIDE CI
+bias-tc:
+	for corner in $(CORNERS); do signoff sim signoff/ulltick.toml bias_tc --corner $$corner; done
+
+tables:
+	python3 tools/gmid_tables.py
+	python3 tools/stage_table.py

@@ -1,0 +1,75 @@
+Ulltick bias core: phase margin of the VPOS and VNEG converter loops
+
+* Both converters are opened between OTA output and pass gate by a series voltage probe and a
+* shunt current probe (Middlebrook's double injection), one AC run for each probe.
+
+vdd vdd 0 {vdd}
+vpd pd 0 0
+vpdb pdb 0 {vdd}
+
+* BIAS CORE PARTS
+* The loops are opened on the cell's own reference and converter subcircuits. The whole cell is
+* placed as well, powered down, so that the deck carries it.
+xbias vdd 0 vdd spare bias_core
+rspare spare 0 1meg
+xref vdd 0 pd pdb vgp vgn vpos vneg vcas bias_reference
+xconv_p vdd 0 vpos vgn pdb vcas out_p gate_p itotal vpos_converter
+xconv_n vdd 0 vneg vgn pdb vcas out_n gate_n itotal vneg_converter
+
+* PROBES
+vinj_p gate_p out_p dc 0 ac 0
+iinj_p 0 out_p dc 0 ac 0
+vinj_n gate_n out_n dc 0 ac 0
+iinj_n 0 out_n dc 0 ac 0
+
+* LINE AS LOAD
+vstart start 0 0
+varm arm 0 0
+xline vdd 0 pd arm start itotal launched
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 delay_line
+
+.control
+save v(out_p) v(gate_p) i(vinj_p) v(out_n) v(gate_n) i(vinj_n)
+
+alter @vinj_p[acmag] = 1
+ac dec 40 1k 10g
+alter @vinj_p[acmag] = 0
+alter @iinj_p[acmag] = 1
+ac dec 40 1k 10g
+alter @iinj_p[acmag] = 0
+alter @vinj_n[acmag] = 1
+ac dec 40 1k 10g
+alter @vinj_n[acmag] = 0
+alter @iinj_n[acmag] = 1
+ac dec 40 1k 10g
+
+* LOOP GAINS
+* T = (Tv Ti - 1) / (Tv + Ti + 2), with Tv the voltage ratio across the series probe and Ti
+* the ratio of the injected current split between OTA output and pass gate
+let tv_p = -ac1.v(out_p) / ac1.v(gate_p)
+let into_gate_p = -ac2.i(vinj_p)
+let ti_p = (1 - into_gate_p) / into_gate_p
+let loop_p = (tv_p * ti_p - 1) / (tv_p + ti_p + 2)
+let tv_n = -ac3.v(out_n) / ac3.v(gate_n)
+let into_gate_n = -ac4.i(vinj_n)
+let ti_n = (1 - into_gate_n) / into_gate_n
+let loop_n = (tv_n * ti_n - 1) / (tv_n + ti_n + 2)
+let gain_p_db = db(loop_p)
+let gain_n_db = db(loop_n)
+let phase_p = cph(loop_p) * 180 / pi
+let phase_n = cph(loop_n) * 180 / pi
+
+* PHASE MARGINS
+meas ac dc_gain_pos_db find gain_p_db at=1k
+meas ac dc_gain_neg_db find gain_n_db at=1k
+meas ac unity_pos_hz when gain_p_db=0 fall=1
+meas ac unity_neg_hz when gain_n_db=0 fall=1
+meas ac phase_pos find phase_p when gain_p_db=0 fall=1
+meas ac phase_neg find phase_n when gain_n_db=0 fall=1
+let pm_pos_deg = 180 + phase_pos
+let pm_neg_deg = 180 + phase_neg
+print pm_pos_deg pm_neg_deg
+.endc
+
+.end
