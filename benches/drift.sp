@@ -52,27 +52,48 @@ xload30 0 t30 0 0 vdd vdd q30 sky130_fd_sc_hd__dfxtp_1
 xload31 0 t31 0 0 vdd vdd q31 sky130_fd_sc_hd__dfxtp_1
 
 .control
-save t0 t31 half
-let lsb_ps = vector(5)
-let temperatures = vector(5)
-let k = 0
+save xline.line_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 half
+
+* TAP ARRIVALS AT EACH TEMPERATURE
+* The LSB and its drift are worked out from these by tdc.post.
 foreach celsius -20 0 27 55 85
   option temp=$celsius
   tran 0.5n 45n 0 20p
-  meas tran first when v(t0)=v(half) rise=1
-  meas tran last when v(t31)=v(half) rise=1
-  let lsb_ps[k] = (last - first) / 31 * 1e12
-  let temperatures[k] = $celsius
-  let k = k + 1
+  echo "temp_c = $celsius"
+  meas tran arrival0 when v(xline.line_in)=v(half) rise=1
+  meas tran arrival1 when v(t0)=v(half) rise=1
+  meas tran arrival2 when v(t1)=v(half) rise=1
+  meas tran arrival3 when v(t2)=v(half) rise=1
+  meas tran arrival4 when v(t3)=v(half) rise=1
+  meas tran arrival5 when v(t4)=v(half) rise=1
+  meas tran arrival6 when v(t5)=v(half) rise=1
+  meas tran arrival7 when v(t6)=v(half) rise=1
+  meas tran arrival8 when v(t7)=v(half) rise=1
+  meas tran arrival9 when v(t8)=v(half) rise=1
+  meas tran arrival10 when v(t9)=v(half) rise=1
+  meas tran arrival11 when v(t10)=v(half) rise=1
+  meas tran arrival12 when v(t11)=v(half) rise=1
+  meas tran arrival13 when v(t12)=v(half) rise=1
+  meas tran arrival14 when v(t13)=v(half) rise=1
+  meas tran arrival15 when v(t14)=v(half) rise=1
+  meas tran arrival16 when v(t15)=v(half) rise=1
+  meas tran arrival17 when v(t16)=v(half) rise=1
+  meas tran arrival18 when v(t17)=v(half) rise=1
+  meas tran arrival19 when v(t18)=v(half) rise=1
+  meas tran arrival20 when v(t19)=v(half) rise=1
+  meas tran arrival21 when v(t20)=v(half) rise=1
+  meas tran arrival22 when v(t21)=v(half) rise=1
+  meas tran arrival23 when v(t22)=v(half) rise=1
+  meas tran arrival24 when v(t23)=v(half) rise=1
+  meas tran arrival25 when v(t24)=v(half) rise=1
+  meas tran arrival26 when v(t25)=v(half) rise=1
+  meas tran arrival27 when v(t26)=v(half) rise=1
+  meas tran arrival28 when v(t27)=v(half) rise=1
+  meas tran arrival29 when v(t28)=v(half) rise=1
+  meas tran arrival30 when v(t29)=v(half) rise=1
+  meas tran arrival31 when v(t30)=v(half) rise=1
+  meas tran arrival32 when v(t31)=v(half) rise=1
 end
-
-* DRIFT
-* mean tap-to-tap delay of the 32 stages, against its 27 C value
-let lsb_at_27 = lsb_ps[2]
-let lsb_drift = abs(lsb_ps / lsb_at_27 - 1) * 100
-let lsb_drift_pct = vecmax(lsb_drift)
-print temperatures lsb_ps
-print lsb_drift_pct
 .endc
 
 .end

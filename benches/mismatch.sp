@@ -1,4 +1,4 @@
-delay line mismatch
+Ulltick delay line mismatch
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}

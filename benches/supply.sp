@@ -1,4 +1,4 @@
-ulltick supply current in power-down and idle
+Ulltick supply current in power-down and idle
 .include ../cells/bias_core.spice
 .include ../cells/ota5t.spice
 .include ../cells/delay_stage.spice

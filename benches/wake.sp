@@ -21,25 +21,11 @@ xline vdd 0 pd arm start ibias launched
 save i(vmeter) vdd xbias.xref.nr1
 tran 0.1n 1550n 0 0.5n
 
-* SETTLED VALUES
-meas tran itotal_settled avg i(vmeter) from=1450n to=1550n
-let drop = v(vdd) - v(xbias.xref.nr1)
-meas tran r1_drop avg drop from=1450n to=1550n
-let itotal_ua = itotal_settled * 1e6
-* I1 from the drop across R1 at its nominal 24.3 kOhm
-let i1_ua = r1_drop / 24.3e3 * 1e6
-print itotal_ua i1_ua
-
-* WAKE TIME
-* Last sample outside 1 % of the settled ITOTAL, counted from the PD edge. A core below a
-* quarter of its design current (30 uA ITOTAL, 4 uA I1) reports the whole run instead.
-let outside = abs(i(vmeter) - itotal_settled) gt 0.01 * itotal_settled
-let last_outside = vecmax(time * outside)
-let wake_ns = (last_outside - 50.05e-9) * 1e9
-if itotal_ua < 7.5 or i1_ua < 1
-  let wake_ns = 1550
-end
-print wake_ns
+* ITOTAL AND I1 FOR THE WAKE TIME
+* I1 is the drop across R1 at its nominal 24.3 kOhm. tdc.post finds the wake time, and holds
+* the settled currents to a quarter of their design values (30 uA ITOTAL, 4 uA I1) first.
+let i1 = (v(vdd) - v(xbias.xref.nr1)) / 24.3e3
+wrdata wake.txt i(vmeter) i1
 .endc
 
 .end

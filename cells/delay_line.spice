@@ -1,5 +1,3 @@
-* Delay line: rail generator, launch flop and 34 current-starved stages
-
 .subckt delay_line VDD VSS PD ARM START IBIAS LAUNCHED T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31
 

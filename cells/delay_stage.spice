@@ -1,5 +1,3 @@
-* Current-starved delay stage, two inverters so every tap has the launch polarity
-
 .subckt delay_stage IN OUT VBN VBP VDD VSS
 
 * FIRST INVERTER (falling output)

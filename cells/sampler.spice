@@ -1,5 +1,3 @@
-* Sampler: stop flop, STOP tree and 32 tap flip-flops
-
 .subckt sampler VDD VSS ARM STOP T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 T16 T17 T18 T19 T20
 + T21 T22 T23 T24 T25 T26 T27 T28 T29 T30 T31 HIT Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 Q16
 + Q17 Q18 Q19 Q20 Q21 Q22 Q23 Q24 Q25 Q26 Q27 Q28 Q29 Q30 Q31

@@ -18,16 +18,52 @@ def dnl(values):
     return {"dnl_lsb": measure.dnl(times), "mean_tap_ps": measure.mean_tap_delay(times) * 1e12}
 
 
-FIGURES = {"dnl": dnl}
+def drift(values):
+    """LSB at each temperature of the run from its tap arrivals, printed once per temperature in run order."""
+    temperatures = values.get("temp_c", [])
+    arrivals = [values.get(f"arrival{k}", []) for k in range(measure.FULL_SCALE + 2)]
+    if len(temperatures) < 2 or any(len(times) != len(temperatures) for times in arrivals):
+        raise measure.MeasureError(f"{len(temperatures)} temperatures, and arrivals that do not pair with them")
+    lsb = {temperature: measure.mean_tap_delay([times[n] for times in arrivals]) for n, temperature in enumerate(temperatures)}
+    figures = {f"lsb_ps_at_{temperature:g}".replace("-", "m"): value * 1e12 for temperature, value in lsb.items()}
+    return figures | {"lsb_drift_pct": measure.drift_pct(lsb)}
+
+
+def wake(values, release, floor_total, floor_reference, table="wake.txt"):
+    """Wake time of ITOTAL from the deck's table of time, ITOTAL and I1; a core under either floor never woke."""
+    times, total, _, reference = wake_table(Path(os.environ["SIGNOFF_DIR"]) / table)
+    settled_reference = reference[-1]
+    floor = floor_total if abs(settled_reference) >= floor_reference else float("inf")
+    return {"wake_ns": measure.wake_time(times, total, release, floor) * 1e9,
+            "itotal_ua": total[-1] * 1e6, "i1_ua": settled_reference * 1e6}
+
+
+def wake_table(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != 4 for row in rows):
+        raise measure.MeasureError(f"{path} is not a table of two vectors")
+    columns = list(zip(*[[float(word) for word in row] for row in rows]))
+    return columns
+
+
+FIGURES = {"dnl": dnl, "drift": drift, "wake": wake}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tdc.post")
     parser.add_argument("figure", choices=sorted(FIGURES))
+    parser.add_argument("--release", type=float, help="wake: PD release time, s")
+    parser.add_argument("--floor-total", type=float, help="wake: least settled ITOTAL of a live core, A")
+    parser.add_argument("--floor-reference", type=float, help="wake: least settled I1 of a live core, A")
     args = parser.parse_args(argv)
     try:
-        figures = FIGURES[args.figure](log_values())
-    except (measure.MeasureError, OSError) as error:
+        if args.figure == "wake":
+            if None in (args.release, args.floor_total, args.floor_reference):
+                raise measure.MeasureError("wake needs --release, --floor-total and --floor-reference")
+            figures = wake(log_values(), args.release, args.floor_total, args.floor_reference)
+        else:
+            figures = FIGURES[args.figure](log_values())
+    except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

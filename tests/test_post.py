@@ -43,3 +43,64 @@ def test_dnl_with_a_failed_measure(tmp_path, monkeypatch):
 def test_no_run_folder(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert post.main(["dnl"]) == 1
+
+
+def drift_log(lsb_by_temp):
+    lines = []
+    for temperature, lsb in lsb_by_temp.items():
+        lines.append(f"temp_c = {temperature}")
+        lines += arrivals([lsb] * 32).splitlines()
+    return "\n".join(lines) + "\n"
+
+
+def test_drift_from_a_log(tmp_path, monkeypatch, capsys):
+    table = {-20: 0.985 * LSB, 27: LSB, 85: 1.01 * LSB}
+    assert run(tmp_path, monkeypatch, drift_log(table), "drift") == 0
+    printed = capsys.readouterr().out
+    assert "lsb_drift_pct = 1.5\n" in printed
+    assert "lsb_ps_at_m20 = 246.25" in printed
+
+
+def test_drift_with_a_temperature_short(tmp_path, monkeypatch):
+    text = drift_log({-20: LSB, 27: LSB, 85: LSB}).replace("arrival5 ", "arrivalxx ", 1)
+    assert run(tmp_path, monkeypatch, text, "drift") == 1
+
+
+def wake_rows(tau, final, reference, release=50e-9, end=1.5e-6, points=3000):
+    import math
+    rows = []
+    for n in range(points + 1):
+        time = end * n / points
+        share = 0.0 if time < release else 1 - math.exp(-(time - release) / tau)
+        rows.append(f"{time:.6e} {final * share:.6e} {time:.6e} {reference * share:.6e}")
+    return "\n".join(rows) + "\n"
+
+
+WAKE = ["wake", "--release", "50e-9", "--floor-total", "7.5e-6", "--floor-reference", "1e-6"]
+
+
+def test_wake_from_a_table(tmp_path, monkeypatch, capsys):
+    import math
+    (tmp_path / "wake.txt").write_text(wake_rows(40e-9, 30e-6, 4e-6))
+    assert run(tmp_path, monkeypatch, "", WAKE[0]) == 1
+    (tmp_path / "run.log").write_text("")
+    assert post.main(WAKE) == 0
+    printed = capsys.readouterr().out
+    wake_ns = float(printed.split("wake_ns = ")[1].split()[0])
+    assert wake_ns == pytest.approx(40 * math.log(100), abs=1)
+
+
+def test_dead_reference_gives_the_run_length(tmp_path, monkeypatch, capsys):
+    (tmp_path / "wake.txt").write_text(wake_rows(40e-9, 30e-6, 0.2e-6))
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE) == 0
+    assert "wake_ns = 1450\n" in capsys.readouterr().out
+
+
+def test_wake_with_a_garbled_table(tmp_path, monkeypatch):
+    (tmp_path / "wake.txt").write_text("1e-9 2e-6 1e-9\n")
+    (tmp_path / "run.log").write_text("")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main(WAKE) == 1
+    assert post.main(["wake"]) == 1

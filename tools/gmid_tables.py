@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""gm/ID and ID/W tables of the bias core devices from ngspice, written to doc/tables."""
 
 import argparse
 import os

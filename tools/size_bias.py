@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Bias core sizes, inversion coefficients and headroom from the gm/ID tables."""
 
 import math
 import pathlib

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Size the line's rail generator from the stage delay table and check the starving-device spread."""
 
 import argparse
 import csv

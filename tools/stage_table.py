@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Tap delay of cells/delay_stage.spice against starving current, from ngspice."""
 
 import argparse
 import os
