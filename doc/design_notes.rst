@@ -3,6 +3,54 @@ Design notes
 
 Each entry is a failure met while designing, with its cause and the fix that the design carries.
 
+Bias core
+---------
+
+- **Negative pclm.** A pfet_01v8 of W = 0.42 and L = 20 stopped ngspice at ss with "Pclm not
+  positive". The start-up source now uses a geometry that the model takes (0.42/8).
+- **Floating node in the start-up stack.** A series stack of long PMOS devices let its middle node
+  swing to -35 V in transient. One L = 8 device with its gate on VGN replaced it, which also cut
+  the static current of the branch.
+- **PD edge coupling.** The falling PD edge coupled the start-up sense node below 0 V and delayed
+  the kick by about 40 ns. The PD switch was moved to the supply end of the branch.
+- **Trapezoidal ringing.** Ringing on the ammeter current looked like a slow creep and gave a
+  1500 ns wake time. The bias benches use ``.option method=gear``.
+- **Slow converter slewing.** A pfet_01v8 pass device at 36/2 slewed too slowly and woke in
+  480 ns. The VPOS pass device is now L = 1, the VNEG pass device is lvt (OTA_N cannot pull its
+  output below about 0.9 V at ss, -20 C), and the Miller capacitors are smaller.
+- **ITOTAL compliance.** With the cascode gates on the middle of the VNEG stack, ITOTAL could only
+  reach VNEG - 0.1 V, too low for the line's VBN diode at ff, 85 C. The cascodes now take their
+  gate from a separate lvt diode.
+- **Drift over process.** The stage delay at constant current moves -361 ppm/K at tt, -706 ppm/K
+  at ss_cold and +179 ppm/K at ff_hot (``bias_tc`` runs), while the ITOTAL coefficient moves only
+  from -847 to -557 ppm/K. No single R2 to R4 mix can flatten the LSB at every corner. Three
+  mixes were tried (IPOS share 0.72, 0.49, 0.42), and the last gives 1.25 % at tt, 2.21 % at
+  ss_cold and 5.64 % at ff_hot. The row stays pending until the rest of the specification is
+  built, and the fix belongs in the stage, whose own coefficient must track process less.
+
+Delay line and sampler
+----------------------
+
+- **Slow VBN recovery after power-down.** The LSB was 187 ps 19 ns after PD release, because the
+  0.84 um transmission gates between the diodes and the rails were weak at mid-rail. Widening
+  them to 2 um left the diode as the only limit.
+- **Power-down leakage.** The 34 standard-Vt PMOS switches leaked about 32 nA each at ff, 85 C,
+  1.19 uA for the line alone. The switches and the PD gates that block VDD are pfet_01v8_hvt,
+  which brought the line to 2.8 nA.
+- **Delay spread.** Minimum-size switches gave a tap delay sigma of 5.5 to 6 % of the LSB (worst
+  |DNL| 0.24 over 20 seeds), because the switch thresholds set the turn-on point on a slow input
+  edge. Longer switches cut the spread but made the delay almost independent of current, which
+  the compensation cannot use. Doubled switch widths, starving devices at L = 1 and 38 uA per
+  starving device give 2.2 %.
+- **Path matching.** An exact copy of the STOP path in the START path would put the zero-interval
+  transition near 2.2 LSB, because the input dummy stage sits in the START path. The two flops
+  are matched, and the three-level clock tree stands against the dummy stage plus the tap setup
+  time. With a bench current source the transition sits at 0.97, 0.90 and 1.02 LSB at tt,
+  ss_cold and ff_hot.
+- **ngspice control traps.** ``meas`` names such as ``t1`` collide with tap node vectors, ``>``
+  inside ``let`` is an output redirect (``gt`` is used), and ``let`` vectors vanish when a new
+  analysis plot is made.
+
 Conversion control
 ------------------
 
@@ -32,3 +80,33 @@ Benches
   whole-macro run about 3.5 times slower than 100 ps. The repeated-shot deck uses 1 ns, which
   gave the same codes as 0.2 ns on a ten-shot run at tt in 30% less CPU time, because the
   line edges are resolved by the truncation-error control anyway.
+
+Kit against the plan
+--------------------
+
+The gm/ID tables (``tools/gmid_tables.py``, ngspice at tt 27 C, ss -20 C and ff 85 C) and the
+sizing script (``tools/size_bias.py``) were checked against the plan's thresholds and headroom
+table at ss, -20 C, 1.71 V. Where the kit disagrees, we record it here.
+
+- **Thresholds.** pfet_01v8 at W = 4, L = 0.5 has a threshold of 0.98 V at tt, 1.07 V at ss,
+  -20 C and 0.86 V at ff, 85 C. pfet_01v8_lvt at L = 1 has 0.44, 0.63 and 0.23 V.
+- **kt1 of the lvt stack.** The 24 pfet_01v8_lvt bins with W of 1 um or more and L of 0.5 um or
+  more have kt1 from -0.85 to -0.31 V in the kit's model cards, not -0.59 to -0.65 V. The sign,
+  and so the negative TC of the stack, is as the plan assumed.
+- **The delta-Vgs step.** The step across R1 is 97.6 mV in the cell, not Vt ln 8 = 53.8 mV,
+  because pfet_01v8 has a long subthreshold tail (gm/ID peaks near 29 and flattens at about 17).
+  R1 is 24.3 kOhm rather than 13.4 kOhm. By an EKV fit the pair units run at an inversion
+  coefficient of 0.31 to 0.33, just above the plan's 0.3.
+- **VNEG at ss, -20 C.** The sizing script puts VNEG at 1.450 V, on the plan's 1.45 V limit. VDD
+  - VNEG is then 0.26 V, which meets the 150 mV budget of the OTA_N pass device.
+- **Reference headroom.** Summed as in the plan's table, the reference branch comes to 2.00 V at
+  ss, -20 C against the 1.56 V budget. The two branches of the reference are not in series, and
+  the simulated source-drain voltage of the R1-side pair device is 0.96 V, so the reference runs.
+- **OTA_N input pair.** The table estimate of the pair's drain-source voltage at ss, -20 C is
+  0.166 V, short of the plan's Vds,sat + 100 mV (0.25 V). The loop still meets its phase margin
+  there (``loop`` bench, 105 degrees).
+- **Converter coefficients.** IPOS moves +2333 ppm/K (plan +2800) and INEG -2898 ppm/K (plan
+  -3000) in the ``bias_tc`` run at tt.
+- **Stage coefficient.** The plan estimated the stage's own coefficient at constant current as
+  +1100 to +1400 ppm/K. The ``bias_tc`` runs give -361 ppm/K at tt, -706 at ss_cold and +179 at
+  ff_hot, and the tap delay goes with the current as I^-0.56 rather than 1/I.

@@ -31,7 +31,7 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
        identical stop flop that drives the STOP tree. A launched line with no hit times out to
        code 31 with OVF.
      - RTL testbench cases (short START, START high at arming, STOP while not armed, two STOPs,
-       no STOP); the sweep drives 4 ns START pulses, shorter than its longest interval
+       no STOP), row ``rtl_cases``; the sweep drives 4 ns START pulses, shorter than its longest interval
    * - R3
      - The wake and start-up figures were taken against the same run's settled value, so a dead
        bias core passed.
@@ -58,12 +58,13 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - STOP while not armed, or a second STOP, gave stale codes.
      - minor
      - The stop flop passes only the first STOP while armed.
-     - RTL testbench cases
+     - RTL testbench cases, row ``rtl_cases``
    * - R7
      - The wake timer was edge-triggered and missed a reset with PD low.
      - minor
      - The count runs while the synchronised PD is low and clears while PD is high or in reset.
-     - RTL testbench cases (reset with PD low, PD during a conversion, READY latency)
+     - RTL testbench cases (reset with PD low, PD during a conversion, READY latency), row
+       ``rtl_cases``
    * - R8
      - The drift budget spread 2% over the whole span.
      - minor
@@ -80,7 +81,7 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - serious
      - After hit is seen, one more CLK cycle is allowed for launched. Without it the control
        clears and re-arms with no DONE.
-     - RTL testbench case for STOP without START
+     - RTL testbench case for STOP without START, row ``rtl_cases``
    * - C2
      - PD raised and CLK then gated leaves the PD synchroniser unset, so READY stays high through
        power-down and a START 20 ns after PD release is converted on a dead bias. A PD pulse
@@ -88,7 +89,8 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - serious
      - PD high asynchronously sets the PD synchroniser and clears ARM, READY and the wake count.
        They are released synchronously.
-     - RTL testbench cases for PD with CLK stopped and a PD pulse shorter than one cycle
+     - RTL testbench cases for PD with CLK stopped and a PD pulse shorter than one cycle, row
+       ``rtl_cases``
    * - C3
      - A START-to-STOP path offset of several LSB passed every row, because the sweep centred on
        the offset and the endpoint fit removed it again.

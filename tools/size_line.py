@@ -4,9 +4,10 @@ import argparse
 import csv
 import math
 import os
-import re
 
 import numpy as np
+
+from stage_table import starve_geometry
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TABLE = os.path.join(ROOT, "doc", "tables", "stage_delay.csv")
@@ -30,17 +31,6 @@ def read_table(path, corner):
         raise SystemExit(f"fewer than two rows for {corner} in {path}")
     table.sort(key=lambda row: float(row["i_starve_ua"]))
     return {key: np.array([float(row[key]) for row in table]) for key in table[0] if key != "corner"}
-
-
-def starve_geometry(path):
-    text = open(path).read()
-    geometry = {}
-    for name in ("XN1S", "XP1S"):
-        match = re.search(rf"^{name}\s.*?\bw=([\d.]+)\s+l=([\d.]+)", text, re.M)
-        if not match:
-            raise SystemExit(f"{name} not found in {path}")
-        geometry[name] = (float(match.group(1)), float(match.group(2)))
-    return geometry
 
 
 def current_for_delay(current, delay, target):
