@@ -34,6 +34,13 @@ Delay line and sampler
 - **Slow VBN recovery after power-down.** The LSB was 187 ps 19 ns after PD release, because the
   0.84 um transmission gates between the diodes and the rails were weak at mid-rail. Widening
   them to 2 um left the diode as the only limit.
+- **VBN creeping for microseconds at ss_cold.** The first rail generator hung VBN and VBP off the
+  diodes through transmission gates. At ss, -20 C, 1.71 V both halves of the gate turn off with
+  VBN near 1 V, so VBN crept from 0.951 V at the first shot (640 ns) to 0.997 V thirteen shots
+  later, and the tap delay went from 362 to 328 ps. The wake bench did not see it, because it
+  measures ITOTAL. The sweep still met its rows there, with an endpoint-fit LSB of 320 ps against
+  362 ps from the single-edge run. The diode nodes are now the rails, and power-down opens a
+  footer under each NMOS and a header over the PMOS diode instead.
 - **Power-down leakage.** The 34 standard-Vt PMOS switches leaked about 32 nA each at ff, 85 C,
   1.19 uA for the line alone. The switches and the PD gates that block VDD are pfet_01v8_hvt,
   which brought the line to 2.8 nA.
