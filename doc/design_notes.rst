@@ -22,11 +22,13 @@ Bias core
   reach VNEG - 0.1 V, too low for the line's VBN diode at ff, 85 C. The cascodes now take their
   gate from a separate lvt diode.
 - **Drift over process.** The stage delay at constant current moves -361 ppm/K at tt, -706 ppm/K
-  at ss_cold and +179 ppm/K at ff_hot (``bias_tc`` runs), while the ITOTAL coefficient moves only
+  at ss_cold and +179 ppm/K at ff_hot (``bias_tc`` runs through ``make bias-tc``, schematic), while the ITOTAL coefficient moves only
   from -847 to -557 ppm/K. No single R2 to R4 mix can flatten the LSB at every corner. Three
-  mixes were tried (IPOS share 0.72, 0.49, 0.42), and the last gives 1.25 % at tt, 2.21 % at
-  ss_cold and 5.64 % at ff_hot. The row stays pending until the rest of the specification is
-  built, and the fix belongs in the stage, whose own coefficient must track process less.
+  mixes were tried (IPOS share 0.72, 0.49, 0.42, ``signoff sim`` drift runs on the schematic).
+  The first gave 5.95 % and the second 1.60 % at tt. The last, which the design keeps, gives
+  1.24 % at tt, 2.17 % at ss_cold and 5.57 % at ff_hot in the CI run of 32881a1. The row stays
+  pending until the rest of the specification is built, and the fix belongs in the stage, whose
+  own coefficient must track process less.
 
 Delay line and sampler
 ----------------------
@@ -37,23 +39,25 @@ Delay line and sampler
 - **VBN creeping for microseconds at ss_cold.** The first rail generator hung VBN and VBP off the
   diodes through transmission gates. At ss, -20 C, 1.71 V both halves of the gate turn off with
   VBN near 1 V, so VBN crept from 0.951 V at the first shot (640 ns) to 0.997 V thirteen shots
-  later, and the tap delay went from 362 to 328 ps. The wake bench did not see it, because it
+  later, and the tap delay went from 362 to 328 ps (a 14-shot ngspice run at ss_cold outside CI,
+  schematic). With the fix the same run gives 320.6 ps from the first shot on. The wake bench did not see it, because it
   measures ITOTAL. The sweep still met its rows there, with an endpoint-fit LSB of 320 ps against
   362 ps from the single-edge run. The diode nodes are now the rails, and power-down opens a
   footer under each NMOS and a header over the PMOS diode instead.
 - **Power-down leakage.** The 34 standard-Vt PMOS switches leaked about 32 nA each at ff, 85 C,
   1.19 uA for the line alone. The switches and the PD gates that block VDD are pfet_01v8_hvt,
-  which brought the line to 2.8 nA.
+  which brought the line to 2.8 nA (block runs at ff_hot outside CI, schematic).
 - **Delay spread.** Minimum-size switches gave a tap delay sigma of 5.5 to 6 % of the LSB (worst
   |DNL| 0.24 over 20 seeds), because the switch thresholds set the turn-on point on a slow input
   edge. Longer switches cut the spread but made the delay almost independent of current, which
   the compensation cannot use. Doubled switch widths, starving devices at L = 1 and 38 uA per
-  starving device give 2.2 %.
+  starving device give 2.2 % (``signoff sim`` mismatch runs, 20 seeds, schematic).
 - **Path matching.** An exact copy of the STOP path in the START path would put the zero-interval
   transition near 2.2 LSB, because the input dummy stage sits in the START path. The two flops
   are matched, and the three-level clock tree stands against the dummy stage plus the tap setup
-  time. With a bench current source the transition sits at 0.97, 0.90 and 1.02 LSB at tt,
-  ss_cold and ff_hot.
+  time. With a bench current source the transition sat at 0.97, 0.90 and 1.02 LSB at tt,
+  ss_cold and ff_hot (block runs outside CI, schematic, before the rail generator change). In
+  the CI run of 32881a1 the sweep puts it within 0.3 LSB of one LSB at every corner.
 - **ngspice control traps.** ``meas`` names such as ``t1`` collide with tap node vectors, ``>``
   inside ``let`` is an output redirect (``gt`` is used), and ``let`` vectors vanish when a new
   analysis plot is made.
