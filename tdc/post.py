@@ -6,11 +6,15 @@ from pathlib import Path
 from tdc import measure
 
 
-def log_values():
+def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
     if not folder:
         raise measure.MeasureError("SIGNOFF_DIR is unset, so there is no run to read")
-    return measure.read_values((Path(folder) / "run.log").read_text(errors="replace"))
+    return Path(folder)
+
+
+def log_values():
+    return measure.read_values((run_folder() / "run.log").read_text(errors="replace"))
 
 
 def dnl(values):
@@ -29,9 +33,9 @@ def drift(values):
     return figures | {"lsb_drift_pct": measure.drift_pct(lsb)}
 
 
-def wake(values, release, floor_total, floor_reference, table="wake.txt"):
+def wake(release, floor_total, floor_reference, table="wake.txt"):
     """Wake time of ITOTAL from the deck's table of time, ITOTAL and I1; a core under either floor never woke."""
-    times, total, _, reference = wake_table(Path(os.environ["SIGNOFF_DIR"]) / table)
+    times, total, _, reference = wake_table(run_folder() / table)
     settled_reference = reference[-1]
     floor = floor_total if abs(settled_reference) >= floor_reference else float("inf")
     return {"wake_ns": measure.wake_time(times, total, release, floor) * 1e9,
@@ -42,8 +46,7 @@ def wake_table(path):
     rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
     if not rows or any(len(row) != 4 for row in rows):
         raise measure.MeasureError(f"{path} is not a table of two vectors")
-    columns = list(zip(*[[float(word) for word in row] for row in rows]))
-    return columns
+    return list(zip(*[[float(word) for word in row] for row in rows]))
 
 
 FIGURES = {"dnl": dnl, "drift": drift, "wake": wake}
@@ -60,7 +63,7 @@ def main(argv=None):
         if args.figure == "wake":
             if None in (args.release, args.floor_total, args.floor_reference):
                 raise measure.MeasureError("wake needs --release, --floor-total and --floor-reference")
-            figures = wake(log_values(), args.release, args.floor_total, args.floor_reference)
+            figures = wake(args.release, args.floor_total, args.floor_reference)
         else:
             figures = FIGURES[args.figure](log_values())
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:
