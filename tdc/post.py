@@ -17,13 +17,15 @@ def log_values():
     return measure.read_values((run_folder() / "run.log").read_text(errors="replace"))
 
 
-def dnl(values):
+def dnl(args):
+    values = log_values()
     times = [measure.need(values, f"arrival{k}") for k in range(measure.FULL_SCALE + 2)]
     return {"dnl_lsb": measure.dnl(times), "mean_tap_ps": measure.mean_tap_delay(times) * 1e12}
 
 
-def drift(values):
+def drift(args):
     """LSB at each temperature of the run from its tap arrivals, printed once per temperature in run order."""
+    values = log_values()
     temperatures = values.get("temp_c", [])
     arrivals = [values.get(f"arrival{k}", []) for k in range(measure.FULL_SCALE + 2)]
     if len(temperatures) < 2 or any(len(times) != len(temperatures) for times in arrivals):
@@ -33,12 +35,14 @@ def drift(values):
     return figures | {"lsb_drift_pct": measure.drift_pct(lsb)}
 
 
-def wake(release, floor_total, floor_reference, table="wake.txt"):
+def wake(args):
     """Wake time of ITOTAL from the deck's table of time, ITOTAL and I1; a core under either floor never woke."""
-    times, total, _, reference = wake_table(run_folder() / table)
+    if None in (args.release, args.floor_total, args.floor_reference):
+        raise measure.MeasureError("wake needs --release, --floor-total and --floor-reference")
+    times, total, _, reference = wake_table(run_folder() / "wake.txt")
     settled_reference = reference[-1]
-    floor = floor_total if abs(settled_reference) >= floor_reference else float("inf")
-    return {"wake_ns": measure.wake_time(times, total, release, floor) * 1e9,
+    floor = args.floor_total if abs(settled_reference) >= args.floor_reference else float("inf")
+    return {"wake_ns": measure.wake_time(times, total, args.release, floor) * 1e9,
             "itotal_ua": total[-1] * 1e6, "i1_ua": settled_reference * 1e6}
 
 
@@ -60,12 +64,7 @@ def main(argv=None):
     parser.add_argument("--floor-reference", type=float, help="wake: least settled I1 of a live core, A")
     args = parser.parse_args(argv)
     try:
-        if args.figure == "wake":
-            if None in (args.release, args.floor_total, args.floor_reference):
-                raise measure.MeasureError("wake needs --release, --floor-total and --floor-reference")
-            figures = wake(args.release, args.floor_total, args.floor_reference)
-        else:
-            figures = FIGURES[args.figure](log_values())
+        figures = FIGURES[args.figure](args)
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"post: {error}", file=sys.stderr)
         return 1
