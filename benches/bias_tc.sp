@@ -9,7 +9,7 @@ rhalf_top vdd half 10meg
 rhalf_bottom half 0 10meg
 
 * WHOLE BIAS CORE INTO THE LINE
-xbias vdd 0 pd itotal bias_core
+xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 vtotal itotal ibias 0
 
 * CONVERTERS ONE AT A TIME

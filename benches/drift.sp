@@ -7,7 +7,7 @@ vpd pd 0 0
 rhalf_top vdd half 10meg
 rhalf_bottom half 0 10meg
 
-xbias vdd 0 pd itotal bias_core
+xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 
 * LINE
 varm arm 0 pwl(0 0 20n 0 20.1n {vdd})

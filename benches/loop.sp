@@ -5,16 +5,11 @@ Ulltick bias core: phase margin of the VPOS and VNEG converter loops
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
-vpdb pdb 0 {vdd}
 
-* BIAS CORE PARTS
-* The loops are opened on the cell's own reference and converter subcircuits. The whole cell is
-* placed as well, powered down, so that the deck carries it.
-xbias vdd 0 vdd spare bias_core
-rspare spare 0 1meg
-xref vdd 0 pd pdb vgp vgn vpos vneg vcas bias_reference
-xconv_p vdd 0 vpos vgn pdb vcas out_p gate_p itotal vpos_converter
-xconv_n vdd 0 vneg vgn pdb vcas out_n gate_n itotal vneg_converter
+* BIAS CORE
+* Both loops are opened between the cell's OTA output and pass gate ports, so the bench runs
+* unchanged on the schematic and on the extracted cell.
+xbias vdd 0 pd itotal out_p gate_p out_n gate_n bias_core
 
 * PROBES
 vinj_p gate_p out_p dc 0 ac 0

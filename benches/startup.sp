@@ -7,7 +7,7 @@ Ulltick bias core: start-up of the reference on a supply ramp from 0 V
 vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
 vpd pd 0 0
 
-xbias vdd 0 pd itotal bias_core
+xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 vmeter itotal ibias 0
 
 * LINE AS LOAD

@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 vpd pd_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
 rpd pd_drive pd 1k
 
-xbias vdd 0 pd itotal bias_core
+xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 vmeter itotal ibias 0
 
 * LINE AS LOAD

@@ -1,4 +1,4 @@
-.subckt bias_core VDD VSS PD ITOTAL
+.subckt bias_core VDD VSS PD ITOTAL OUT_P GATE_P OUT_N GATE_N
 
 * POWER-DOWN INVERTER
 xpd_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -8,9 +8,10 @@ xpd_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xref VDD VSS PD pdb vgp vgn vpos vneg vcas bias_reference
 
 * CONVERTERS
-* OTA output and pass gate meet here, so the loop bench can open them with its own probe
-xconv_p VDD VSS vpos vgn pdb vcas gpos gpos ITOTAL vpos_converter
-xconv_n VDD VSS vneg vgn pdb vcas gneg gneg ITOTAL vneg_converter
+* Each OTA output and pass gate are separate ports, joined by net name in the parent, so the
+* loop bench can open both loops on this cell, schematic or extracted.
+xconv_p VDD VSS vpos vgn pdb vcas OUT_P GATE_P ITOTAL vpos_converter
+xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 
 Cwvgn vgn VSS 10f $ wire estimate
 Cwitotal ITOTAL VSS 20f $ wire estimate
@@ -32,7 +33,10 @@ xref_b5 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 
 xref_b6 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref_b7 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref_b8 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr1 VDD nr1 VSS sky130_fd_pr__res_high_po_0p35 l=23.4
+* R1, R5, R2 and R4 are series strings of one 7.8 um unit, interdigitated in the layout
+xr1_1 VDD r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr1_3 r1_2 nr1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * NMOS MIRROR
 xref_na VGP VGN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -57,7 +61,38 @@ xneg_bottom VSS VSS vmid vmid sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 a
 
 * VPOS BRANCH
 xpos_source VPOS VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr5 VPOS VSS VSS sky130_fd_pr__res_high_po_0p35 l=250
+xr5_1 VPOS r5_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_2 r5_1 r5_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_3 r5_2 r5_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_4 r5_3 r5_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_5 r5_4 r5_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_6 r5_5 r5_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_7 r5_6 r5_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_8 r5_7 r5_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_9 r5_8 r5_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_10 r5_9 r5_10 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_11 r5_10 r5_11 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_12 r5_11 r5_12 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_13 r5_12 r5_13 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_14 r5_13 r5_14 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_15 r5_14 r5_15 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_16 r5_15 r5_16 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_17 r5_16 r5_17 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_18 r5_17 r5_18 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_19 r5_18 r5_19 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_20 r5_19 r5_20 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_21 r5_20 r5_21 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_22 r5_21 r5_22 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_23 r5_22 r5_23 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_24 r5_23 r5_24 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_25 r5_24 r5_25 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_26 r5_25 r5_26 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_27 r5_26 r5_27 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_28 r5_27 r5_28 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_29 r5_28 r5_29 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_30 r5_29 r5_30 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_31 r5_30 r5_31 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr5_32 r5_31 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * CASCODE BIAS
 * The small lvt diode runs near IC 20 against IC 2 in the cascodes, which holds the copy drains
@@ -82,7 +117,16 @@ xota VDD VSS ipos REF OUT BIAS PDB ota5t
 * PASS DEVICE AND R2
 * pfet_01v8 at L = 1 keeps the copy error from the unequal drain voltages near 1 %
 xpass ipos GATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr2 ipos VSS VSS sky130_fd_pr__res_high_po_0p35 l=77.3
+xr2_1 ipos r2_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_4 r2_3 r2_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_5 r2_4 r2_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_6 r2_5 r2_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_7 r2_6 r2_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_8 r2_7 r2_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_9 r2_8 r2_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_10 r2_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 * Miller capacitor with a nulling resistor near 1/gm of the pass device
@@ -103,7 +147,15 @@ xota VDD VSS ineg REF OUT BIAS PDB ota5t
 * PASS DEVICE AND R4
 * lvt, because OTA_N cannot pull its output below about 0.9 V at ss, -20 C
 xpass ineg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xr4 ineg VSS VSS sky130_fd_pr__res_high_po_0p35 l=66.6
+xr4_1 ineg r4_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_4 r4_3 r4_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_5 r4_4 r4_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_6 r4_5 r4_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_7 r4_6 r4_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_8 r4_7 r4_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_9 r4_8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14

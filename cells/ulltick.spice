@@ -1,7 +1,7 @@
 .subckt ulltick VDD VSS PD CLK RST_N START STOP CODE0 CODE1 CODE2 CODE3 CODE4 DONE READY OVF
 
 * ANALOG BLOCKS
-xbias VDD VSS PD itotal bias_core
+xbias VDD VSS PD itotal gpos gpos gneg gneg bias_core
 xline VDD VSS PD arm START itotal launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + delay_line
