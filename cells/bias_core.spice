@@ -145,8 +145,9 @@ xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xota VDD VSS ineg REF OUT BIAS PDB ota5t
 
 * PASS DEVICE AND R4
-* lvt, because OTA_N cannot pull its output below about 0.9 V at ss, -20 C
-xpass ineg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* lvt, because OTA_N cannot pull its output below about 0.9 V at ss, -20 C. 8/1 keeps the gate
+* small, because OTA_N slews this gate and the Miller capacitor on a 3.4 uA tail after PD release.
+xpass ineg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xr4_1 ineg r4_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_2 r4_1 r4_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_3 r4_2 r4_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -158,11 +159,11 @@ xr4_8 r4_7 r4_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_9 r4_8 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
-xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, the least that keeps 80 degrees at ff_hot
 xrz zero ineg VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcascode SUM VCAS cneg VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
