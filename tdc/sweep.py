@@ -10,6 +10,7 @@ WAKE_START = 30e-9              # PD released here
 FIRST_SHOT = 640e-9             # after 50 wake cycles and the bias settling
 SHOT_PERIOD = 100e-9
 SHOT_PHASE = 2.3e-9             # keeps START off the CLK edges
+EDGE_TMAX = 1e-9                # lifts the 100 ps step cap over the wake-up
 PULSE_WIDTH = 4e-9              # shorter than the longest interval
 EDGE = 100e-12
 PROBE_INTERVAL = 16 * 250e-12
@@ -18,6 +19,10 @@ DONE_DELAY = 5e-9               # sample CODE mid-way through the DONE cycle
 
 
 # DECKS
+
+# KLU with device bypass cuts the CPU time of the long decks by about a third with the same codes.
+# It stays out of signoff's own options, because KLU breaks .noise.
+SOLVER = ".options klu bypass=1"
 
 def stimulus(vdd, shots):
     """Sources for PD, RST_N, CLK, START and STOP; shots are (START time, interval)."""
@@ -55,9 +60,10 @@ def edge_deck(env, folder):
     start = FIRST_SHOT + SHOT_PHASE
     measures = [f"meas tran tap{k} when v({TAP.format(k)})={vdd / 2} rise=1 from={start:.6e}" for k in range(32)]
     return header(env, folder, "ulltick sweep: single edge") + stimulus(vdd, [(start, PROBE_INTERVAL)]) + f"""
+{SOLVER}
 .control
 save {' '.join(f'v({TAP.format(k)})' for k in range(32))} v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
-tran 100p {start + 60e-9:.6e}
+tran 100p {start + 60e-9:.6e} 0 {EDGE_TMAX:.1e}
 {chr(10).join(measures)}
 meas tran done_at when v(done)={vdd / 2} rise=1 from={start:.6e}
 let sample = done_at + {DONE_DELAY:.3e}
@@ -75,6 +81,7 @@ def shots_deck(env, folder, shots):
     vdd = float(env["vdd"])
     end = shots[-1][0] + SHOT_PERIOD
     return header(env, folder, "ulltick sweep: repeated shots") + stimulus(vdd, shots) + f"""
+{SOLVER}
 .control
 save v(ready) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
 tran 1n {end:.6e}
