@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 
-.PHONY: all rtl test test-rtl check sim bias-tc tables
+.PHONY: all rtl test test-rtl check sim bias-tc tables layout
 
 all: rtl
 
@@ -14,6 +14,10 @@ build/tdc_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -s tdc_ctrl_cosim -o $@ $(RTL)
 
+# BIAS CORE LAYOUT
+layout:
+	python3 layout/bias_core.py --out build/gds/bias_core.gds
+
 # TESTS AND SIGN-OFF
 test: rtl
 	python3 -m pytest -q tests
@@ -21,7 +25,7 @@ test: rtl
 test-rtl:
 	python3 -m pytest -q tests/test_tdc_ctrl_rtl.py
 
-check: test
+check: test layout
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \
