@@ -13,8 +13,6 @@ xref VDD VSS PD pdb vgp vgn vpos vneg vcas bias_reference
 xconv_p VDD VSS vpos vgn pdb vcas OUT_P GATE_P ITOTAL vpos_converter
 xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 
-Cwvgn vgn VSS 10f $ wire estimate
-Cwitotal ITOTAL VSS 20f $ wire estimate
 .ends bias_core
 
 
@@ -107,7 +105,6 @@ xpark_vcas VCAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 xpark_vneg VNEG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_vmid vmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-Cwvgp VGP VSS 10f $ wire estimate
 .ends bias_reference
 
 

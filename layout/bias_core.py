@@ -82,6 +82,7 @@ TRUNK_GAP = 1.0             # last trunk to the rows
 
 RES_PITCH = 1.27            # resistor units abut on their rpm
 RES_DUMMIES = 2             # dummy units at each end of the array
+RES_CLEAR = 0.6             # resistor outline to the inner edge of its ring (psdm.1 across the ring)
 MIM_GAP = 2.5
 
 
@@ -150,6 +151,7 @@ class Canvas:
                                       layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, cx, cy, size):
+        cx, cy = snap(cx), snap(cy)     # the centre on the grid keeps the size exact
         self.rect(layer, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
 
 
@@ -538,11 +540,11 @@ def build(out):
             ring = 0.5 + RING_W
             cells = [kit[res_key(d["params"]["l"])] for d in row["items"]]
             half = max((cell.bounding_box()[1][1] for cell in cells))
-            cy = y + ring + 0.3 + half
+            cy = y + ring + RES_CLEAR + half
             side = {}
             previous = None
             for k, (d, cell) in enumerate(zip(row["items"], cells)):
-                cx = x + ring + 0.3 + RES_PITCH / 2 + k * RES_PITCH
+                cx = x + ring + RES_CLEAR + RES_PITCH / 2 + k * RES_PITCH
                 top.add(gdstk.Reference(cell, (snap(cx), snap(cy))))
                 (x0, y0), (x1, y1) = cell.bounding_box()
                 a, b = d["nets"][0], d["nets"][1]
@@ -553,8 +555,8 @@ def build(out):
                 end = res_end(cell)
                 up.append(Terminal(top_net, cx, cy + end, width=0.25))
                 down.append(Terminal(bottom_net, cx, cy - end, "bottom", width=0.25))
-            rx1 = x + 2 * (ring + 0.3) + len(cells) * RES_PITCH
-            ry1 = cy + half + 0.3 + ring
+            rx1 = x + 2 * (ring + RES_CLEAR) + len(cells) * RES_PITCH
+            ry1 = cy + half + RES_CLEAR + ring
             if row.get("ring"):
                 up.append(draw_ring(c, "n", vss, x + 0.5, y + 0.5, rx1 - 0.5, ry1 - 0.5))
             row_top = ry1
