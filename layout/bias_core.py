@@ -68,7 +68,7 @@ DEVICE_GAP = 0.5     # diffusion of one device to the frame of the next
 RING_CLEAR = 0.6     # device outline to the inner edge of its guard ring
 RING_W = 0.41        # tap width of a guard ring
 GROUP_GAP = 1.8      # between the outer edges (n-well included) of two groups in a row
-ROW_WIDTH = 60.0     # plain rows are filled up to this width
+ROW_WIDTH = 75.0     # plain rows are filled up to this width
 
 # WIRING (um)
 DROP_W = 0.23
@@ -491,8 +491,19 @@ def build(out):
         if m:
             strings.setdefault((d["parent"], m.group(1)), []).append((int(m.group(2)), d))
     loose = [d for d in resistors if not re.fullmatch(r"xr(\d+)_(\d+)", d["leaf"])]
+    unit_l = min((units[0][1]["params"]["l"] for units in strings.values()), default=7.8)
+    # A loose resistor longer than the unit is drawn as a series string of equal segments no
+    # longer than the unit, at the right end of the array; LVS merges the string back into one.
+    segments = []
+    for d in loose:
+        l = d["params"]["l"]
+        count = max(1, math.ceil(l / unit_l - 1e-9))
+        nodes = [d["nets"][0]] + [f"{d['name']}#{k}" for k in range(1, count)] + [d["nets"][1]]
+        for k in range(count):
+            segments.append({"nets": [nodes[k], nodes[k + 1], d["nets"][2]],
+                             "params": {"l": round(l / count / GRID) * GRID}})
     requests = {}
-    for d in resistors:
+    for d in [r for r in resistors if r not in loose] + segments:
         l = d["params"]["l"]
         requests[res_key(l)] = f"sky130::sky130_fd_pr__res_high_po_0p35 x l {l:g} nx 1 guard 0"
     for d in caps:
@@ -511,9 +522,9 @@ def build(out):
         dummy_l = sequence[0]["params"]["l"]
         dummy = {"nets": [vss, vss, vss], "params": {"l": dummy_l}}
         sequence = [dummy] * RES_DUMMIES + sequence + [dummy] * RES_DUMMIES
-        rows.append({"kind": "res", "items": sequence, "ring": True})
-    if loose:
-        rows.append({"kind": "res", "items": loose, "ring": True})
+        rows.append({"kind": "res", "items": sequence + segments, "ring": True})
+    elif segments:
+        rows.append({"kind": "res", "items": segments, "ring": True})
     if caps:
         rows.append({"kind": "mim", "items": caps})
 

@@ -1,0 +1,29 @@
+"""PNG of the bias core layout for the docs.
+
+    klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
+"""
+
+import pya
+
+gds = globals().get("gds", "build/gds/bias_core.gds")
+png = globals().get("png", "doc/bias_core_layout.png")
+
+# layer, colour; drawn in this order
+LAYERS = [((64, 20), 0x9999ff), ((65, 20), 0x33cc33), ((65, 44), 0x339933), ((66, 20), 0xff3333),
+          ((86, 20), 0xcc66cc), ((67, 20), 0x996633), ((68, 20), 0x3366ff), ((69, 20), 0xff66cc),
+          ((70, 20), 0x33cccc), ((89, 44), 0xffcc00), ((71, 20), 0x666666)]
+
+view = pya.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+view.clear_layers()
+for (layer, datatype), colour in LAYERS:
+    props = pya.LayerPropertiesNode()
+    props.source = f"{layer}/{datatype}@1"
+    props.fill_color = colour
+    props.frame_color = colour
+    props.dither_pattern = 5
+    view.insert_layer(view.end_layers(), props)
+view.set_config("background-color", "#ffffff")
+view.zoom_fit()
+view.save_image(png, 480, 1070)
