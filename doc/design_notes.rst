@@ -62,6 +62,29 @@ Delay line and sampler
   inside ``let`` is an output redirect (``gt`` is used), and ``let`` vectors vanish when a new
   analysis plot is made.
 
+Bias core layout
+----------------
+
+- **Ideal capacitors in the schematic.** LVS refused cells/bias_core.spice, because it still held
+  the wire estimates Cwvgn, Cwitotal and Cwvgp, which cannot be drawn. A drawn block is simulated
+  extracted, so the estimates were removed.
+- **psdm across the resistor ring.** KLayout found 118 psdm.1 errors: the p-tap ring's implant
+  came 0.265 um from the resistor units' psdm (0.38 um needed). The units now clear the ring by
+  0.6 um.
+- **Contacts 0.165 um wide.** KLayout (licon.3) and Magic (licon.1) found 16 ring contacts of
+  0.165 um, because each edge was snapped to the 5 nm grid on its own while the centre was off
+  the grid. The script now snaps the centre and draws the contact round it.
+- **Tall cell.** The 35 um compensation resistor in a row of its own made the cell 92 x 206 um.
+  Each compensation resistor is now a series string of equal segments no longer than the unit,
+  at the right end of the array, which LVS merges back into one device.
+- **Wake-up on the extracted core.** With the 24/2 VNEG pass device and the 14 x 14 Miller
+  capacitor, the first layout woke in 552 ns at ss_cold and the second in 538 ns (``bias_wake``,
+  signoff/bias_core.toml), against 477 ns for the schematic without wire estimates. In ngspice
+  runs of the second layout's netlist with parts of its 970 fF of wiring taken out, all of it
+  gave 479 ns, the reference nets (vgn, vgp, nr1, vcas, su_det) alone 512 ns, and the pass
+  gates with the Miller nodes alone 510 ns. The 8/1 pass device and the 10 x 10 capacitor from
+  main bring the extracted core to 336 ns at ss_cold.
+
 Conversion control
 ------------------
 
