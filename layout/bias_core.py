@@ -68,7 +68,7 @@ DEVICE_GAP = 0.5     # diffusion of one device to the frame of the next
 RING_CLEAR = 0.6     # device outline to the inner edge of its guard ring
 RING_W = 0.41        # tap width of a guard ring
 GROUP_GAP = 1.8      # between the outer edges (n-well included) of two groups in a row
-ROW_WIDTH = 75.0     # plain rows are filled up to this width
+ROW_WIDTH = 80.0     # plain rows are filled up to this width
 
 # WIRING (um)
 DROP_W = 0.23
@@ -450,18 +450,22 @@ def build(out):
                 for i in order:
                     sequence.append(fingers[i][k])
             kind = sequence[0].kind
-            ota_groups.append(Group(kind, pair[0]["nets"][3], sequence, parent + names[0]))
+            ota_groups.append((parent, Group(kind, pair[0]["nets"][3], sequence, parent + names[0])))
             used.update(d["name"] for d in pair)
 
     # PLAIN ROWS
-    plain = []
-    pool = [d for d in mos if d["name"] not in used]
+    # Devices stay with their subcircuit instance (a cluster), so the nets inside one instance,
+    # such as an OTA's mirror and tail, stay in one channel with no trunk. The reference's
+    # clusters sit between the common centroid and the resistor array, the converters' between
+    # the array and the capacitors.
+    clusters = {}
+    for parent, group in ota_groups:
+        clusters.setdefault(parent, []).append(group)
     keyed = {}
-    for d in pool:
+    for d in (d for d in mos if d["name"] not in used):
         kind = "p" if d["model"].startswith("pfet") else "n"
-        body = d["nets"][3]
-        keyed.setdefault((kind, body), []).append(d)
-    for (kind, body), members in sorted(keyed.items(), key=lambda item: (item[0][0], item[0][1] not in (vdd, vss), item[0][1])):
+        keyed.setdefault((d["parent"], kind, d["nets"][3]), []).append(d)
+    for (parent, kind, body), members in sorted(keyed.items(), key=lambda item: (item[0][0], item[0][1], item[0][2] not in (vdd, vss), item[0][2])):
         # a body that is no supply gets a ring and a well for each device
         chunks = [[m] for m in members] if body not in (vdd, vss) else [members]
         for chunk in chunks:
@@ -469,20 +473,33 @@ def build(out):
             for d in chunk:
                 current.append(mos_of(d))
                 if sum(m.width for m in current) > ROW_WIDTH / 2:
-                    plain.append(Group(kind, body, current))
+                    clusters.setdefault(parent, []).append(Group(kind, body, current))
                     current = []
             if current:
-                plain.append(Group(kind, body, current))
-    groups = ota_groups + plain
-    line, width = [], 0.0
-    for g in groups:
-        if line and width + g.width > ROW_WIDTH:
-            rows.append({"kind": "mos", "groups": line})
-            line, width = [], 0.0
-        line.append(g)
-        width += g.width + GROUP_GAP
-    if line:
-        rows.append({"kind": "mos", "groups": line})
+                clusters.setdefault(parent, []).append(Group(kind, body, current))
+    reference = unit["parent"] if unit else ""
+    sections = ([], [])
+    for parent in sorted(clusters):
+        before = parent == "" or (reference and parent.startswith(reference))
+        sections[0 if before else 1].append(clusters[parent])
+
+    def fill(section):
+        filled, line, width = [], [], 0.0
+        for cluster in section:
+            size = sum(g.width + GROUP_GAP for g in cluster)
+            if line and width + size > ROW_WIDTH and size <= ROW_WIDTH:
+                filled.append({"kind": "mos", "groups": line})
+                line, width = [], 0.0
+            for g in cluster:
+                if line and width + g.width > ROW_WIDTH:
+                    filled.append({"kind": "mos", "groups": line})
+                    line, width = [], 0.0
+                line.append(g)
+                width += g.width + GROUP_GAP
+        if line:
+            filled.append({"kind": "mos", "groups": line})
+        return filled
+    rows += fill(sections[0])
 
     # RESISTOR ARRAY: every string unit, interdigitated, dummies at the ends
     strings = {}
@@ -525,6 +542,7 @@ def build(out):
         rows.append({"kind": "res", "items": sequence + segments, "ring": True})
     elif segments:
         rows.append({"kind": "res", "items": segments, "ring": True})
+    rows += fill(sections[1])
     if caps:
         rows.append({"kind": "mim", "items": caps})
 
