@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 
-.PHONY: all rtl test test-rtl check sim bias-tc tables layout
+.PHONY: all rtl test test-rtl check sim bias-tc tables layout layout-png
 
 all: rtl
 
@@ -17,6 +17,9 @@ build/tdc_ctrl.vvp: $(RTL)
 # BIAS CORE LAYOUT
 layout:
 	python3 layout/bias_core.py --out build/gds/bias_core.gds
+
+layout-png: layout
+	klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
 
 # TESTS AND SIGN-OFF
 test: rtl

@@ -85,6 +85,14 @@ Bias core layout
   gates with the Miller nodes alone 510 ns. The 8/1 pass device and the 10 x 10 capacitor from
   main bring the extracted core to 336 ns at ss_cold.
 
+- **VPOS loop margin on the extracted core.** With devices placed in rows by kind, the OTA_P
+  mirror node reached its load mirror, pair and park device through a trunk, and the ``loop``
+  bench of signoff/ulltick.toml gave pm_pos = 57.3 degrees at ff_hot against 63.0 on the
+  schematic. In ngspice runs with parts of the wiring taken out, the mirror node alone gave back
+  8 degrees and ipos 6. Devices now stay with their subcircuit instance, so the mirror and tail
+  nets stay in one channel, and the reference rows sit under the resistor array and the
+  converter rows over it. pm_pos is then 63.2 degrees at ff_hot.
+
 Conversion control
 ------------------
 

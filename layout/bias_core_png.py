@@ -26,4 +26,6 @@ for (layer, datatype), colour in LAYERS:
     view.insert_layer(view.end_layers(), props)
 view.set_config("background-color", "#ffffff")
 view.zoom_fit()
-view.save_image(png, 480, 1070)
+box = view.cellview(0).layout().top_cell().dbbox()
+width = 480
+view.save_image(png, width, int(width * box.height() / box.width()) + 20)
