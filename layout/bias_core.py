@@ -230,7 +230,7 @@ class Group:
 
     def __init__(self, kind, body, devices, name=""):
         self.kind, self.body, self.devices, self.name = kind, body, devices, name
-        self.inner_w = sum(d.width for d in devices) - DEVICE_GAP + DIFF_X * 0 + 0.1
+        self.inner_w = sum(d.width for d in devices) - DEVICE_GAP + 0.1
         self.inner_top = max(d.top for d in devices)
         self.inner_bottom = min(d.bottom for d in devices)
         edge = RING_CLEAR + RING_W + (0.18 if kind == "p" else 0.125)
@@ -284,14 +284,6 @@ def draw_ring(c, kind, net, rx0, ry0, rx1, ry1):
     c.square(LI1, cx, cy, 0.33)
     c.square(MCON, cx, cy, 0.17)
     return Terminal(net, cx, cy - 0.145, width=0.29)
-
-
-class Cellref:
-    """A generated kit cell (resistor or MIM capacitor) placed by its own frame."""
-
-    def __init__(self, cell, terminals_fn, width, height, bottom):
-        self.cell, self.terminals_fn = cell, terminals_fn
-        self.width, self.height, self.bottom = width, height, bottom
 
 
 # KIT GENERATORS
@@ -603,10 +595,9 @@ def build(out):
         placed.append((up, down, y, row_top))
         y = row_top
 
-    # CHANNELS: one above each row with upward terminals, one below each row with downward ones
-    # The rows are moved up to make room for the channels below them.
-    # Build channel lists first, then shift geometry by re-placing: simpler to draw rows with
-    # gaps, so channels are computed now and rows are shifted by translating polygons.
+    # CHANNELS: one above each row with upward terminals, one below each row with downward ones.
+    # The rows were drawn abutting; once the channels are sized, each row's shapes move up by
+    # the height of the channels under it.
     channels = []
     for up, down, y0, y1 in placed:
         below, above = Channel(), Channel()
