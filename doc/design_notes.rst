@@ -30,6 +30,50 @@ Bias core
   pending until the rest of the specification is built, and the fix belongs in the stage, whose
   own coefficient must track process less.
 
+LSB drift over temperature
+--------------------------
+
+Every figure here is from ``signoff sim signoff/ulltick.toml drift --corner C --at vdd=V`` on the
+schematic, run from a copy of the named commit's tree under ``build/``. Each figure is the worst
+change of the LSB from its 27 C value over -20, 0, 27, 55 and 85 C, with the 27 C LSB after it.
+
+- **Required current.** ``tools/required_current.py`` runs the whole line (rail generator, 32
+  stages, dummies, 2 fF tap wires, dfxtp_1 D inputs) on a bench current and solves, at each
+  temperature, the current that gives the 27 C tap delay at 30 uA. ``doc/tables/required_current.csv``
+  gives the ln I coefficients about 27 C: -1107 and -302 ppm/K at tt (1.71, 1.89 V), -1638 and
+  -668 at ss, -439 and +220 at ff, with 1.8 to 8.3 ppm/K\ :sup:`2` of curvature. The spread of
+  1860 ppm/K comes as much from the supply as from the process, so no mix of two fixed
+  coefficients can follow it.
+- **Attempt 1, R2 to R4 mixes (commit 99a4557).** The design as it stood gives 2.69 % (290.6 ps),
+  2.65 % (263.0 ps), 2.73 % (333.3 ps), 1.49 % (292.7 ps), 2.22 % (255.7 ps) and 5.78 %
+  (238.8 ps) at tt, ss_cold and ff_hot, each at 1.71 and 1.89 V. These are higher than the CI
+  figures of 32881a1 because the resistor strings of 99a4557 moved the currents.
+- **Attempt 2, VDD tracking current (commit 0e83920).** A copy of I1 through an hvt PMOS diode at
+  the switch length and half its width gives VDD - |Vgs|. It sits below the common-mode range of
+  ota5t (0.6 to 1.0 V at ss, -20 C), so an lvt follower lifts it, and an identical follower lifts
+  the converter's feedback node. The new ``vtrk_converter`` (ota5t, lvt pass device, five units of
+  RT, Miller capacitor, PD parking) takes the place and the ports of the IPOS converter, and R4
+  grows from 9 to 11 units. ``tools/branch_tc.py`` measures the branch currents at the six
+  combinations and predicts the drift of each unit count from the required-current table; it
+  predicted 3.04 % worst for 11 and 5 units. Measured: 3.08 % (274.0 ps), 1.22 % (228.5 ps),
+  3.37 % (328.5 ps), 1.82 % (268.7 ps), 2.30 % (229.4 ps), 2.78 % (195.0 ps); at tt 1.8 V
+  247.9 ps and 2.08 %. The worst case falls from 5.78 to 3.37 %, but the LSB still falls too
+  fast with temperature at 1.71 V and rises at ff, 1.89 V: the tracking current's coefficient
+  moves with the supply the wrong way (+1810 ppm/K at 1.71 V, +1420 at 1.89 V at tt). Loop phase
+  margins (``loop``, the tracking loop on the P ports) 96.3, 102.8 and 90.1 degrees and 92.0,
+  103.7 and 77.8 for the VNEG loop at tt, ss_cold and ff_hot; wake at ss_cold 478.7 ns against
+  500 (``wake``); active current at tt 125.7 uA (``supply``). The VPOS branch of the reference
+  still runs for the ``bias_tc`` bench and could be removed.
+- **Attempt 3, lvt PMOS switches.** pfet_01v8_lvt is not binned below L = 0.35. At the hvt width
+  (1.68/0.35) the tap took about 460 ps at tt, 1.71 V and the edge did not reach T31 in the drift
+  window, so the switch is 0.84/0.35, the gate area of the hvt switch. With lvt switches the
+  stage's own delay loses most of its supply dependence (313 against 307 ps at tt), and its
+  coefficient spreads much less, but it turns strongly positive: on the present bias the LSB
+  rises 9.4, 10.5, 7.9, 9.2, 10.2 and 10.8 % over the range (``drift`` runs c2 on the present
+  bias core, schematic). Power-down with lvt switches turns the PMOS starving devices off (VBP to
+  VDD) and keeps the NMOS ones on, and a minimum NMOS on PD holds MID and the tap of each stage
+  low.
+
 Delay line and sampler
 ----------------------
 
