@@ -14,7 +14,7 @@ vtotal itotal ibias 0
 
 * CONVERTERS ONE AT A TIME
 * The cell's own reference and converters, each copy current into the line's VBN level
-xref vdd 0 pd pdb vgp vgn vpos vneg vcas bias_reference
+xref vdd 0 pd pdb vgp vgn vpos vneg vcas vtrk bias_reference
 xconv_p vdd 0 vpos vgn pdb vcas gate_p gate_p sum_p vpos_converter
 xconv_n vdd 0 vneg vgn pdb vcas gate_n gate_n sum_n vneg_converter
 vipos sum_p vbn_level 0

@@ -4,13 +4,17 @@
 xpd_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* REFERENCE, VPOS AND VNEG
-xref VDD VSS PD pdb vgp vgn vpos vneg vcas bias_reference
+* REFERENCE, VPOS, VNEG AND VTRK
+xref VDD VSS PD pdb vgp vgn vpos vneg vcas vtrk bias_reference
 
 * CONVERTERS
 * Each OTA output and pass gate are separate ports, joined by net name in the parent, so the
 * loop bench can open both loops on this cell, schematic or extracted.
-xconv_p VDD VSS vpos vgn pdb vcas OUT_P GATE_P ITOTAL vpos_converter
+* ITOTAL is INEG plus the VDD tracking current (VDD - |Vgs,hvt|) / RT. The tracking converter
+* takes the positive-TC place of IPOS and its ports (OUT_P, GATE_P): no fixed IPOS and INEG mix
+* holds the LSB at every process and supply, because the stage's own coefficient moves with the
+* switch threshold and the supply, and the tracking current moves the same way.
+xconv_t VDD VSS vtrk vgn pdb vcas OUT_P GATE_P ITOTAL vgp vtrk_converter
 xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 
 Cwvgn vgn VSS 10f $ wire estimate
@@ -18,7 +22,7 @@ Cwitotal ITOTAL VSS 20f $ wire estimate
 .ends bias_core
 
 
-.subckt bias_reference VDD VSS PD PDB VGP VGN VPOS VNEG VCAS
+.subckt bias_reference VDD VSS PD PDB VGP VGN VPOS VNEG VCAS VTRK
 
 * DELTA-VGS PAIR
 * Unit 16/0.5 runs at IC 0.3 with I1 = 4 uA at tt. The nine units share one n-well at VDD.
@@ -94,6 +98,16 @@ xr5_30 r5_29 r5_30 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr5_31 r5_30 r5_31 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr5_32 r5_31 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
+* VDD TRACKING BRANCH
+* A copy of I1 through an hvt PMOS diode at the switch length and half the switch width gives
+* VDD - |Vgs|, which follows the supply and the PMOS switch threshold as the stage delay does. An
+* lvt follower on a second I1 copy lifts it by one |Vgs| into the common-mode range of ota5t; the
+* converter lifts its own feedback node by an identical follower, so the two shifts cancel.
+xtrk_sink vtrk_low VGN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 copy, as the mirror diode
+xtrk_diode vtrk_low vtrk_low VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half a stage switch, so |Vgs| follows the switch threshold
+xtrk_source VTRK VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I1 copy, as the pair units
+xtrk_follow VSS vtrk_low VTRK VTRK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, own n-well; same device as the converter's feedback follower
+
 * CASCODE BIAS
 * The small lvt diode runs near IC 20 against IC 2 in the cascodes, which holds the copy drains
 * 0.3 to 0.4 V below VDD at every corner.
@@ -106,6 +120,7 @@ xpark_vgn VGN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 xpark_vcas VCAS PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_vneg VNEG PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpark_vmid vmid PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_vtrk VTRK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ the follower source, minimum strength
 
 Cwvgp VGP VSS 10f $ wire estimate
 .ends bias_reference
@@ -115,12 +130,18 @@ Cwvgp VGP VSS 10f $ wire estimate
 xota VDD VSS ipos REF OUT BIAS PDB ota5t
 
 * PASS DEVICE AND R2
-* Three units: the lvt stage needs about 38 uA of a positive-TC current, with INEG a small share
 * pfet_01v8 at L = 1 keeps the copy error from the unequal drain voltages near 1 %
 xpass ipos GATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xr2_1 ipos r2_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_3 r2_2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_4 r2_3 r2_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_5 r2_4 r2_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_6 r2_5 r2_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_7 r2_6 r2_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_8 r2_7 r2_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_9 r2_8 r2_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr2_10 r2_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 * Miller capacitor with a nulling resistor near 1/gm of the pass device
@@ -139,7 +160,6 @@ xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xota VDD VSS ineg REF OUT BIAS PDB ota5t
 
 * PASS DEVICE AND R4
-* 40 units leave INEG about a tenth of ITOTAL under the lvt stage
 * lvt, because OTA_N cannot pull its output below about 0.9 V at ss, -20 C
 xpass ineg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xr4_1 ineg r4_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -152,36 +172,7 @@ xr4_7 r4_6 r4_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_8 r4_7 r4_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_9 r4_8 r4_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_10 r4_9 r4_10 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_11 r4_10 r4_11 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_12 r4_11 r4_12 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_13 r4_12 r4_13 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_14 r4_13 r4_14 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_15 r4_14 r4_15 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_16 r4_15 r4_16 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_17 r4_16 r4_17 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_18 r4_17 r4_18 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_19 r4_18 r4_19 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_20 r4_19 r4_20 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_21 r4_20 r4_21 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_22 r4_21 r4_22 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_23 r4_22 r4_23 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_24 r4_23 r4_24 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_25 r4_24 r4_25 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_26 r4_25 r4_26 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_27 r4_26 r4_27 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_28 r4_27 r4_28 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_29 r4_28 r4_29 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_30 r4_29 r4_30 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_31 r4_30 r4_31 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_32 r4_31 r4_32 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_33 r4_32 r4_33 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_34 r4_33 r4_34 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_35 r4_34 r4_35 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_36 r4_35 r4_36 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_37 r4_36 r4_37 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_38 r4_37 r4_38 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_39 r4_38 r4_39 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr4_40 r4_39 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xr4_11 r4_10 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14
@@ -193,3 +184,31 @@ xcascode SUM VCAS cneg VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vneg_converter
+
+
+.subckt vtrk_converter VDD VSS REF BIAS PDB VCAS OUT GATE SUM VGP
+* REF is VDD - |Vgs| of the hvt diode, lifted by one lvt follower in bias_reference. The feedback
+* node is lifted by an identical follower, so the string carries (VDD - |Vgs|) / RT.
+xota VDD VSS fb REF OUT BIAS PDB ota5t
+xfb_source fb VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I1 copy, as xtrk_source
+xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtrk_follow, own n-well
+
+* PASS DEVICE AND RT
+* lvt as in the VNEG converter, since the string voltage is low and the pass device sees most of VDD
+xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_3 rt_2 rt_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_4 rt_3 rt_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_5 rt_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+
+* COMPENSATION
+xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xrz zero itrk VSS sky130_fd_pr__res_high_po_0p35 l=35
+
+* COPY
+xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends vtrk_converter
