@@ -73,6 +73,21 @@ change of the LSB from its 27 C value over -20, 0, 27, 55 and 85 C, with the 27 
   bias core, schematic). Power-down with lvt switches turns the PMOS starving devices off (VBP to
   VDD) and keeps the NMOS ones on, and a minimum NMOS on PD holds MID and the tap of each stage
   low.
+- **Attempt 3, lvt stage on an IPOS-heavy mix (commit 6e269fd).** The predicted mix for the lvt
+  stage was IPOS alone (3.3 % worst), so R2 went to 3 units and R4 to 40. Measured: 5.17 %
+  (257.8 ps), 4.51 % (229.9 ps), 4.07 % (293.5 ps), 4.06 % (259.1 ps), 5.91 % (229.4 ps), 4.56 %
+  (205.7 ps); at tt 1.8 V 241.4 ps and 4.87 %. The six curves lie within about 2 % of each other,
+  so the lvt stage does track process and supply, but all of them bend upward above 27 C by 4 to
+  6 % at 85 C, which IPOS cannot follow. The prediction used the branch currents at the drawn
+  R2 and a fixed delay exponent of 0.5, and missed by about 2 %. Power-down current at ff_hot
+  0.072 uA (``supply``, 194.1 uA active at ff_hot); mismatch 0.074 LSB worst over 20 seeds
+  (``mismatch --samples 20``). A bench outside signoff (launched step held, PD raised at 30 ns,
+  ff 85 C 1.89 V and ss -20 C 1.71 V) holds every tap and MID below 10 uV after PD, with 38 nA
+  from VDD for the line and flops at ff.
+- **Best by worst-case drift: attempt 2** (3.37 % at ss, 1.71 V, against 5.78 % for attempt 1 and
+  5.91 % for attempt 3). None meets 2 %. The lvt stage's common upward bend is the most promising
+  lead: a bias whose ln I bends upward with temperature as the stage does would take the six
+  lvt curves to within about 1 % of one another.
 
 Delay line and sampler
 ----------------------
