@@ -192,8 +192,9 @@ xfb_source fb VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.6
 xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xtrk_follow, own n-well
 
 * PASS DEVICE AND RT
-* lvt as in the VNEG converter, since the string voltage is low and the pass device sees most of VDD
-xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* lvt as in the VNEG converter, since the string voltage is low and the pass device sees most of VDD.
+* 8/1 keeps the slewed gate small, as in the VNEG converter.
+xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_3 rt_2 rt_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -201,11 +202,11 @@ xrt_4 rt_3 rt_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_5 rt_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
-xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz zero itrk VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=24 l=2 nf=6 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
