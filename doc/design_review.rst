@@ -98,3 +98,70 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - Code error is taken against ideal transitions at k times the endpoint-fit LSB, counted from
        zero interval at the START and STOP pins. The offset is not fitted.
      - row ``code_error``; tests of ``tdc.measure.code_error`` with offsets of +4 and -1.5 LSB
+   * - L1
+     - The stage's own temperature coefficient at constant current follows process and supply
+       (-706 ppm/K at ss_cold to +179 at ff_hot), so one fixed IPOS to INEG mix cannot hold the LSB
+       at all six process and supply combinations.
+     - serious
+     - Three mechanisms were tried and recorded in the design notes: R2 to R4 mixes, a
+       VDD-referenced tracking current with INEG (kept), and a stage with lvt PMOS switches. None
+       meets 2 % everywhere, so the row stays pending with its best figures.
+     - row ``lsb_drift`` at 1.71 and 1.89 V at every corner; ``tools/required_current.py``
+   * - L2
+     - The drift budget ignored the LSB's curvature (about 4.5 ppm/K\ :sup:`2` at tt).
+     - serious
+     - The required-current table fits linear and quadratic terms at the six combinations, and the
+       mixes were chosen on the worst case of the whole curve.
+     - ``doc/tables/required_current.csv``, row ``lsb_drift``
+   * - L3
+     - Standard-Vt PMOS switches have no headroom at ss, -20 C, 1.71 V.
+     - serious
+     - The kept stage uses hvt PMOS switches. The lvt-switch stage (attempt 3) met the headroom
+       but drifted further and was not kept.
+     - row ``lsb_drift`` at ss 1.71 V; design notes, attempt 3
+   * - L4
+     - A power-down scheme that only turns the starving devices off leaves taps floating after a
+       launched line.
+     - serious
+     - The kept stage drives its rails so every stage is an inverter in power-down, and the taps
+       follow the cleared launch flop low. The supply bench enters power-down from an idle and
+       from a launched line and reports the worse.
+     - row ``pd_current`` (``supply`` bench, both entries)
+   * - L5
+     - Wake-up was slew-limited, 450 ns at ss_cold before extraction.
+     - serious
+     - The pass and copy devices of both converters are 8/1 and their Miller capacitors
+       10 x 10 um, so the OTA slews about a third of the charge. No tail boost was needed.
+     - row ``wake_up`` on the extracted core; row ``wake_up`` of ``signoff/bias_core.toml``
+   * - L6
+     - The loop bench used the core's inner subcircuits, which the extracted netlist lacks.
+     - serious
+     - Each converter's OTA output and pass gate are separate ports of bias_core, joined by net
+       name in the parent. The loop bench opens them on the cell itself.
+     - rows ``pm_pos`` and ``pm_neg`` on the extracted core
+   * - L7
+     - CI did not fit 120 minutes on a 2-core machine (about 190 CPU minutes before this change).
+     - serious
+     - The sweep decks use KLU with device bypass, and the single-edge run a 1 ns TMAX. A 10-shot
+       sweep fell from 10.9 to 4.2 CPU minutes at tt with the same codes.
+     - CI time in the README's table of runs
+   * - L8
+     - A wake row on the bias core alone with a single diode load reads fast.
+     - minor
+     - The bias_core configuration loads the core with kit devices of the rails' gate area.
+     - row ``wake_up`` of ``signoff/bias_core.toml``
+   * - L9
+     - DNL and INL of the converter were not reported.
+     - minor
+     - Open. They belong in the datasheet, with the model's fine sweep.
+     - not covered yet (``datasheet`` in ``signoff/pending``)
+   * - L10
+     - The LSB's supply sensitivity was not reported.
+     - minor
+     - The README gives the LSB at both supply ends at each corner.
+     - row ``lsb_drift`` runs at 1.71 and 1.89 V
+   * - L11
+     - README and plan disagreed on kt1 and the power-down scheme.
+     - minor
+     - The README follows the kit figures and the design as built.
+     - reading of the README
