@@ -89,6 +89,13 @@ change of the LSB from its 27 C value over -20, 0, 27, 55 and 85 C, with the 27 
   lead: a bias whose ln I bends upward with temperature as the stage does would take the six
   lvt curves to within about 1 % of one another.
 
+- **Slew-limited wake-up at ss_cold.** After the resistor strings went in, ITOTAL settled 478 ns
+  after PD release at ss_cold on the schematic. The VNEG OTA slewed a 24/2 pass gate, its copy and
+  a 14 x 14 um Miller capacitor on a 3.4 uA tail, and the capacitor also sees the whole swing of
+  ineg. Pass and copy devices of 8/1 and a 10 x 10 um capacitor gave 248 ns (``signoff sim``
+  wake, schematic), and the same change in the tracking converter gives 317 ns on the extracted
+  core. The loops keep at least 70 degrees at every corner (``loop``, extracted).
+
 Delay line and sampler
 ----------------------
 
@@ -151,6 +158,11 @@ Bias core layout
   8 degrees and ipos 6. Devices now stay with their subcircuit instance, so the mirror and tail
   nets stay in one channel, and the reference rows sit under the resistor array and the
   converter rows over it. pm_pos is then 63.2 degrees at ff_hot.
+
+- **Latches at mid-rail from the operating point.** With gear integration the supply bench read
+  64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
+  near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
+  that clocks every tap flip-flop first.
 
 Conversion control
 ------------------
