@@ -123,18 +123,34 @@ and clock tree) are balanced so that the code 0 to 1 transition sits at one LSB.
 The specification describes a rising VPOS from the PMOS stack and a falling VNEG from a second
 stack. That holds in the 0.5 um, 5 V process of "Temperature Stable Time-to-Digital Converter"
 (Section II), but not in SKY130 at 1.71 to 1.89 V. The pfet_01v8_lvt bins of W ≥ 1 um and
-L ≥ 0.5 um have kt1 of -0.85 to -0.31 V in the kit's model cards, so the stack voltage falls with temperature wherever it
-fits under the supply. In the macro the stack is therefore the negative-TC branch, and the rising voltage is
-a copy of I1 on a res_high_po resistor (VPOS = I1·R5). The sizing script (`tools/size_bias.py`,
-from the gm/ID tables) puts VNEG at 1.167 V at tt, 1.450 V at ss, -20 C, 1.71 V and 0.868 V at
-ff, 85 C, 1.89 V. The ΔVgs reference, the PMOS stack, the two 5-transistor OTA
-converters on res_high_po and the cascode sum are kept. In the `bias_tc` runs at tt (schematic),
-IPOS moves +2333 ppm/K, INEG -2898 ppm/K and ITOTAL -629 ppm/K, and the stage delay at constant
-current -361 ppm/K. R2 and R4 are set for an IPOS share of about 0.43, which gives the flattest
-LSB at tt.
+L ≥ 0.5 um have kt1 of -0.85 to -0.31 V in the kit's model cards, so the stack voltage falls with
+temperature wherever it fits under the supply. The stack is therefore the negative-TC branch
+(INEG through R4).
 
-The ΔVgs step across R1 is 97.6 mV in the cell, not Vt·ln 8 (53.8 mV), because pfet_01v8 has a
-long subthreshold tail. R1 is sized on the simulated step (24.3 kOhm for I1 = 4 uA).
+The positive-TC branch is a VDD-referenced tracking current. A copy of I1 through a
+diode-connected pfet_01v8_hvt at the switch length gives VDD - |Vgs|, and its own 5-transistor
+OTA converter forces it, lifted by an lvt follower, across a res_high_po string RT. This current
+rises with temperature and with the supply, and its threshold term follows the stage's switches
+across process, which a copy of I1 on a resistor (the first design's VPOS) does not. The delta-Vgs
+reference, the PMOS stack, the 5-transistor OTA converters on res_high_po and the cascode sum are
+kept. The LSB drift row is still missed, as the results show. The three attempts are in the
+design notes.
+
+The delta-Vgs step across R1 is 97.6 mV in the cell, not Vt·ln 8 (53.8 mV), because pfet_01v8 has
+a long subthreshold tail. R1, R4 and RT are strings of one 7.8 um res_high_po unit, drawn in one
+interdigitated array.
+
+## Layout
+
+`make layout` runs `layout/bias_core.py`, a gdstk script that reads the bias core's netlist,
+places the delta-Vgs pair as a 3 x 3 common centroid with its unit in the centre and a ring of
+dummies, the resistor strings as one interdigitated array with end dummies, and the OTA pairs and
+mirrors interdigitated, each group in a guard ring. Every net has one track in the channel beside
+its row and one trunk at the left. Resistors and MIM capacitors come from Magic's kit generators.
+The core is 101 x 146 um. `signoff run signoff/bias_core.toml` passed DRC (KLayout and Magic),
+LVS (netgen) and its own wake row on the tree of commit 27f22b7.
+
+![Bias core layout](doc/bias_core_layout.png)
 
 ## Runs
 
