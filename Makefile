@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 
-.PHONY: all rtl test test-rtl check sim bias-tc tables layout layout-png
+.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png
 
 all: rtl
 
@@ -42,6 +42,9 @@ sim: rtl
 # BLOCK RUNS OUTSIDE CI
 bias-tc:
 	for corner in $(CORNERS); do signoff sim signoff/ulltick.toml bias_tc --corner $$corner; done
+
+crossings: rtl layout
+	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings
 
 tables:
 	python3 tools/gmid_tables.py
