@@ -156,25 +156,29 @@ LVS (netgen) and its own wake row on the tree of commit 27f22b7.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
-| sweep at tt, one thread | `signoff sim ... sweep --corner tt`, outside CI, commit 32881a1 | schematic | 48.9 CPU minutes, 73 shots |
-| sweep at ss_cold, one thread | `signoff sim ... sweep --corner ss_cold`, outside CI, commit 32881a1 | schematic | 52.1 CPU minutes, 73 shots |
-| sweep in CI | `.ci/run`, commit 32881a1 | schematic | 49.3 (tt), 50.9 (ss_cold), 50.0 (ff_hot) CPU minutes |
-| whole CI | `.ci/run` in a clean clone on 8 cores, commit 32881a1 | | 52 minutes, `SIGNOFF OPEN` |
-| bias core TC | `make bias-tc`, outside CI, before the rail generator change of commit 32881a1 | schematic | table below |
+| whole CI | `.ci/run` in a clean clone on 8 cores, commit 27f22b7 | extracted core | CI_RESULT |
+| 10-shot sweep before the solver options (`--thin 8`) | `signoff sim`, outside CI, commit 99a4557 with the VNEG converter change | schematic core | 10.9 (tt), 11.7 (ss_cold), 11.1 (ff_hot) CPU minutes |
+| 10-shot sweep with KLU, bypass and the probe TMAX | the same, with the sweep decks of f1e49ac | schematic core | 4.15, 4.39, 4.19 CPU minutes |
+| drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
+| crossings | `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
+| bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
+| start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit b27939c | extracted core | caught: wake_up fails at every corner |
 
-The two sweeps outside CI ran beside that CI run, so all five shared the 8 cores, and their CPU
-times are higher than on an idle machine. An earlier tt sweep on a lightly loaded machine took 37
-CPU minutes. The sweep bench allows 90 minutes a run.
+The solver options leave the codes of the 10-shot runs unchanged at tt and ss_cold. At ff_hot two
+shots changed code, because the probe's LSB moved by 0.01 ps and shifted every interval by up to
+0.5 ps, and both shots lay within that of a transition. The intervals of the earlier run, rerun
+with the new options, gave the same ten codes. The probe alone took 186 s at tt with the old
+settings and 53 s with the new.
 
-The `bias_tc` runs give the coefficients from -20 to 85 C, in ppm/K:
+The crossings run each block's shortest benches at the corners that the specification's ranges
+allow beyond the three of the lock. Every figure meets its row.
 
-| Figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| IPOS | +2333 | +2384 | +2274 |
-| INEG | -2898 | -2956 | -3094 |
-| ITOTAL | -629 | -847 | -557 |
-| Stage delay at a constant 30 uA | -361 | -706 | +179 |
-| IPOS share that would flatten the LSB | 0.49 | 0.42 | 0.61 |
+| Crossing | wake (ns) | pm_pos, pm_neg (deg) | start error (%) | pd current (uA) | active current (uA) |
+|---|---|---|---|---|---|
+| ss, -20 C, 1.71 V, res and cap low | 231.6 | 74.5, 86.3 | 2e-8 | 0.005 | 134.4 |
+| ff, 85 C, 1.71 V, res and cap low | 141.3 | 72.0, 72.3 | 4e-5 | 0.138 | 137.6 |
+| tt, res and cap high | 234.4 | 80.0, 83.0 | 5e-6 | 0.006 | 109.0 |
+| tt, res and cap low | 169.4 | 71.8, 74.4 | 7e-8 | 0.006 | 144.1 |
 
 ## Layout of the repository
 
