@@ -162,10 +162,10 @@ LVS (netgen) and its own wake row on the tree of commit 27f22b7.
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
 | crossings | `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
 | bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
-| start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit b27939c | extracted core | caught: wake_up fails at every corner |
+| start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law) | extracted core | caught: wake_up fails at every corner |
 
 The solver options leave the codes of the 10-shot runs unchanged at tt and ss_cold. At ff_hot two
-shots changed code, because the probe's LSB moved by 0.01 ps and shifted every interval by up to
+shots changed code, because the probe's LSB moved by about 0.02 ps and shifted every interval by up to
 0.5 ps, and both shots lay within that of a transition. The intervals of the earlier run, rerun
 with the new options, gave the same ten codes. The probe alone took 186 s at tt with the old
 settings and 53 s with the new.
