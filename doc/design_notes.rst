@@ -30,6 +30,13 @@ Bias core
   pending until the rest of the specification is built, and the fix belongs in the stage, whose
   own coefficient must track process less.
 
+- **Slew-limited wake-up at ss_cold.** After the resistor strings went in, ITOTAL settled 478 ns
+  after PD release at ss_cold on the schematic. The VNEG OTA slewed a 24/2 pass gate, its copy and
+  a 14 x 14 um Miller capacitor on a 3.4 uA tail, and the capacitor also sees the whole swing of
+  ineg. Pass and copy devices of 8/1 and a 10 x 10 um capacitor gave 248 ns (``signoff sim``
+  wake, schematic), and the same change in the tracking converter gives 317 ns on the extracted
+  core. The loops keep at least 70 degrees at every corner (``loop``, extracted).
+
 LSB drift over temperature
 --------------------------
 
@@ -89,12 +96,11 @@ change of the LSB from its 27 C value over -20, 0, 27, 55 and 85 C, with the 27 
   lead: a bias whose ln I bends upward with temperature as the stage does would take the six
   lvt curves to within about 1 % of one another.
 
-- **Slew-limited wake-up at ss_cold.** After the resistor strings went in, ITOTAL settled 478 ns
-  after PD release at ss_cold on the schematic. The VNEG OTA slewed a 24/2 pass gate, its copy and
-  a 14 x 14 um Miller capacitor on a 3.4 uA tail, and the capacitor also sees the whole swing of
-  ineg. Pass and copy devices of 8/1 and a 10 x 10 um capacitor gave 248 ns (``signoff sim``
-  wake, schematic), and the same change in the tracking converter gives 317 ns on the extracted
-  core. The loops keep at least 70 degrees at every corner (``loop``, extracted).
+- **Attempt 2 as kept, extracted.** With the tracking converter's pass device at 8/1 and the
+  10 x 10 um capacitor, on the extracted core (tree of 27f22b7, ``signoff sim`` drift at both
+  supply ends): 3.50 % (278.9 ps), 1.80 % (234.1 ps), 3.39 % (333.1 ps), 2.25 % (274.4 ps),
+  2.79 % (233.7 ps) and 2.33 % (199.8 ps) at tt, ss_cold and ff_hot, each at 1.71 and 1.89 V.
+  The row stays pending with these figures.
 
 Delay line and sampler
 ----------------------
@@ -159,11 +165,6 @@ Bias core layout
   nets stay in one channel, and the reference rows sit under the resistor array and the
   converter rows over it. pm_pos is then 63.2 degrees at ff_hot.
 
-- **Latches at mid-rail from the operating point.** With gear integration the supply bench read
-  64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
-  near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
-  that clocks every tap flip-flop first.
-
 Conversion control
 ------------------
 
@@ -193,6 +194,11 @@ Benches
   whole-macro run about 3.5 times slower than 100 ps. The repeated-shot deck uses 1 ns, which
   gave the same codes as 0.2 ns on a ten-shot run at tt in 30% less CPU time, because the
   line edges are resolved by the truncation-error control anyway.
+
+- **Latches at mid-rail from the operating point.** With gear integration the supply bench read
+  64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
+  near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
+  that clocks every tap flip-flop first.
 
 Kit against the plan
 --------------------
