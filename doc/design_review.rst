@@ -165,3 +165,42 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - minor
      - The README follows the kit figures and the design as built.
      - reading of the README
+
+The tracking bias law of attempt 2 had one more independent review, given the specification, the
+plan and the block-run figures. It ran after the law was built in, not before. Its findings are
+T1 to T3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - At tt the tracking branch's own coefficient falls with the supply while its share of
+       ITOTAL rises, so ITOTAL's coefficient is about -183 ppm/K at 1.71 V and -178 ppm/K at
+       1.89 V against a required -1107 and -302. The best RT to R4 ratio still leaves about 2.7 %
+       at tt alone.
+     - serious
+     - None within this law. The row stays pending with its six figures. A next attempt needs a
+       coefficient that rises about 4500 ppm/K per volt at tt, or a regulated line supply, and
+       less curvature.
+     - row ``lsb_drift`` at both supply ends
+   * - T2
+     - The follower lifts VTRK to about 1.2 V at ss_cold, outside the 0.6 to 1.0 V input range
+       stated for ota5t. The same OTA takes 1.45 V in the VNEG converter, so the stated range,
+       not the circuit, is wrong.
+     - minor
+     - Open. The OTA input ranges are to be restated from operating points at ss_cold, ff_hot
+       and ff 85 C 1.71 V.
+     - rows ``pm_pos``, ``wake_up`` and the crossings, which all meet
+   * - T3
+     - R1 of three 7.8 um units is about 27.9 kOhm, not the 24.3 kOhm that the wake and start-up
+       benches divide by, so their printed I1 reads about 15 % high.
+     - minor
+     - Open. The floors of a quarter of the design value still separate a dead core from a live
+       one (the start-up fault reads 1500 ns).
+     - row ``startup``, planted fault ``startup_removed``
