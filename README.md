@@ -78,11 +78,15 @@ Two commands cover the work:
 of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
 parts stand in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The
 other tools are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the
-sky130A PDK under `$PDK_ROOT`, and Python 3 with numpy, pytest and matplotlib.
+sky130A PDK under `$PDK_ROOT`, Magic, KLayout, and Python 3 with numpy, pytest, matplotlib and
+gdstk.
 
-Other targets: `make rtl` builds the control for d_cosim, `make bias-tc` runs the bias core's
-temperature bench at tt, ss_cold and ff_hot, and `make tables` rebuilds the gm/ID and stage delay
-tables in `doc/tables`.
+Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core into
+`build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make bias-tc` runs the bias
+core's temperature bench at tt, ss_cold and ff_hot, `make crossings` runs the short benches at the
+crossings of the specification's ranges, and `make tables` rebuilds the gm/ID and stage delay
+tables in `doc/tables`. `python3 tools/required_current.py` rebuilds the table of bias current
+needed for a constant tap delay.
 
 ## Ports
 
