@@ -25,43 +25,52 @@ wakes, settles and converts within 530 ns of PD falling.
 
 ## Results
 
-Every figure below is from the CI run of commit 32881a1 (`.ci/run` in a clean clone, 2026-12-24),
-simulated on the schematic with estimated wire loads. Nothing is extracted yet, and no figure
-comes from the model, which is not written yet.
+Every figure below is from the CI run of commit 27f22b7 (`.ci/run` in a clean clone,
+2026-12-24). The bias core is simulated extracted (C only, from `make layout`); the line and the
+sampler are simulated on their schematics with estimated wire loads. No figure comes from the
+model, which is not written yet.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (missing codes) | 0 | 0 | 0 | 0 | met |
-| code_error (LSB) | ≤ 1 | 0.50 | 0.55 | 0.37 | met |
+| code_error (LSB) | ≤ 1 | 0.50 | 0.50 | 0.50 | met |
 | monotonic (steps) | 0 | 0 | 0 | 0 | met |
-| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 254.9 | | | met |
-| lsb_drift (%) | ≤ 2 | 1.24 | 2.17 | 5.57 | **missed** at ss_cold and ff_hot, pending |
-| wake_up (ns) | ≤ 500 | 286 | 450 | 175 | met |
-| pd_current (uA) | ≤ 1 | | | 0.160 | met |
-| active_current (uA) | ≤ 200 | 113.4 | | | met |
+| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 255.0 | | | met |
+| lsb_drift (%), 1.71 V | ≤ 2 | 3.50 | 3.39 | 2.79 | **missed**, pending after three attempts |
+| lsb_drift (%), 1.89 V | ≤ 2 | 1.80 | 2.25 | 2.33 | **missed**, pending after three attempts |
+| wake_up (ns) | ≤ 500 | 196 | 317 | 134 | met |
+| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.180 | met |
+| active_current (uA) | ≤ 200 | 123.7 | | | met |
 | mismatch_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.064 | | | met |
-| pm_pos (degrees) | ≥ 60 | 69.2 | 74.8 | 63.8 | met |
-| pm_neg (degrees) | ≥ 60 | 95.1 | 105.0 | 83.6 | met |
-| startup (%) | ≤ 2 | 4e-6 | 2e-6 | 2e-5 | met |
+| pm_pos, tracking converter (degrees) | ≥ 60 | 76.4 | 84.8 | 71.0 | met |
+| pm_neg (degrees) | ≥ 60 | 79.2 | 90.5 | 72.1 | met |
+| startup (%) | ≤ 2 | 1e-7 | 2e-6 | 2e-5 | met |
 | rtl_cases (failed checks, the project's own row) | 0 | 0 | | | met |
-| lsb_drift_stretch (%) | ≤ 0.5 | 1.24 | 2.17 | 5.57 | missed (stretch) |
-| wake_up_stretch (ns) | ≤ 150 | 286 | 450 | 175 | missed (stretch) |
+| lsb_drift_stretch (%) | ≤ 0.5 | 3.50 | 3.39 | 2.79 | missed (stretch) |
+| wake_up_stretch (ns) | ≤ 150 | 196 | 317 | 134 | missed (stretch) |
 | model_agreement, logic_bench, logic_reset, flow rows | | | | | not built, pending |
 
-The endpoint-fit LSB is 321.4 ps at ss_cold and 230.3 ps at ff_hot. The specification binds the
-LSB at typical only. The LSB over temperature in the same run:
+The endpoint-fit LSB is 345.1 ps at ss_cold and 204.7 ps at ff_hot. The specification binds the
+LSB at typical only. The drift rows run the bias core into the line at five temperatures at each
+process corner and supply end. The LSB in the same CI run, in ps:
 
-| Corner | -20 C | 0 C | 27 C | 55 C | 85 C |
+| Corner, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|
-| tt | 256.1 | 254.2 | 253.0 | 253.4 | 256.1 |
-| ss_cold | 319.6 | 316.6 | 312.8 | 309.9 | 308.3 |
-| ff_hot | 217.0 | 216.3 | 217.7 | 222.1 | 229.8 |
+| tt, 1.71 V | 288.7 | 284.0 | 278.9 | 275.0 | 272.2 |
+| tt, 1.89 V | 238.3 | 236.0 | 234.1 | 233.3 | 233.7 |
+| ss, 1.71 V | 344.2 | 339.5 | 333.1 | 327.1 | 321.8 |
+| ss, 1.89 V | 280.6 | 277.6 | 274.4 | 272.1 | 270.6 |
+| ff, 1.71 V | 240.2 | 236.4 | 233.7 | 232.9 | 233.9 |
+| ff, 1.89 V | 202.1 | 200.3 | 199.8 | 201.3 | 204.4 |
 
-LSB drift misses its row at ss_cold and ff_hot. The stage's own delay coefficient at constant
-current moves from -706 ppm/K at ss_cold to +179 ppm/K at ff_hot, while the summed current's
-coefficient moves only from -847 to -557 ppm/K, so no single R2 to R4 mix flattens every corner.
-Three mixes were tried and are recorded in the design notes. The fix belongs in the delay
-stage.
+The LSB drift row is missed at five of the six combinations. The stage's own coefficient at
+constant current follows process and supply, and the current that holds the tap delay constant
+runs from -1638 ppm/K (ss, 1.71 V) to +220 ppm/K (ff, 1.89 V) (`doc/tables/required_current.csv`).
+Three mechanisms were tried: R2 to R4 mixes of the first core (worst 5.78 %), the VDD-referenced
+tracking current with INEG that the core now carries (worst 3.50 %), and a stage with lvt PMOS
+switches (worst 5.91 %). The design notes record each with its six figures, and the design review
+(T1) shows why the tracking law cannot reach 2 % at tt. The row stays in `signoff/pending`. The
+LSB falls by about 16 % from 1.71 to 1.89 V at tt.
 
 ![Code transfer at tt](doc/code_transfer_tt.png)
 
@@ -160,7 +169,8 @@ LVS (netgen) and its own wake row on the tree of commit 27f22b7.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
-| whole CI | `.ci/run` in a clean clone on 8 cores, commit 27f22b7 | extracted core | CI_RESULT |
+| whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 27f22b7 | extracted core | 29 minutes, 126.4 CPU minutes (7526 s user, 59 s system), `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick, exit 0 |
+| sweep in that CI run | the same | extracted core | 24.3 (tt), 26.7 (ss_cold), 24.4 (ff_hot) CPU minutes, 73 shots |
 | 10-shot sweep before the solver options (`--thin 8`) | `signoff sim`, outside CI, commit 99a4557 with the VNEG converter change | schematic core | 10.9 (tt), 11.7 (ss_cold), 11.1 (ff_hot) CPU minutes |
 | 10-shot sweep with KLU, bypass and the probe TMAX | the same, with the sweep decks of f1e49ac | schematic core | 4.15, 4.39, 4.19 CPU minutes |
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
