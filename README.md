@@ -174,9 +174,11 @@ LVS (netgen) and its own wake row on the tree of commit 27f22b7.
 | 10-shot sweep before the solver options (`--thin 8`) | `signoff sim`, outside CI, commit 99a4557 with the VNEG converter change | schematic core | 10.9 (tt), 11.7 (ss_cold), 11.1 (ff_hot) CPU minutes |
 | 10-shot sweep with KLU, bypass and the probe TMAX | the same, with the sweep decks of f1e49ac | schematic core | 4.15, 4.39, 4.19 CPU minutes |
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
-| crossings | `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
+| crossings | the command of `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
 | bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
-| start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law) | extracted core | caught: wake_up fails at every corner |
+| start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
+
+The crossing runs shared the machine with part of the whole CI run, whose CPU minutes count its own processes only.
 
 The solver options leave the codes of the 10-shot runs unchanged at tt and ss_cold. At ff_hot two
 shots changed code, because the probe's LSB moved by about 0.02 ps and shifted every interval by up to
