@@ -163,7 +163,8 @@ save i(vmeter) vdd xbias.xref.nr1
 tran 0.1n 1550n 0 0.5n
 
 * ITOTAL AND I1 FOR THE WAKE TIME
-* I1 is the drop across R1 at its nominal 24.3 kOhm. tdc.post finds the wake time, and holds
+* I1 is the drop across R1 divided by 24.3 kOhm, the single R1 of the first core. The string of
+* three units is about 15 % higher, so I1 reads high. tdc.post finds the wake time, and holds
 * the settled currents to a quarter of their design values (30 uA ITOTAL, 4 uA I1) first.
 let i1 = (v(vdd) - v(xbias.xref.nr1)) / 24.3e3
 wrdata wake.txt i(vmeter) i1

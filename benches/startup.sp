@@ -37,7 +37,8 @@ alter @vsupply[pwl] = ramp
 tran 0.2n 4u 0 1n
 
 * REFERENCE AT THE END
-* I1 from the drop across R1 at its nominal 24.3 kOhm. A core below a quarter of its design
+* I1 from the drop across R1 divided by 24.3 kOhm, the single R1 of the first core, so it reads
+* about 15 % high on the string of three units. A core below a quarter of its design
 * current (4 uA I1, 30 uA ITOTAL) at either point reports a 100 % error.
 let drop = v(vdd) - v(xbias.xref.nr1)
 meas tran r1_drop avg drop from=3.9u to=4u

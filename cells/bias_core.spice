@@ -173,7 +173,7 @@ xr4_10 r4_9 r4_10 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr4_11 r4_10 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
-xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, half the earlier 14 x 14, still 87 degrees at ff_hot
+xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, half the earlier 14 x 14; 72 degrees at ff_hot on the extracted core
 xrz zero ineg VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
