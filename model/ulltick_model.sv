@@ -46,11 +46,11 @@ module ulltick_model (
   end
 
   task automatic read_parameters(input string path);
-    int     file;
-    int     index;
-    int     count;
-    real    value;
-    string  name;
+    int           file;
+    int           index;
+    int           count;
+    real          value;
+    logic [255:0] name;             // Icarus reads %s into a vector, not a string
     file = $fopen(path, "r");
     if (file == 0) $fatal(1, "ulltick_model: cannot open %s", path);
     count = 0;
@@ -71,7 +71,7 @@ module ulltick_model (
                           else $fatal(1, "ulltick_model: stage_delay index %0d", index);
         "clock_delay":    if (index >= 0 && index < TAPS) clock_delay[index] = value;
                           else $fatal(1, "ulltick_model: clock_delay index %0d", index);
-        default:          $fatal(1, "ulltick_model: unknown parameter %s", name);
+        default:          $fatal(1, "ulltick_model: unknown parameter %0s", name);
       endcase
     end
     $fclose(file);

@@ -1,0 +1,170 @@
+import math
+import random
+
+import pytest
+
+from tdc import measure, model
+
+LSB = 250e-12
+
+
+# APERTURE
+
+def test_aperture_between_last_zero_and_first_one():
+    offsets = [n * 10e-12 for n in range(-5, 11)]
+    bits = [offset > 25e-12 for offset in offsets]
+    value, step = model.aperture(offsets, bits)
+    assert value == pytest.approx(25e-12)
+    assert step == pytest.approx(10e-12)
+
+
+def test_aperture_does_not_depend_on_flop_order():
+    offsets = [n * 10e-12 for n in range(-5, 11)]
+    pairs = [(offset, offset > -15e-12) for offset in offsets]
+    for order in (pairs, pairs[::-1]):
+        value, _ = model.aperture([p[0] for p in order], [p[1] for p in order])
+        assert value == pytest.approx(-15e-12)
+
+
+def test_aperture_with_late_data_reading_one_fails():
+    offsets = [n * 10e-12 for n in range(10)]
+    with pytest.raises(measure.MeasureError):
+        model.aperture(offsets, [offset < 45e-12 for offset in offsets])
+
+
+@pytest.mark.parametrize("offsets, bits", [
+    ([], []),
+    ([1e-12, 2e-12], [True]),
+    ([1e-12, math.nan], [False, True]),
+    ([1e-12, 2e-12, 3e-12], [True, True, True]),
+])
+def test_aperture_rejects_bad_input(offsets, bits):
+    with pytest.raises(measure.MeasureError):
+        model.aperture(offsets, bits)
+
+
+# LINE AND OFFSET
+
+def test_line_parameters_from_tap_times():
+    start = 600e-9
+    values = {"line_in": [start + 100e-12], "launched_at": [start + 80e-12]}
+    values |= {f"tap{k}": [start + 100e-12 + (k + 1) * LSB] for k in range(32)}
+    found = model.line_parameters(values, start)
+    assert found["entry_delay"] == pytest.approx(100e-12)
+    assert found["launch_delay"] == pytest.approx(80e-12)
+    assert found["stage_delay"] == pytest.approx([LSB] * 32)
+
+
+def test_line_parameters_need_every_tap():
+    values = {"line_in": [1e-10], "launched_at": [1e-10]} | {f"tap{k}": [(k + 1) * LSB] for k in range(31)}
+    with pytest.raises(measure.MeasureError):
+        model.line_parameters(values, 0.0)
+
+
+def test_offset_counts_start_path_against_stop_path():
+    parameters = {"entry_delay": 100e-12, "stage_delay": [LSB] * 32, "aperture": 50e-12, "clock_delay": [400e-12] * 32}
+    assert model.model_offset(parameters, LSB) == pytest.approx((100 + 250 + 50 - 400) / 250 - 1)
+    parameters["clock_delay"] = [300e-12] * 32
+    assert model.model_offset(parameters, LSB) == pytest.approx((100 + 250 + 50 - 300) / 250 - 1)
+
+
+# CURRENT
+
+def test_running_mean_removes_step_to_step_ringing():
+    times = [n * 100e-12 for n in range(400)]
+    values = [30e-6 + (1e-6 if n % 2 else -1e-6) for n in range(400)]
+    means = model.running_mean(times, values, 4e-9)
+    assert means[-1] == pytest.approx(30e-6, rel=2e-3)
+
+
+def test_running_mean_of_a_step_follows_its_window():
+    times = [n * 1e-9 for n in range(20)]
+    values = [0.0] * 10 + [1.0] * 10
+    means = model.running_mean(times, values, 3e-9)
+    assert means[9] == 0.0
+    assert means[10] == pytest.approx(0.25)
+    assert means[13] == pytest.approx(1.0)
+
+
+def test_running_mean_rejects_unpaired_input():
+    with pytest.raises(measure.MeasureError):
+        model.running_mean([0.0, 1.0], [1.0], 1.0)
+
+
+# COMPARISON
+
+def test_code_difference_is_the_largest_either_way():
+    assert model.code_difference([1, 2, 3, 9], [1, 4, 3, 8]) == 2
+    assert model.code_difference([1, 4, 3, 8], [1, 2, 3, 9]) == 2
+
+
+@pytest.mark.parametrize("left, right", [([1, None], [1, 2]), ([1, 2], [None, 2]), ([1, 2], [1]), ([], [])])
+def test_code_difference_fails_on_missing_codes(left, right):
+    with pytest.raises(measure.MeasureError):
+        model.code_difference(left, right)
+
+
+def test_model_lines_are_read_in_shot_order():
+    text = "shot 1 code 7 ovf 0\nshot 0 code 3 ovf 0\nshot 2 none\nitotal = 3e-05\n"
+    assert model.read_model_codes(text, 3) == [3, 7, None]
+
+
+@pytest.mark.parametrize("text", ["shot 0 code 3 ovf 0\n", "shot 0 code x ovf 0\nshot 1 none\n"])
+def test_model_lines_missing_or_garbled_fail(text):
+    with pytest.raises(measure.MeasureError):
+        model.read_model_codes(text, 2)
+
+
+# MODEL IN ICARUS
+
+def ideal(lsb, aperture=0.0, clock=0.0):
+    return {"itotal_settled": 30e-6, "wake_time": 200e-9, "launch_delay": 150e-12, "hit_delay": 150e-12,
+            "entry_delay": 0.0, "aperture": aperture, "stage_delay": [lsb] * 32, "clock_delay": [clock] * 32}
+
+
+def convert(tmp_path, parameters, intervals):
+    model.write_parameters(tmp_path / "parameters.txt", parameters)
+    shots = [(model.START_AT + n * 100e-9, interval) for n, interval in enumerate(intervals)]
+    return model.run_model(tmp_path, tmp_path / "parameters.txt", shots)
+
+
+def test_model_codes_follow_its_parameters(tmp_path):
+    lsb = 200e-12
+    intervals = [1.01e-9, 3.05e-9, 7.3e-9]
+    assert convert(tmp_path, ideal(lsb), intervals) == [5, 15, 31]
+
+
+def test_model_aperture_and_tree_shift_codes_the_right_way(tmp_path):
+    lsb = 200e-12
+    assert convert(tmp_path, ideal(lsb, aperture=100e-12), [1.05e-9]) == [4]
+    assert convert(tmp_path, ideal(lsb, clock=100e-12), [1.05e-9]) == [5]
+    assert convert(tmp_path, ideal(lsb, clock=300e-12), [1.05e-9]) == [6]
+
+
+def test_model_stop_before_start_reads_zero(tmp_path):
+    assert convert(tmp_path, ideal(LSB), [-300e-12]) == [0]
+
+
+def test_model_refuses_a_short_parameter_file(tmp_path):
+    (tmp_path / "parameters.txt").write_text("itotal_settled 0 3e-05\n")
+    with pytest.raises(model.deck.SimulationError):
+        model.run_model(tmp_path, tmp_path / "parameters.txt", [(model.START_AT, 1e-9)])
+
+
+# FINE SWEEP
+
+def test_fine_figures_of_an_ideal_and_a_wide_code():
+    intervals = [n * LSB / 16 for n in range(-32, 34 * 16)]
+    codes = [min(max(math.floor(x / LSB), 0), 31) for x in intervals]
+    figures = model.fine_figures(intervals, codes)
+    assert figures["fine_dnl_lsb"] < 0.1
+    assert figures["fine_lsb_ps"] == pytest.approx(250, rel=0.01)
+
+    widened = [min(max(math.floor(x / LSB - (0.5 if x > 10.2 * LSB else 0.0)), 0), 31) for x in intervals]
+    assert model.fine_figures(intervals, widened)["fine_dnl_lsb"] == pytest.approx(0.5, abs=0.1)
+
+
+def test_fine_figures_need_every_transition():
+    intervals = [n * LSB / 4 for n in range(40)]
+    with pytest.raises(measure.MeasureError):
+        model.fine_figures(intervals, [min(math.floor(x / LSB), 31) for x in intervals])
