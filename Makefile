@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 
-.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png
+.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png flow
 
 all: rtl
 
@@ -45,6 +45,9 @@ bias-tc:
 
 crossings: rtl layout
 	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings
+
+flow:
+	bash flow/run.sh
 
 tables:
 	python3 tools/gmid_tables.py
