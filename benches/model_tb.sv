@@ -81,14 +81,17 @@ module model_tb;
 
   // RESULTS
   // The code of a shot is the first DONE inside its period, read mid-way
-  // through the DONE cycle, as in the transistor run.
+  // through the DONE cycle, as in the transistor run. The window closes 10 ns
+  // early, so that the next shot's STOP may lead its START.
   initial begin
     #1;
     for (int n = 0; n < shots; n++) begin
       realtime begins;
       realtime ends;
       begins = start_at[n];
-      ends = begins + SHOT_PERIOD;
+      ends = begins + SHOT_PERIOD - 10_000.0;
+      if (begins + (interval[n] < 0 ? interval[n] : 0.0) < $realtime + 1_000.0)
+        $fatal(1, "model_tb: shot %0d starts before the last one ended", n);
       fork
         pulse_start(start_at[n]);
         pulse_stop(start_at[n] + interval[n]);
@@ -108,7 +111,7 @@ module model_tb;
           disable result;
         end
       join
-      #(ends - $realtime);
+      if (ends > $realtime) #(ends - $realtime);
     end
     $display("itotal = %g", model.itotal);
     $display("lsb_ps = %g", model.lsb_ps);

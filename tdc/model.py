@@ -17,6 +17,10 @@ STOP_AT = 5e-9
 COARSE_STEP = 50e-12            # D crossings 0 to 1.55 ns after STOP, coarse run
 FINE_MARGIN = 5e-12
 
+# ngspice forces trtol to 1 in the macro's own run, because of its XSPICE devices. The block
+# decks set it too, or their tap times step differently and land some 25 ps late.
+STEPPING = ".options trtol=1"
+
 
 # BLOCK DECKS
 
@@ -66,6 +70,7 @@ cwhit hit 0 5f
 {kit_cells(env, body)}
 {body}
 {sweep.SOLVER}
+{STEPPING}
 .control
 save v(xline.line_in) v(launched) {' '.join(f'v(t{k})' for k in range(TAPS))} i(vsense)
 tran 100p {START_AT + 20e-9:.6e} 0 {sweep.EDGE_TMAX:.1e}
@@ -108,6 +113,7 @@ cwhit hit 0 5f
 .include {env['netlist']}
 {kit_cells(env, body)}
 {body}
+{STEPPING}
 .control
 save v(hit) {' '.join(f'v(xsampler.clock3_{m})' for m in range(8))} {' '.join(f'v(q{k})' for k in range(TAPS))}
 tran 1p {end:.6e}

@@ -141,8 +141,8 @@ def test_model_aperture_and_tree_shift_codes_the_right_way(tmp_path):
     assert convert(tmp_path, ideal(lsb, clock=300e-12), [1.05e-9]) == [6]
 
 
-def test_model_stop_before_start_reads_zero(tmp_path):
-    assert convert(tmp_path, ideal(LSB), [-300e-12]) == [0]
+def test_model_stop_before_start_reads_zero_in_every_shot(tmp_path):
+    assert convert(tmp_path, ideal(LSB), [-300e-12, -300e-12, 1.01e-9, -100e-12]) == [0, 0, 4, 0]
 
 
 def test_model_refuses_a_short_parameter_file(tmp_path):
