@@ -107,6 +107,21 @@ def sweep_plan(lsb, offset, shot_step=0.5, low=-2.0, high=34.0):
     return [start + n * shot_step * lsb for n in range(count)]
 
 
+def transition_inl(found):
+    """INL of each located transition k in LSB, against the line through the first and last located transitions."""
+    lsb = endpoint_lsb(found)
+    located = sorted(k for k, time in found.items() if time is not None)
+    first = located[0]
+    return {k: (found[k] - found[first]) / lsb - (k - first) for k in located}
+
+
+def code_dnl(found):
+    """DNL of each code k whose transitions k and k + 1 were both located, in LSB of the endpoint fit."""
+    lsb = endpoint_lsb(found)
+    return {k: (found[k + 1] - found[k]) / lsb - 1
+            for k in sorted(found) if found[k] is not None and found.get(k + 1) is not None}
+
+
 # LINE
 
 def tap_delays(tap_times):
@@ -166,6 +181,66 @@ def wake_time(times, current, release, floor, tolerance=0.01):
         if time >= release and abs(value - settled) > tolerance * abs(settled):
             last_out = time
     return last_out - release
+
+
+# NOISE
+
+def band_rms(frequencies, density, low, high):
+    """RMS over low to high of a noise density given per root hertz, taking its square as a power law between points."""
+    frequencies = _finite(frequencies, "frequencies")
+    density = _finite(density, "noise density")
+    if len(frequencies) != len(density) or len(frequencies) < 2:
+        raise MeasureError("frequencies and density must pair up, two points or more")
+    if min(frequencies) <= 0 or any(later <= earlier for earlier, later in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must be positive and rise strictly")
+    if min(density) < 0:
+        raise MeasureError("noise density is negative")
+    if not frequencies[0] <= low < high <= frequencies[-1]:
+        raise MeasureError(f"band {low:g} to {high:g} Hz is empty or outside the sweep")
+    power = [value * value for value in density]
+
+    def at(frequency):
+        for n in range(len(frequencies) - 1):
+            if frequencies[n] <= frequency <= frequencies[n + 1]:
+                return _power_law(frequencies[n], power[n], frequencies[n + 1], power[n + 1], frequency)
+        raise MeasureError(f"{frequency:g} Hz is outside the sweep")
+
+    points = [(low, at(low))]
+    points += [(frequency, value) for frequency, value in zip(frequencies, power) if low < frequency < high]
+    points.append((high, at(high)))
+    total = 0.0
+    for (f1, p1), (f2, p2) in zip(points, points[1:]):
+        total += _power_law_area(f1, p1, f2, p2)
+    return math.sqrt(total)
+
+
+def _power_law(f1, p1, f2, p2, frequency):
+    if p1 <= 0 or p2 <= 0:
+        return p1 + (p2 - p1) * (frequency - f1) / (f2 - f1)
+    slope = math.log(p2 / p1) / math.log(f2 / f1)
+    return p1 * (frequency / f1) ** slope
+
+
+def _power_law_area(f1, p1, f2, p2):
+    if p1 <= 0 or p2 <= 0:
+        return 0.5 * (p1 + p2) * (f2 - f1)
+    slope = math.log(p2 / p1) / math.log(f2 / f1)
+    if abs(slope + 1) < 1e-9:
+        return p1 * f1 * math.log(f2 / f1)
+    return p1 * f1 / (slope + 1) * ((f2 / f1) ** (slope + 1) - 1)
+
+
+def line_jitter(stages, stage_jitter, lsb, relative_current_noise):
+    """Jitter after a number of stages: each stage's own part adds in power, the bias part moves every stage at once.
+
+    Returns (total, own part, bias part). The bias part takes the tap delay as inversely proportional to the current.
+    """
+    stage_jitter, lsb, relative_current_noise = _finite([stage_jitter, lsb, relative_current_noise], "jitter inputs")
+    if stages < 1 or min(stage_jitter, lsb, relative_current_noise) < 0:
+        raise MeasureError("jitter needs one stage or more and no negative input")
+    own = math.sqrt(stages) * stage_jitter
+    bias = stages * lsb * relative_current_noise
+    return math.hypot(own, bias), own, bias
 
 
 # LOGS

@@ -1,4 +1,5 @@
 import argparse
+import math
 import os
 import sys
 from pathlib import Path
@@ -53,7 +54,55 @@ def wake_table(path):
     return list(zip(*[[float(word) for word in row] for row in rows]))
 
 
-FIGURES = {"dnl": dnl, "drift": drift, "wake": wake}
+BOLTZMANN = 1.380649e-23
+LINE_STAGES = measure.FULL_SCALE + 1
+
+
+def jitter(args):
+    """Single-shot jitter from the .noise spectra of one held stage and of ITOTAL, at the run's corner.
+
+    The stage's output noise counts from 1/(2 pi t_d) up, because below that the held stage shows its DC gain, which
+    a switching stage never builds up within one edge. ITOTAL's noise counts up to 1/(2 T), the noise bandwidth of
+    the full-scale conversion time T, because faster noise averages out along the line.
+    """
+    values = log_values()
+    folder = run_folder()
+    kelvin = float(os.environ["SIGNOFF_TEMP"]) + 273.15
+    resistor_noise = math.sqrt(4 * BOLTZMANN * kelvin * measure.need(values, "unit_ohm"))
+    poly_ratio = measure.need(values, "unit_noise") / resistor_noise
+    if not 0.8 <= poly_ratio <= 1.25:
+        raise measure.MeasureError(f"poly resistor noise is {poly_ratio:.3g} of 4kTR, so .noise is not to be trusted")
+
+    delay = measure.need(values, "stage_delay_s")
+    slew = measure.need(values, "slew_v_per_s")
+    current = measure.need(values, "itotal_a")
+    if min(delay, slew, current) <= 0:
+        raise measure.MeasureError("stage delay, slew and ITOTAL must be positive")
+
+    frequencies, density = noise_table(folder / "stage_noise.txt")
+    stage_noise = measure.band_rms(frequencies, density, 1 / (2 * math.pi * delay), frequencies[-1])
+    stage_jitter = stage_noise / slew
+
+    frequencies, density = noise_table(folder / "itotal_noise.txt")
+    bias_high = 1 / (2 * LINE_STAGES * delay)
+    relative = measure.band_rms(frequencies, density, frequencies[0], bias_high) / current
+
+    total, own, bias = measure.line_jitter(LINE_STAGES, stage_jitter, delay, relative)
+    return {"jitter_stage_fs": stage_jitter * 1e15, "jitter_fullscale_ps": total * 1e12,
+            "jitter_stages_ps": own * 1e12, "jitter_bias_ps": bias * 1e12,
+            "stage_noise_mv": stage_noise * 1e3, "itotal_noise_ppm": relative * 1e6,
+            "stage_delay_ps": delay * 1e12, "bias_band_mhz": bias_high * 1e-6, "poly_noise_ratio": poly_ratio}
+
+
+def noise_table(path):
+    rows = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    if not rows or any(len(row) != 2 for row in rows):
+        raise measure.MeasureError(f"{path} is not a table of frequency and noise density")
+    frequencies, density = zip(*[[float(word) for word in row] for row in rows])
+    return list(frequencies), list(density)
+
+
+FIGURES = {"dnl": dnl, "drift": drift, "jitter": jitter, "wake": wake}
 
 
 def main(argv=None):

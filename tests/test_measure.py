@@ -104,6 +104,56 @@ def test_sweep_plan_reaches_both_ends():
         assert plan[1] - plan[0] == pytest.approx(0.5 * LSB)
 
 
+# LINEARITY
+
+def located(lsb=LSB, offset=0.0, moved=None, lost=()):
+    found = {k: (k + offset) * lsb for k in range(1, 32)}
+    for k, shift in (moved or {}).items():
+        found[k] += shift * lsb
+    for k in lost:
+        found[k] = None
+    return found
+
+
+@pytest.mark.parametrize("lsb", [LSB, 2 * LSB])
+def test_ideal_line_with_offset_has_no_inl_or_dnl(lsb):
+    found = located(lsb, offset=0.7)
+    assert max(abs(value) for value in measure.transition_inl(found).values()) < 1e-9
+    assert max(abs(value) for value in measure.code_dnl(found).values()) < 1e-9
+    assert len(measure.code_dnl(found)) == 30
+
+
+@pytest.mark.parametrize("shift", [0.25, -0.4])
+def test_one_moved_transition(shift):
+    found = located(moved={10: shift})
+    inl = measure.transition_inl(found)
+    dnl = measure.code_dnl(found)
+    assert inl[10] == pytest.approx(shift)
+    assert inl[9] == pytest.approx(0, abs=1e-9) and inl[11] == pytest.approx(0, abs=1e-9)
+    assert dnl[9] == pytest.approx(shift)
+    assert dnl[10] == pytest.approx(-shift)
+
+
+def test_endpoints_set_the_line():
+    inl = measure.transition_inl(located(moved={31: 0.6}))
+    assert inl[1] == pytest.approx(0, abs=1e-9) and inl[31] == pytest.approx(0, abs=1e-9)
+    assert inl[16] == pytest.approx(-0.3, abs=0.01)
+
+
+def test_lost_transition_is_left_out():
+    found = located(lost=(12,))
+    assert 12 not in measure.transition_inl(found)
+    assert set(measure.code_dnl(found)) == set(range(1, 31)) - {11, 12}
+
+
+def test_linearity_needs_two_transitions():
+    found = located(lost=range(2, 32))
+    with pytest.raises(measure.MeasureError):
+        measure.transition_inl(found)
+    with pytest.raises(measure.MeasureError):
+        measure.code_dnl(found)
+
+
 # LINE
 
 def taps(delays, start=1e-9):
@@ -186,6 +236,55 @@ def test_garbled_wake_fails(case):
         current[5] = float("nan")
     with pytest.raises(measure.MeasureError):
         measure.wake_time(times, current, release, 7.5e-6)
+
+
+# NOISE
+
+SWEEP = [10 ** (3 + n / 20) for n in range(161)]
+
+
+def test_white_noise_band():
+    density = [2e-9] * len(SWEEP)
+    assert measure.band_rms(SWEEP, density, 1e6, 1e8) == pytest.approx(2e-9 * math.sqrt(1e8 - 1e6), rel=1e-9)
+
+
+def test_flicker_noise_band_off_the_grid():
+    density = [1 / math.sqrt(f) for f in SWEEP]
+    assert measure.band_rms(SWEEP, density, 3.3e5, 7.7e8) == pytest.approx(math.sqrt(math.log(7.7e8 / 3.3e5)), rel=1e-6)
+
+
+def test_integrator_noise_band():
+    density = [1e3 / f for f in SWEEP]
+    expected = 1e3 * math.sqrt(1 / 6.5e8 - 1 / 1e11)
+    assert measure.band_rms(SWEEP, density, 6.5e8, 1e11) == pytest.approx(expected, rel=1e-6)
+
+
+@pytest.mark.parametrize("case", ["swapped", "outside", "falling", "negative", "nan", "short"])
+def test_garbled_noise_fails(case):
+    frequencies, density, low, high = list(SWEEP), [1e-9] * len(SWEEP), 1e6, 1e8
+    if case == "swapped":
+        low, high = high, low
+    elif case == "outside":
+        high = 1e12
+    elif case == "falling":
+        frequencies = frequencies[::-1]
+    elif case == "negative":
+        density[40] = -1e-9
+    elif case == "nan":
+        density[40] = float("nan")
+    else:
+        density = density[:-1]
+    with pytest.raises(measure.MeasureError):
+        measure.band_rms(frequencies, density, low, high)
+
+
+def test_line_jitter_parts():
+    total, own, bias = measure.line_jitter(32, 100e-15, LSB, 1e-3)
+    assert own == pytest.approx(math.sqrt(32) * 100e-15)
+    assert bias == pytest.approx(8e-12)
+    assert total == pytest.approx(math.hypot(own, bias))
+    with pytest.raises(measure.MeasureError):
+        measure.line_jitter(32, -100e-15, LSB, 1e-3)
 
 
 # LOGS

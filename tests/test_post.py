@@ -104,3 +104,41 @@ def test_wake_with_a_garbled_table(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert post.main(WAKE) == 1
     assert post.main(["wake"]) == 1
+
+
+def jitter_run(tmp_path, monkeypatch, unit_noise=1.2023e-8, stage_rows=None):
+    sweep = [10 ** (3 + n / 20) for n in range(161)]
+    log = (f"itotal_a = 3e-05\nunit_ohm = 8724\nstage_delay_s = 2.5e-10\nslew_v_per_s = 6e+09\n"
+           f"unit_noise = {unit_noise}\n")
+    (tmp_path / "run.log").write_text(log)
+    (tmp_path / "stage_noise.txt").write_text(stage_rows or "".join(f" {f:.10e}  1e-08 \n" for f in sweep))
+    (tmp_path / "itotal_noise.txt").write_text("".join(f" {f:.10e}  4e-12 \n" for f in sweep))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    return post.main(["jitter"])
+
+
+def test_jitter_of_flat_spectra(tmp_path, monkeypatch, capsys):
+    import math
+    assert jitter_run(tmp_path, monkeypatch) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    stage = 1e-8 * math.sqrt(1e11 - 1 / (2 * math.pi * 2.5e-10)) / 6e9
+    bias = 32 * 2.5e-10 * 4e-12 * math.sqrt(1 / (64 * 2.5e-10) - 1e3) / 3e-5
+    assert float(printed["jitter_stage_fs"]) == pytest.approx(stage * 1e15, rel=1e-4)
+    assert float(printed["jitter_bias_ps"]) == pytest.approx(bias * 1e12, rel=1e-4)
+    assert float(printed["jitter_fullscale_ps"]) == pytest.approx(math.hypot(math.sqrt(32) * stage, bias) * 1e12, rel=1e-4)
+    assert float(printed["poly_noise_ratio"]) == pytest.approx(1, abs=0.01)
+
+
+def test_jitter_with_silent_resistors(tmp_path, monkeypatch):
+    assert jitter_run(tmp_path, monkeypatch, unit_noise=0) == 1
+
+
+def test_jitter_with_a_garbled_spectrum(tmp_path, monkeypatch):
+    assert jitter_run(tmp_path, monkeypatch, stage_rows="1e3 1e-8 1e3\n") == 1
+
+
+def test_jitter_without_its_spectra(tmp_path, monkeypatch):
+    jitter_run(tmp_path, monkeypatch)
+    (tmp_path / "itotal_noise.txt").unlink()
+    assert post.main(["jitter"]) == 1
