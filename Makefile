@@ -2,8 +2,10 @@ RTL := rtl/tdc_ctrl_cosim.sv rtl/tdc_ctrl.sv
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
+RUN ?= build/signoff
+LABEL ?= run in $(RUN)
 
-.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png
+.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png datasheet-plots
 
 all: rtl
 
@@ -49,3 +51,7 @@ crossings: rtl layout
 tables:
 	python3 tools/gmid_tables.py
 	python3 tools/stage_table.py
+
+# DATASHEET PLOTS
+datasheet-plots:
+	python3 tools/datasheet_plots.py $(RUN) --label "$(LABEL)"
