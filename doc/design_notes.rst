@@ -184,6 +184,41 @@ Conversion control
   unknown outputs after three reset cycles. Under d_cosim every input starts at 0, so reset and
   PD arrive as real edges.
 
+Model
+-----
+
+The model bench takes its parameters from three short block runs at each corner: one START edge
+through the extracted bias core and the line (with the sampler as load), and two STOP edges
+through the sampler alone, whose tap inputs are ramps at set times around each flop's clock. The
+first STOP run places the flops' aperture within 50 ps, the second within about 2 ps.
+
+- **Block decks stepped unlike the macro.** The first line run put tap 0 28 ps late and the LSB
+  1.3 ps long against the macro's own single-edge probe at tt (835.9 ps against 808.0 ps from
+  the START source to tap 0). ngspice forces trtol to 1 when XSPICE devices are present, which
+  the macro has and the block decks had not. The block decks now set trtol=1, and tap 0 then
+  lands 1.3 ps and tap 31 21 ps from the probe's.
+- **Ammeter ringing.** Under trapezoidal integration the line run's ITOTAL rings from step to step
+  by about 1 uA until ARM rises, which put the 1 % wake time at 510 ns at tt. The wake bench uses
+  gear for that reason, but the tap times need the sweep's own integration, so the model bench
+  averages ITOTAL over 4 ns before it finds the wake time. It then reads 204 ns at tt against
+  the wake bench's 196 ns.
+- **Parameter names in Icarus.** ``$fscanf`` with ``%s`` into a ``string`` leaves it empty in Icarus 13,
+  so every name compared false, vvp printed an error and ran on, and the model converted with
+  its ideal defaults. The names are read into a vector, and the bench fails on any error line
+  from vvp.
+- **STOP ahead of START.** The first model testbench forked each shot at its START time, so a STOP
+  that led START was scheduled in the past and never came, and the shot read as a timeout. Each
+  shot now starts 10 ns early, and its result window closes 10 ns before the next shot.
+
+Conversion control flow
+-----------------------
+
+- **Popcount through the kit's full adders.** With the stock synthesis settings the ones count
+  was mapped onto sky130_fd_sc_hd full adders, and the path from the held taps to CODE missed
+  setup by about 3.2 ns at the slow corner, which repair_timing could not recover. The flow
+  clears ADDER_MAP_FILE, so ABC builds the count from gates, and aims ABC at 4 ns because it maps
+  with the typical Liberty.
+
 Benches
 -------
 

@@ -336,15 +336,13 @@ def main(argv=None):
 def fine_figures(intervals, codes):
     """DNL and INL of the model's fine sweep, endpoint fit, in LSB."""
     found = measure.transitions(intervals, codes)
-    located = {k: time for k, time in found.items() if time is not None}
+    located = [k for k, time in found.items() if time is not None]
     if len(located) != measure.FULL_SCALE:
         raise measure.MeasureError(f"{len(located)} of {measure.FULL_SCALE} transitions located")
-    lsb = measure.endpoint_lsb(found)
-    first = located[1]
-    inl = [(located[k] - first) / lsb - (k - 1) for k in range(1, measure.FULL_SCALE + 1)]
-    dnl = [(located[k + 1] - located[k]) / lsb - 1 for k in range(1, measure.FULL_SCALE)]
+    dnl = measure.code_dnl(found).values()
+    inl = measure.transition_inl(found).values()
     return {"fine_dnl_lsb": max(abs(value) for value in dnl), "fine_inl_lsb": max(abs(value) for value in inl),
-            "fine_lsb_ps": lsb * 1e12}
+            "fine_lsb_ps": measure.endpoint_lsb(found) * 1e12}
 
 
 if __name__ == "__main__":

@@ -6,12 +6,12 @@ from pathlib import Path
 from tdc import measure
 
 
-def read(path):
+def read(path, column="code"):
     intervals, codes = [], []
     with open(path, newline="") as stream:
         for row in csv.DictReader(stream):
             intervals.append(float(row["interval_ps"]) * 1e-12)
-            codes.append(int(row["code"]) if row["code"] != "" else None)
+            codes.append(int(row[column]) if row[column] != "" else None)
     return intervals, codes
 
 

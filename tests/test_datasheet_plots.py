@@ -57,3 +57,27 @@ def test_a_missing_input_fails(tmp_path, lost):
 
 def test_a_missing_run_fails(tmp_path):
     assert plots.main([str(tmp_path / "nothing"), "--label", "test run", "--out", str(tmp_path / "plots")]) == 1
+
+
+def model_fine(root):
+    for corner in plots.CORNERS:
+        folder = root / "fine" / "spec" / "model_fine" / corner
+        folder.mkdir(parents=True)
+        rows = [f"{(n - 32) * 250 / 16:.3f},{min(max((n - 32) // 16, 0), 31)}" for n in range(36 * 16)]
+        (folder / "model_codes.csv").write_text("interval_ps,model\n" + "\n".join(rows) + "\n")
+    return root / "fine"
+
+
+def test_model_fine_plot_is_written(tmp_path):
+    build(tmp_path)
+    fine = model_fine(tmp_path)
+    out = tmp_path / "plots"
+    assert plots.main([str(tmp_path), "--label", "test run", "--out", str(out), "--model-fine", str(fine)]) == 0
+    assert 0 < (out / "dnl_inl_model.png").stat().st_size < 100_000
+
+
+def test_model_fine_without_its_table_fails(tmp_path):
+    build(tmp_path)
+    fine = model_fine(tmp_path)
+    (fine / "spec" / "model_fine" / "tt" / "model_codes.csv").unlink()
+    assert plots.main([str(tmp_path), "--label", "test run", "--out", str(tmp_path / "plots"), "--model-fine", str(fine)]) == 1

@@ -117,13 +117,11 @@ def code_transfer(spec, label, output):
 
 # DNL AND INL
 
-def dnl_inl_sweep(spec, label, output):
+def plot_dnl_inl(tables, title, output, span):
+    """DNL and INL against k for each corner's (intervals, codes), with the step's resolution shaded."""
     figure, (top, bottom) = new_figure(2)
-    kinds = set()
     step = 0.0
-    for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
-        bench_run, intervals, codes = sweep_run(spec, corner)
-        kinds.add(bias_core_netlist(bench_run))
+    for offset, (corner, (intervals, codes)) in zip((-0.2, 0.0, 0.2), tables.items()):
         found = measure.transitions(intervals, codes)
         dnl = measure.code_dnl(found)
         inl = measure.transition_inl(found)
@@ -138,10 +136,26 @@ def dnl_inl_sweep(spec, label, output):
     bottom.set_xlabel("k", fontsize=8)
     top.legend(fontsize=7, ncol=4)
     for axes in (top, bottom):
-        axes.set_ylim(-1, 1)
+        axes.set_ylim(-span, span)
         tidy(axes)
-    finish(figure, f"Sweep DNL and INL, endpoint fit, {step:.2g} LSB shot step, {label}, {' and '.join(sorted(kinds))}",
-           output)
+    finish(figure, title.format(step=f"{step:.2g}"), output)
+
+
+def dnl_inl_sweep(spec, label, output):
+    kinds, tables = set(), {}
+    for corner in CORNERS:
+        bench_run, intervals, codes = sweep_run(spec, corner)
+        kinds.add(bias_core_netlist(bench_run))
+        tables[corner] = (intervals, codes)
+    plot_dnl_inl(tables, f"Sweep DNL and INL, endpoint fit, {{step}} LSB shot step, {label}, {' and '.join(sorted(kinds))}",
+                 output, 1.0)
+
+
+def dnl_inl_model(folder, label, output):
+    """DNL and INL of the model's fine sweep, from the model_fine bench's code table at each corner."""
+    tables = {corner: transfer.read(Path(folder) / "spec" / "model_fine" / corner / "model_codes.csv", "model")
+              for corner in CORNERS}
+    plot_dnl_inl(tables, f"Model DNL and INL, endpoint fit, {{step}} LSB step, {label}", output, 0.5)
 
 
 # WAKE-UP
@@ -186,6 +200,8 @@ def main(argv=None):
     parser.add_argument("run", help="signoff build folder of a whole run (holds ulltick/spec)")
     parser.add_argument("--label", required=True, help="the run as the titles name it, e.g. 'CI run of 27f22b7'")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "plots"))
+    parser.add_argument("--model-fine", help="signoff output folder of the model_fine bench (make model-fine)")
+    parser.add_argument("--model-label", help="that run as the title names it")
     args = parser.parse_args(argv)
     out = Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
@@ -193,6 +209,8 @@ def main(argv=None):
         spec = spec_folder(args.run)
         for name, plot in PLOTS.items():
             plot(spec, args.label, out / f"{name}.png")
+        if args.model_fine:
+            dnl_inl_model(args.model_fine, args.model_label or args.label, out / "dnl_inl_model.png")
     except (measure.MeasureError, OSError, KeyError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
