@@ -60,4 +60,5 @@ tables:
 
 # DATASHEET PLOTS
 datasheet-plots:
-	python3 tools/datasheet_plots.py $(RUN) --label "$(LABEL)"
+	python3 tools/datasheet_plots.py $(RUN) --label "$(LABEL)" \
+		$(if $(MODEL_FINE),--model-fine $(MODEL_FINE) --model-label "$(MODEL_LABEL)")

@@ -64,7 +64,7 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - minor
      - The count runs while the synchronised PD is low and clears while PD is high or in reset.
      - RTL testbench cases (reset with PD low, PD during a conversion, READY latency), row
-       ``rtl_cases``
+       ``rtl_cases``; the same sequences around the model, row ``logic_bench``
    * - R8
      - The drift budget spread 2% over the whole span.
      - minor
@@ -81,7 +81,8 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - serious
      - After hit is seen, one more CLK cycle is allowed for launched. Without it the control
        clears and re-arms with no DONE.
-     - RTL testbench case for STOP without START, row ``rtl_cases``
+     - RTL testbench case for STOP without START, row ``rtl_cases``; the same case around the
+       model, row ``logic_bench``
    * - C2
      - PD raised and CLK then gated leaves the PD synchroniser unset, so READY stays high through
        power-down and a START 20 ns after PD release is converted on a dead bias. A PD pulse
@@ -90,7 +91,7 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - PD high asynchronously sets the PD synchroniser and clears ARM, READY and the wake count.
        They are released synchronously.
      - RTL testbench cases for PD with CLK stopped and a PD pulse shorter than one cycle, row
-       ``rtl_cases``
+       ``rtl_cases``; the same cases around the model, row ``logic_bench``
    * - C3
      - A START-to-STOP path offset of several LSB passed every row, because the sweep centred on
        the offset and the endpoint fit removed it again.

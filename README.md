@@ -84,18 +84,21 @@ Two commands cover the work:
 - `make check` runs the tests, then `signoff run` on every configuration in `signoff/`.
 
 `signoff` is a tool the project needs; it is installed on the project's machines and is not part
-of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows or
-parts stand in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The
-other tools are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the
-sky130A PDK under `$PDK_ROOT`, Magic, KLayout, and Python 3 with numpy, pytest, matplotlib and
-gdstk.
+of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
+in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The other tools
+are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the sky130A PDK
+under `$PDK_ROOT`, Magic, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
+`$FLOW_HOME`, and Python 3 with numpy, pytest, matplotlib and gdstk.
 
 Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core into
-`build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make bias-tc` runs the bias
-core's temperature bench at tt, ss_cold and ff_hot, `make crossings` runs the short benches at the
-crossings of the specification's ranges, and `make tables` rebuilds the gm/ID and stage delay
-tables in `doc/tables`. `python3 tools/required_current.py` rebuilds the table of bias current
-needed for a constant tap delay.
+`build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make flow` runs the control's
+OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
+corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
+build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's temperature bench at tt, ss_cold and ff_hot,
+`make crossings` runs the short benches at the crossings of the specification's ranges, and
+`make tables` rebuilds the gm/ID and stage delay tables in `doc/tables`.
+`python3 tools/required_current.py` rebuilds the table of bias current needed for a constant tap
+delay.
 
 ## Ports
 
@@ -165,6 +168,47 @@ LVS (netgen) and its own wake row on the tree of commit 27f22b7.
 
 ![Bias core layout](doc/bias_core_layout.png)
 
+## Model
+
+`model/ulltick_model.sv` is a real-number SystemVerilog model of the bias core, the line and the
+sampler around the same `rtl/tdc_ctrl.sv` that the macro runs through d_cosim. Its equations:
+
+- ITOTAL is 0 while PD is high. From PD release it rises as I_settled (1 - exp(-t / tau)), with
+  tau = t_wake / ln 100, so that it is within 1 % at the wake time of the block run.
+- Tap k rises at t_START + (t_entry + d_0 + ... + d_k) I_settled / ITOTAL(t_START), and falls the
+  same way after ARM falls. The stage delay is taken as C dV / I, which only matters while the
+  bias settles.
+- Capture flop k reads 1 when tap k has risen by t_STOP + t_clock,k - t_aperture.
+- LAUNCHED and HIT follow the START and STOP pins by t_launch and t_hit, and tdc_ctrl does the
+  rest.
+
+Without parameters the model is the ideal 250 ps converter, which the logic bench uses. The model
+bench (`python3 -m tdc.model`) measures the parameters at its own corner in three short block
+runs through signoff's header and netlist: one START edge through the extracted bias core and the
+line (with the sampler as load) gives I_settled, t_wake, t_launch, t_entry and the 32 tap delays,
+and two STOP edges through the sampler alone, with ramps on the tap inputs at set times about
+each flop's clock, give t_hit, the clock arrivals and the aperture (to about 2 ps). The model then
+converts every fourth shot of the sweep's plan in Icarus, the whole macro converts the same shots
+on transistors, and the bench prints the largest code difference. The plan puts every shot on an
+ideal transition of the corner's own offset, so the two may differ by one code where they place
+that transition a few ps apart.
+
+`make model-fine` runs the model over intervals 1/16 LSB apart at the three corners, for DNL and
+INL. The model takes the tap delays of one schematic line, so these figures hold no mismatch; the
+mismatch bench gives that part.
+
+## Conversion control flow
+
+`flow/run.sh` takes `rtl/tdc_ctrl.sv` through the stock OpenROAD-flow-scripts flow for sky130hd
+(`flow/config.mk`, `flow/constraint.sdc`) at 100 MHz, with CORNERS = slow fast on the
+ss_n40C_1v60 and ff_n40C_1v95 Liberty files. Those two bracket the macro's 1.71 to 1.89 V and
+-20 to 85 C range, because at 1.60 V the slow cells are slower cold than hot and at 1.95 V the
+fast flops are faster cold. The SDC derates late paths by 5 % and early paths by 5 %, the flow
+repairs hold with a 0.1 ns margin after the clock tree, and `python3 -m tdc.flow_report` reads the
+routed design's timing at each corner (one OpenROAD session per corner) and the router's
+violation count. PD, RST_N, LAUNCHED, HIT and the taps are false paths, because each enters a
+synchroniser or is read as held data two cycles after HIT.
+
 ## Runs
 
 | Run | Where | Kind | Result |
@@ -202,9 +246,11 @@ allow beyond the three of the lock. Every figure meets its row.
 |---|---|
 | `cells/` | hand-written SPICE: bias_core, ota5t, delay_stage, delay_line, sampler and the top level ulltick |
 | `rtl/` | tdc_ctrl and the d_cosim wrapper |
-| `benches/` | ngspice decks of the signoff benches and the `bias_tc` block bench |
-| `tdc/` | measurement code: sweep command, figures from bench logs, code transfer |
-| `tools/` | gm/ID, stage delay and sizing scripts |
-| `tests/` | pytest tests of the measurement code and the RTL testbench |
-| `doc/` | design review, design notes, generated tables and plots |
+| `model/` | real-number model of the macro |
+| `benches/` | ngspice decks of the signoff benches, the `bias_tc` and `jitter` block benches, and the SystemVerilog benches of the model and the logic |
+| `flow/` | OpenROAD flow script, configuration and constraints of tdc_ctrl |
+| `tdc/` | measurement code: sweep, model and logic commands, figures from bench logs and flow reports, code transfer |
+| `tools/` | gm/ID, stage delay, sizing and datasheet plot scripts |
+| `tests/` | pytest tests of the measurement code, the RTL testbench, test cases and planted faults |
+| `doc/` | datasheet, design review, design notes, generated tables and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |
