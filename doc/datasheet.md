@@ -104,11 +104,12 @@ mismatch bench runs 20 fixed-seed samples at tt.
 
 ## Results
 
-Every figure in the first table is from the CI run of commit 27f22b7 (its values.csv and bench
-logs). The bias core is simulated extracted (C only, from the layout script), and the line and
-the sampler on their schematics with estimated wire loads. The tap and control flip-flops are the kit's
-transistor netlists. No figure comes from a model. A blank cell is a corner that the bench does
-not run.
+Every figure in the first table is from the CI run of commit 03a2f67 (its values.csv and bench
+logs), and is the same to the last digit in the earlier CI run of 27f22b7, whose circuits are the
+same. The bias core is simulated extracted (C only, from the layout script), and the line and the
+sampler on their schematics with estimated wire loads. The tap and control flip-flops are the
+kit's transistor netlists. No figure in this table comes from the model. A blank cell is a corner
+that the bench does not run.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
 |---|---|---|---|---|---|---|
@@ -133,6 +134,22 @@ The LSB drift row is missed at five of the six process and supply combinations, 
 design review (T1) shows why the present tracking law cannot reach 2 % at tt. The figures above
 are the best reached. The stretch drift row (0.5 %) is missed at every combination.
 
+The model, the logic and the control's flow were judged in the same CI run:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| Model against transistors, largest code difference over 19 shots (LSB) | ≤ 1 | 1 | 0 | 1 | model, extracted core, schematic line and sampler | met |
+| Logic bench around the model, failed checks of 1925 | 0 | 0 | | | model and RTL in Icarus | met |
+| Unknown output bits after reset | 0 | 0 | | | model and RTL in Icarus | met |
+| Setup slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 0.413, 7.183 | | | routed tdc_ctrl, OpenSTA | met |
+| Hold slack, slow and fast Liberty, 5 % derate (ns) | ≥ 0 | 0.168, 0.158 | | | routed tdc_ctrl, OpenSTA | met |
+| Detailed-route violations | 0 | 0 | | | routed tdc_ctrl | met |
+
+The flow's slow and fast corners are the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty files, which
+bracket the macro's supply and temperature range. The routed control has a core of 10840 um^2 (about 104 um square) holding 5125 um^2 of placed cells, before fill. The
+logic bench measured READY on exactly the 52nd CLK edge after PD falls (517 ns in its first wake)
+and DONE on the 4th CLK edge after STOP.
+
 The LSB in the same run's drift bench is the mean tap delay, in ps:
 
 | Process, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
@@ -145,6 +162,56 @@ The LSB in the same run's drift bench is the mean tap delay, in ps:
 | ff, 1.89 V | 202.1 | 200.3 | 199.8 | 201.3 | 204.4 |
 
 The LSB falls by 16 % from 1.71 to 1.89 V at tt, 18 % at ss and 15 % at ff.
+
+### Model
+
+The real-number model (`model/ulltick_model.sv`) takes its parameters from block runs that the
+model bench makes at each corner: one START edge through the extracted bias core and the schematic
+line, and two STOP edges through the schematic sampler. The figures below are those of the CI run
+of 03a2f67. Delays count from the start of the 100 ps pin edge.
+
+| Parameter (block run) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Settled ITOTAL (uA) | 28.91 | 25.09 | 35.15 |
+| ITOTAL within 1 % after PD release, 4 ns average (ns) | 204 | 319 | 133 |
+| START pin to the line input (ps) | 555 | 746 | 460 |
+| Mean tap-to-tap delay (ps) | 254.3 | 344.3 | 203.5 |
+| Smallest and largest tap-to-tap delay (ps) | 252.3, 255.3 | 340.9, 345.9 | 202.4, 205.0 |
+| STOP pin to the capture clocks, spread (ps) | 638.1, 0.1 | 877.8, 0.1 | 523.2, 0.04 |
+| Capture aperture, D ahead of CLK, resolution about 2 ps (ps) | 63.2 | 110.6 | 44.4 |
+| START pin to LAUNCHED, STOP pin to HIT (ps) | 310, 300 | 413, 401 | 262, 252 |
+| Offset of the code 1 transition (LSB) | -0.078 | -0.065 | -0.089 |
+
+The model converts every fourth shot of the sweep's plan (19 shots) at each corner, and the
+transistors convert the same shots. The plan places every shot on an ideal transition of that
+corner, so a difference of one code marks a transition that the model and the transistors place
+a few ps apart. They differ by one code at 2 of 19 shots at tt, none at ss_cold and 4 at ff_hot.
+
+`make model-fine` runs the model over intervals 1/16 LSB apart at each corner, outside CI. Its
+DNL and INL hold the line's systematic tap spread only, not its mismatch, which the mismatch bench
+covers.
+
+| Figure (model, `make model-fine` on the tree of 5eba740) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Largest DNL magnitude (LSB) | 0.063 | 0.061 | 0.061 |
+| Largest INL magnitude (LSB) | 0.063 | 0.061 | 0.044 |
+| Endpoint-fit LSB (ps) | 254.3 | 343.6 | 203.1 |
+| Shots, CPU minutes (block runs and model) | 578, 2.4 | 578, 2.9 | 578, 2.5 |
+
+Each DNL and INL figure is one step of the fine sweep, so the model's DNL and INL lie within its
+resolution. The tap-to-tap spread of the block runs puts the line's own systematic DNL near
+0.01 LSB.
+
+### Simulation effort
+
+| Run | Wall time | CPU time |
+|---|---|---|
+| Whole CI (`.ci/run` in a clean clone on 8 cores), commit 03a2f67 | 25.7 min | 135.2 min |
+| Repeated-shot sweep, 73 shots, each corner, in that run | | 22.0 to 22.1 min |
+| Model bench, block runs and 19 transistor shots, each corner, in that run | | 8.3 min |
+| OpenROAD flow of tdc_ctrl on 2 cores, in that run | 2.9 min | 4.2 min |
+| Logic bench and reset test | under 1 s | under 1 s |
+| Model fine sweep, each corner, outside CI | | 2.4 to 2.9 min |
 
 ### Jitter estimate
 
@@ -190,8 +257,9 @@ corner, and the bench fails otherwise.
 
 ## Curves
 
-The four plots below are generated by `make datasheet-plots` from the build folder of the CI run
-of 27f22b7, and each names that run in its title.
+The plots below are generated by `make datasheet-plots` from the build folder of the CI run of
+03a2f67, with the model's fine sweep (`make model-fine`) for its DNL and INL, and each names its
+run in its title.
 
 ![LSB over temperature](plots/lsb_temperature.png)
 
@@ -202,6 +270,8 @@ every corner each code spans exactly two shots, and the sweep's DNL and INL are 
 resolution.
 
 ![Sweep DNL and INL](plots/dnl_inl_sweep.png)
+
+![Model DNL and INL](plots/dnl_inl_model.png)
 
 ![ITOTAL after PD release](plots/wake_itotal.png)
 
