@@ -232,6 +232,7 @@ synchroniser or is read as held data two cycles after HIT.
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 27f22b7 | extracted core | 29 minutes, 126.4 CPU minutes (7526 s user, 59 s system), `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick, exit 0 |
 | sweep in that CI run | the same | extracted core | 24.3 (tt), 26.7 (ss_cold), 24.4 (ff_hot) CPU minutes, 73 shots |
 | model bench while it was built | `signoff sim ... model`, outside CI, tree of eea7e1d | extracted core, model | code_diff_lsb 1, 0, 1, the same codes as the CI run; 7.0, 7.2, 7.3 CPU minutes |
+| model fine sweep | `make model-fine`, outside CI, tree of 5eba740 | extracted core, model | 578 shots 1/16 LSB apart at each corner; largest DNL 0.063, 0.061, 0.061 LSB and INL 0.063, 0.061, 0.044 LSB (tt, ss_cold, ff_hot), each within one step; 2.4, 2.9, 2.5 CPU minutes. A first run on the tree of df529e3 gave the same figures. Before that, a fine conversion by hand with the first model testbench was stopped after 12 CPU minutes unfinished; that testbench scheduled a STOP that leads START in the past (design notes) |
 | flow alone | `bash flow/run.sh` and `signoff sim ... flow`, outside CI, tree of 471aa0b | routed tdc_ctrl | the CI run's slacks; 3:16 wall and 4.75 CPU minutes on 2 cores (NUM_CORES = 2) |
 | logic bench alone | `python3 -m tdc.logic`, tree of 0bd390a | model, RTL | 0 failures, 0 unknown bits, 0.5 s; with the filter_zero_fill patch 8 failures |
 | jitter estimate | `signoff sim ... jitter`, outside CI, tree of 5aeac2f | extracted core, schematic stage, estimate from .noise | 10.7, 11.7, 9.5 ps rms at full scale (datasheet) |
