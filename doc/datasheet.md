@@ -146,9 +146,10 @@ The model, the logic and the control's flow were judged in the same CI run:
 | Detailed-route violations | 0 | 0 | | | routed tdc_ctrl | met |
 
 The flow's slow and fast corners are the kit's ss_n40C_1v60 and ff_n40C_1v95 Liberty files, which
-bracket the macro's supply and temperature range. The routed control has a core of 10840 um^2 (about 104 um square) holding 5125 um^2 of placed cells, before fill. The
-logic bench measured READY on exactly the 52nd CLK edge after PD falls (517 ns in its first wake)
-and DONE on the 4th CLK edge after STOP.
+bracket the macro's supply and temperature range. The routed control has a core of 10840 um^2
+(about 104 um square) holding 5125 um^2 of placed cells before fill. The logic bench measured
+READY on exactly the 52nd CLK edge after PD falls (517 ns in its first wake) and DONE on the 4th
+CLK edge after STOP.
 
 The LSB in the same run's drift bench is the mean tap delay, in ps:
 
