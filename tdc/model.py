@@ -1,5 +1,4 @@
 import argparse
-import math
 import re
 import subprocess
 import sys
@@ -30,14 +29,6 @@ def kit_cells(env, text):
     return deck.kit_subcircuits(text, defined)
 
 
-def source(name, vdd, edges, width=sweep.PULSE_WIDTH, ramp=EDGE):
-    points = ["0 0"]
-    for time in edges:
-        points += [f"{time:.6e} 0", f"{time + ramp:.6e} {vdd}", f"{time + ramp + width:.6e} {vdd}",
-                   f"{time + 2 * ramp + width:.6e} 0"]
-    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 50\n"
-
-
 def taps(prefix="t"):
     return " ".join(f"{prefix}{k}" for k in range(TAPS))
 
@@ -53,7 +44,7 @@ varm_source arm_source 0 pwl(0 0 {ARM_AT:.6e} 0 {ARM_AT + EDGE:.6e} {vdd})
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
 cwarm arm 0 20f
-{source("start", vdd, [START_AT])}vstop stop 0 0
+{sweep.pulses("start", vdd, [START_AT])}vstop stop 0 0
 
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 vsense itotal ibias 0
@@ -99,7 +90,7 @@ varm_source arm_source 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
 cwarm arm 0 20f
-{source("stop", vdd, [STOP_AT])}
+{sweep.pulses("stop", vdd, [STOP_AT])}
 {chr(10).join(drives)}
 xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
 cwhit hit 0 5f

@@ -24,15 +24,17 @@ DONE_DELAY = 5e-9               # sample CODE mid-way through the DONE cycle
 # It stays out of signoff's own options, because KLU breaks .noise.
 SOLVER = ".options klu bypass=1"
 
+def pulses(name, vdd, edges):
+    """A pin driven through 50 ohm with a pulse of PULSE_WIDTH and EDGE ramps at each edge time."""
+    points = ["0 0"]
+    for time in edges:
+        points += [f"{time:.6e} 0", f"{time + EDGE:.6e} {vdd}", f"{time + EDGE + PULSE_WIDTH:.6e} {vdd}",
+                   f"{time + 2 * EDGE + PULSE_WIDTH:.6e} 0"]
+    return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 50\n"
+
+
 def stimulus(vdd, shots):
     """Sources for PD, RST_N, CLK, START and STOP; shots are (START time, interval)."""
-    def pulses(name, edges):
-        points = ["0 0"]
-        for time in edges:
-            points += [f"{time:.6e} 0", f"{time + EDGE:.6e} {vdd}", f"{time + EDGE + PULSE_WIDTH:.6e} {vdd}",
-                       f"{time + 2 * EDGE + PULSE_WIDTH:.6e} 0"]
-        return f"v{name} {name}_source 0 pwl({' '.join(points)})\nr{name} {name}_source {name} 50\n"
-
     stops = sorted(start + interval for start, interval in shots)
     return "\n".join([
         f"vvdd vdd 0 {vdd}",
@@ -42,8 +44,8 @@ def stimulus(vdd, shots):
         "rrst rst_source rst_n 50",
         f"vclk clk_source 0 pulse(0 {vdd} {CLOCK_PERIOD / 2:.6e} {EDGE:.6e} {EDGE:.6e} {CLOCK_PERIOD / 2 - EDGE:.6e} {CLOCK_PERIOD:.6e})",
         "rclk clk_source clk 50",
-        pulses("start", [start for start, _ in shots]),
-        pulses("stop", stops),
+        pulses("start", vdd, [start for start, _ in shots]),
+        pulses("stop", vdd, stops),
         "xdut vdd 0 pd clk rst_n start stop code0 code1 code2 code3 code4 done ready ovf ulltick",
         *(f"cload_{pin} {pin} 0 10f" for pin in ("code0", "code1", "code2", "code3", "code4", "done", "ready", "ovf")),
     ])
