@@ -227,6 +227,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit fd96541 | extracted core, model, RTL | 23.6 minutes, 130.6 CPU minutes (7755 s user, 81 s system), every figure as in the run of 03a2f67, `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0; sweep 20.3, 21.2, 19.8 and model 8.38, 9.02, 8.16 CPU minutes |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 5dc63ad | extracted core, model, RTL | 26.2 minutes, 141.5 CPU minutes (8395 s user, 89 s system), every figure as in the run of 03a2f67, `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0; sweep 22.9, 21.9, 21.6 and model 8.94, 8.95, 8.17 CPU minutes |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 03a2f67 | extracted core, model, RTL | 25.7 minutes, 135.2 CPU minutes (8033 s user, 80 s system), `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0 |
 | benches in that CI run | the same | extracted core, model, RTL | sweep 22.0, 22.0, 22.1 CPU minutes (73 shots); model 8.27, 8.32, 8.36 CPU minutes (tt, ss_cold, ff_hot); flow 2.9 minutes and 4.2 CPU minutes in its ORFS steps (NUM_CORES = 2) |
