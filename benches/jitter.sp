@@ -27,8 +27,8 @@ rservo hold_out hold_filtered 1meg
 cservo hold_filtered 0 1
 vin hold_base 0 0 ac 1
 eservo hold_in hold_base hold_target hold_filtered 1000
-xhold hold_in hold_out ibias xline.vbp vdd 0 delay_stage
-xhold_next hold_out hold_next ibias xline.vbp vdd 0 delay_stage
+xhold hold_in hold_out ibias xline.vbp vdd 0 0 delay_stage
+xhold_next hold_out hold_next ibias xline.vbp vdd 0 0 delay_stage
 xhold_load 0 hold_out 0 0 vdd vdd hold_q sky130_fd_sc_hd__dfxtp_1
 cwire_hold hold_out 0 2f
 
@@ -36,9 +36,9 @@ cwire_hold hold_out 0 2f
 * A stage of its own drives it, so its input edge is a tap edge.
 vedge edge_source 0 pwl(0 0 1n 0 1.1n {vdd})
 redge edge_source edge 50
-xdrive edge edge_in ibias xline.vbp vdd 0 delay_stage
-xedge edge_in edge_out ibias xline.vbp vdd 0 delay_stage
-xedge_next edge_out edge_next ibias xline.vbp vdd 0 delay_stage
+xdrive edge edge_in ibias xline.vbp vdd 0 0 delay_stage
+xedge edge_in edge_out ibias xline.vbp vdd 0 0 delay_stage
+xedge_next edge_out edge_next ibias xline.vbp vdd 0 0 delay_stage
 xedge_load 0 edge_out 0 0 vdd vdd edge_q sky130_fd_sc_hd__dfxtp_1
 cwire_drive edge_in 0 2f
 cwire_edge edge_out 0 2f

@@ -8,7 +8,9 @@ XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * RAIL GENERATOR
 * The diode nodes are the rails (IBIAS is VBN), with no switch between diode and stages, because a
 * pass gate there turns off near mid-rail at ss, -20 C. Power-down opens a footer under each NMOS
-* and a header over the PMOS diode, so the rails can be forced to VDD and VSS with no DC path.
+* and a header over the PMOS diode, so both rails can be forced to VDD with no DC path: the NMOS
+* starving devices stay on, the PMOS ones turn off, and a small device in each stage holds every
+* inner node and tap low, whatever the line held when PD rose.
 XND IBIAS IBIAS FOOT_N VSS sky130_fd_pr__nfet_01v8 w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ 30 uA in, 38 uA per starving NMOS (w=2) for a 250 ps tap
 XNM VBP IBIAS FOOT_M VSS sky130_fd_pr__nfet_01v8 w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ 1:1 copy, VBP branch 30 uA
 XPD VBP VBP HEAD VDD sky130_fd_pr__pfet_01v8 w=4.74 l=1 ad=1.3746 as=1.3746 pd=10.06 ps=10.06 $ 30 uA in, 38 uA per starving PMOS (w=6)
@@ -18,7 +20,7 @@ XFOOT_M FOOT_M PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd
 XHEAD HEAD PD VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ header, about 3 mV at 30 uA
 
 XVBN_UP IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ VBN to VDD in power-down; hvt for leakage into the diode while active
-XVBP_DOWN VBP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ VBP to VSS in power-down, minimum strength suffices
+XVBP_UP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ VBP to VDD in power-down, so the PMOS starving devices are off and the lvt switches carry no leakage path; hvt as XVBN_UP
 
 Cwvbn IBIAS VSS 20f $ wire estimate
 Cwvbp VBP VSS 20f $ wire estimate
@@ -29,43 +31,43 @@ Cwlaunched LAUNCHED VSS 2f $ wire estimate
 
 * DUMMY STAGE AT THE INPUT
 * LINE_IN carries a dummy flop D input so stage 1 sees the same load as every other tap.
-XDUMMY_IN LAUNCHED LINE_IN IBIAS VBP VDD VSS delay_stage
+XDUMMY_IN LAUNCHED LINE_IN IBIAS VBP VDD VSS PD delay_stage
 XLOAD_IN VSS LINE_IN VSS VSS VDD VDD LOAD_IN_Q sky130_fd_sc_hd__dfxtp_1 $ clock held low
 Cwline_in LINE_IN VSS 2f $ wire estimate
 
 * STAGES 1 TO 32
-X1 LINE_IN T0 IBIAS VBP VDD VSS delay_stage
-X2 T0 T1 IBIAS VBP VDD VSS delay_stage
-X3 T1 T2 IBIAS VBP VDD VSS delay_stage
-X4 T2 T3 IBIAS VBP VDD VSS delay_stage
-X5 T3 T4 IBIAS VBP VDD VSS delay_stage
-X6 T4 T5 IBIAS VBP VDD VSS delay_stage
-X7 T5 T6 IBIAS VBP VDD VSS delay_stage
-X8 T6 T7 IBIAS VBP VDD VSS delay_stage
-X9 T7 T8 IBIAS VBP VDD VSS delay_stage
-X10 T8 T9 IBIAS VBP VDD VSS delay_stage
-X11 T9 T10 IBIAS VBP VDD VSS delay_stage
-X12 T10 T11 IBIAS VBP VDD VSS delay_stage
-X13 T11 T12 IBIAS VBP VDD VSS delay_stage
-X14 T12 T13 IBIAS VBP VDD VSS delay_stage
-X15 T13 T14 IBIAS VBP VDD VSS delay_stage
-X16 T14 T15 IBIAS VBP VDD VSS delay_stage
-X17 T15 T16 IBIAS VBP VDD VSS delay_stage
-X18 T16 T17 IBIAS VBP VDD VSS delay_stage
-X19 T17 T18 IBIAS VBP VDD VSS delay_stage
-X20 T18 T19 IBIAS VBP VDD VSS delay_stage
-X21 T19 T20 IBIAS VBP VDD VSS delay_stage
-X22 T20 T21 IBIAS VBP VDD VSS delay_stage
-X23 T21 T22 IBIAS VBP VDD VSS delay_stage
-X24 T22 T23 IBIAS VBP VDD VSS delay_stage
-X25 T23 T24 IBIAS VBP VDD VSS delay_stage
-X26 T24 T25 IBIAS VBP VDD VSS delay_stage
-X27 T25 T26 IBIAS VBP VDD VSS delay_stage
-X28 T26 T27 IBIAS VBP VDD VSS delay_stage
-X29 T27 T28 IBIAS VBP VDD VSS delay_stage
-X30 T28 T29 IBIAS VBP VDD VSS delay_stage
-X31 T29 T30 IBIAS VBP VDD VSS delay_stage
-X32 T30 T31 IBIAS VBP VDD VSS delay_stage
+X1 LINE_IN T0 IBIAS VBP VDD VSS PD delay_stage
+X2 T0 T1 IBIAS VBP VDD VSS PD delay_stage
+X3 T1 T2 IBIAS VBP VDD VSS PD delay_stage
+X4 T2 T3 IBIAS VBP VDD VSS PD delay_stage
+X5 T3 T4 IBIAS VBP VDD VSS PD delay_stage
+X6 T4 T5 IBIAS VBP VDD VSS PD delay_stage
+X7 T5 T6 IBIAS VBP VDD VSS PD delay_stage
+X8 T6 T7 IBIAS VBP VDD VSS PD delay_stage
+X9 T7 T8 IBIAS VBP VDD VSS PD delay_stage
+X10 T8 T9 IBIAS VBP VDD VSS PD delay_stage
+X11 T9 T10 IBIAS VBP VDD VSS PD delay_stage
+X12 T10 T11 IBIAS VBP VDD VSS PD delay_stage
+X13 T11 T12 IBIAS VBP VDD VSS PD delay_stage
+X14 T12 T13 IBIAS VBP VDD VSS PD delay_stage
+X15 T13 T14 IBIAS VBP VDD VSS PD delay_stage
+X16 T14 T15 IBIAS VBP VDD VSS PD delay_stage
+X17 T15 T16 IBIAS VBP VDD VSS PD delay_stage
+X18 T16 T17 IBIAS VBP VDD VSS PD delay_stage
+X19 T17 T18 IBIAS VBP VDD VSS PD delay_stage
+X20 T18 T19 IBIAS VBP VDD VSS PD delay_stage
+X21 T19 T20 IBIAS VBP VDD VSS PD delay_stage
+X22 T20 T21 IBIAS VBP VDD VSS PD delay_stage
+X23 T21 T22 IBIAS VBP VDD VSS PD delay_stage
+X24 T22 T23 IBIAS VBP VDD VSS PD delay_stage
+X25 T23 T24 IBIAS VBP VDD VSS PD delay_stage
+X26 T24 T25 IBIAS VBP VDD VSS PD delay_stage
+X27 T25 T26 IBIAS VBP VDD VSS PD delay_stage
+X28 T26 T27 IBIAS VBP VDD VSS PD delay_stage
+X29 T27 T28 IBIAS VBP VDD VSS PD delay_stage
+X30 T28 T29 IBIAS VBP VDD VSS PD delay_stage
+X31 T29 T30 IBIAS VBP VDD VSS PD delay_stage
+X32 T30 T31 IBIAS VBP VDD VSS PD delay_stage
 
 * TAP WIRES
 Cw0 T0 VSS 2f $ wire estimate
@@ -102,7 +104,7 @@ Cw30 T30 VSS 2f $ wire estimate
 Cw31 T31 VSS 2f $ wire estimate
 
 * DUMMY STAGE AT THE OUTPUT
-XDUMMY_OUT T31 LINE_END IBIAS VBP VDD VSS delay_stage
+XDUMMY_OUT T31 LINE_END IBIAS VBP VDD VSS PD delay_stage
 Cwline_end LINE_END VSS 2f $ wire estimate
 
 .ends delay_line

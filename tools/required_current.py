@@ -24,11 +24,11 @@ PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 LIB = f"{PDK}/sky130A/libs.tech/combined/sky130.lib.spice"
 STD_CELLS = f"{PDK}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
-COMBINATIONS = [("tt", 1.71), ("tt", 1.89), ("ss", 1.71), ("ss", 1.89), ("ff", 1.71), ("ff", 1.89)]
+COMBINATIONS = [(process, vdd) for process in ("tt", "ss", "ff") for vdd in (1.71, 1.8, 1.89)]
 TEMPERATURES = [-20, 0, 27, 55, 85]
 REFERENCE_C = 27
-RATIOS = [0.84, 0.92, 1.0, 1.09, 1.18]  # covers the -1700 to +700 ppm/K of the stage study
-MAX_WORKERS = 4  # the machine is shared; each ngspice runs one thread
+RATIOS = [0.8, 0.9, 1.0, 1.12, 1.25]  # covers -1700 to +2000 ppm/K, the hvt and lvt stages
+MAX_WORKERS = 9  # one ngspice a combination, one thread each
 
 
 def deck(process, vdd, current_ua, cells):

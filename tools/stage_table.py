@@ -62,11 +62,11 @@ def deck(corner, currents):
         "",
         "* CHAIN, EACH TAP LOADED BY THE NEXT STAGE, A FLOP D INPUT AND WIRE",
         f"VIN IN 0 PULSE(0 {vdd} 0.3n 100p 100p 20n 40n)",
-        "XA IN TA VBN VBP VDD 0 delay_stage",
-        "XB TA TB VBN VBP VDD 0 delay_stage",
-        "XC TB TC VBN VBP VDD 0 delay_stage",
-        "XD TC TD VBN VBP VDD 0 delay_stage",
-        "XE TD TE VBN VBP VDD 0 delay_stage",
+        "XA IN TA VBN VBP VDD 0 0 delay_stage",
+        "XB TA TB VBN VBP VDD 0 0 delay_stage",
+        "XC TB TC VBN VBP VDD 0 0 delay_stage",
+        "XD TC TD VBN VBP VDD 0 0 delay_stage",
+        "XE TD TE VBN VBP VDD 0 0 delay_stage",
         "VCK CK 0 0",
     ]
     for tap in ("TB", "TC", "TD"):
