@@ -1,4 +1,4 @@
-Ulltick bias core: IPOS, INEG and ITOTAL over temperature, and the stage delay at constant current
+Ulltick bias core: the branches of ITOTAL over temperature, and the stage delay at constant current
 
 .option method=gear
 
@@ -12,14 +12,20 @@ rhalf_bottom half 0 10meg
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 vtotal itotal ibias 0
 
-* CONVERTERS ONE AT A TIME
-* The cell's own reference and converters, each copy current into the line's VBN level
-xref vdd 0 pd pdb vgp vgn vpos vneg vcas vtrk bias_reference
-xconv_p vdd 0 vpos vgn pdb vcas gate_p gate_p sum_p vpos_converter
-xconv_n vdd 0 vneg vgn pdb vcas gate_n gate_n sum_n vneg_converter
-vipos sum_p vbn_level 0
+* BRANCHES ONE AT A TIME
+* The cell's own reference, converters and translinear branch, each into the line's VBN level.
+* The subcircuits exist only in the schematic, so this bench runs with --schematic.
+xref vdd 0 pd pdb vgp vgn vneg vcas vtrk bias_reference
+xconv_t vdd 0 vtrk vgn pdb vcas gate_t gate_t sum_t vgp vtrk_converter
+xconv_n vdd 0 vneg vgn pdb gate_n gate_n vneg_converter
+xsquare vdd 0 vgn gate_n vcas pdb sum_q square_branch
+xsubtract sum_s vgn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xineg_copy sum_n gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+vitrk sum_t vbn_level 0
+visq sum_q vbn_level 0
+vi1 vbn_level sum_s 0
 vineg sum_n vbn_level 0
-vvbn vbn_level 0 0.85
+vvbn vbn_level 0 0.95
 
 * LINE ON THE BIAS CORE
 varm arm 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -63,7 +69,7 @@ xload31 0 t31 0 0 vdd vdd q31 sky130_fd_sc_hd__dfxtp_1
 
 * LINE AT CONSTANT CURRENT
 * the bias core's 27 C ITOTAL at tt
-ifixed vdd fixed 30u
+ifixed vdd fixed 33u
 xline_fixed vdd 0 pd arm start fixed launched_fixed
 + u0 u1 u2 u3 u4 u5 u6 u7 u8 u9 u10 u11 u12 u13 u14 u15
 + u16 u17 u18 u19 u20 u21 u22 u23 u24 u25 u26 u27 u28 u29 u30 u31 delay_line
@@ -101,9 +107,11 @@ xload_fixed30 0 u30 0 0 vdd vdd p30 sky130_fd_sc_hd__dfxtp_1
 xload_fixed31 0 u31 0 0 vdd vdd p31 sky130_fd_sc_hd__dfxtp_1
 
 .control
-save i(vtotal) i(vipos) i(vineg) t0 t31 u0 u31 half
+save i(vtotal) i(vitrk) i(visq) i(vi1) i(vineg) t0 t31 u0 u31 half
 let temperatures = vector(5)
-let ipos_ua = vector(5)
+let itrk_ua = vector(5)
+let isq_ua = vector(5)
+let i1_ua = vector(5)
 let ineg_ua = vector(5)
 let itotal_ua = vector(5)
 let lsb_ps = vector(5)
@@ -113,7 +121,9 @@ foreach celsius -20 0 27 55 85
   option temp=$celsius
   tran 0.5n 45n 0 20p
   meas tran total avg i(vtotal) from=25n to=29n
-  meas tran positive avg i(vipos) from=25n to=29n
+  meas tran tracking avg i(vitrk) from=25n to=29n
+  meas tran square avg i(visq) from=25n to=29n
+  meas tran reference avg i(vi1) from=25n to=29n
   meas tran negative avg i(vineg) from=25n to=29n
   meas tran first when v(t0)=v(half) rise=1
   meas tran last when v(t31)=v(half) rise=1
@@ -121,27 +131,30 @@ foreach celsius -20 0 27 55 85
   meas tran last_fixed when v(u31)=v(half) rise=1
   let temperatures[k] = $celsius
   let itotal_ua[k] = total * 1e6
-  let ipos_ua[k] = positive * 1e6
+  let itrk_ua[k] = tracking * 1e6
+  let isq_ua[k] = square * 1e6
+  let i1_ua[k] = reference * 1e6
   let ineg_ua[k] = negative * 1e6
   let lsb_ps[k] = (last - first) / 31 * 1e12
   let lsb_fixed_ps[k] = (last_fixed - first_fixed) / 31 * 1e12
   let k = k + 1
 end
 
+* BRANCH SUM
+* ITOTAL against 3.33 ITRK (RT of three units, 2:1 copy, as drawn) less seven I1 copies plus ISQ
+let sum_ua = itrk_ua - 7 * i1_ua + isq_ua
+print temperatures itrk_ua i1_ua isq_ua ineg_ua sum_ua itotal_ua lsb_ps lsb_fixed_ps
+
 * TEMPERATURE COEFFICIENTS
 * end-point slopes over -20 to 85 C, in ppm/K of the 27 C value
-let tc_ipos_ppm = (ipos_ua[4] - ipos_ua[0]) / 105 / ipos_ua[2] * 1e6
+let tc_itrk_ppm = (itrk_ua[4] - itrk_ua[0]) / 105 / itrk_ua[2] * 1e6
+let tc_i1_ppm = (i1_ua[4] - i1_ua[0]) / 105 / i1_ua[2] * 1e6
+let tc_isq_ppm = (isq_ua[4] - isq_ua[0]) / 105 / isq_ua[2] * 1e6
 let tc_ineg_ppm = (ineg_ua[4] - ineg_ua[0]) / 105 / ineg_ua[2] * 1e6
 let tc_itotal_ppm = (itotal_ua[4] - itotal_ua[0]) / 105 / itotal_ua[2] * 1e6
 let tc_lsb_ppm = (lsb_ps[4] - lsb_ps[0]) / 105 / lsb_ps[2] * 1e6
 let tc_stage_fixed_ppm = (lsb_fixed_ps[4] - lsb_fixed_ps[0]) / 105 / lsb_fixed_ps[2] * 1e6
-print temperatures ipos_ua ineg_ua itotal_ua lsb_ps lsb_fixed_ps
-print tc_ipos_ppm tc_ineg_ppm tc_itotal_ppm tc_lsb_ppm tc_stage_fixed_ppm
-
-* MIX
-* IPOS share of ITOTAL that makes the current TC equal the stage TC at constant current
-let ipos_share = (tc_stage_fixed_ppm - tc_ineg_ppm) / (tc_ipos_ppm - tc_ineg_ppm)
-print ipos_share
+print tc_itrk_ppm tc_i1_ppm tc_isq_ppm tc_ineg_ppm tc_itotal_ppm tc_lsb_ppm tc_stage_fixed_ppm
 .endc
 
 .end

@@ -4,23 +4,33 @@
 xpd_p pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpd_n pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* REFERENCE, VPOS, VNEG AND VTRK
-xref VDD VSS PD pdb vgp vgn vpos vneg vcas vtrk bias_reference
+* REFERENCE, VNEG AND VTRK
+xref VDD VSS PD pdb vgp vgn vneg vcas vtrk bias_reference
 
 * CONVERTERS
 * Each OTA output and pass gate are separate ports, joined by net name in the parent, so the
 * loop bench can open both loops on this cell, schematic or extracted.
-* ITOTAL is INEG plus the VDD tracking current (VDD - |Vgs,hvt|) / RT. The tracking converter
-* takes the positive-TC place of IPOS and its ports (OUT_P, GATE_P): no fixed IPOS and INEG mix
-* holds the LSB at every process and supply, because the stage's own coefficient moves with the
-* switch threshold and the supply, and the tracking current moves the same way.
 xconv_t VDD VSS vtrk vgn pdb vcas OUT_P GATE_P ITOTAL vgp vtrk_converter
-xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
+xconv_n VDD VSS vneg vgn pdb OUT_N GATE_N vneg_converter
+
+* SUM
+* ITOTAL = 3.33 ITRK - 7 I1 + ISQ. The lvt stage needs a current whose coefficient runs from
+* +1360 ppm/K (ff, 1.89 V) to +2950 ppm/K (ss, 1.71 V) and bends upward. Taking seven I1 copies
+* off the tracking current steepens it and makes it follow the supply and the switch threshold
+* as the stage does, and the translinear I1^2/INEG branch adds the upward bend.
+xsquare VDD VSS vgn GATE_N vcas pdb ITOTAL square_branch
+xsubtract_1 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 copy, as the mirror diode
+xsubtract_2 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsubtract_3 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsubtract_4 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsubtract_5 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsubtract_6 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsubtract_7 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias_core
 
 
-.subckt bias_reference VDD VSS PD PDB VGP VGN VPOS VNEG VCAS VTRK
+.subckt bias_reference VDD VSS PD PDB VGP VGN VNEG VCAS VTRK
 
 * DELTA-VGS PAIR
 * Unit 16/0.5 runs at IC 0.3 with I1 = 4 uA at tt. The nine units share one n-well at VDD.
@@ -35,7 +45,7 @@ xref_b5 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 
 xref_b6 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref_b7 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xref_b8 VGN VGP nr1 VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* R1, R5, R2 and R4 are series strings of one 7.8 um unit, interdigitated in the layout
+* R1, RT and R4 are series strings of one 7.8 um unit, interdigitated in the layout
 xr1_1 VDD r1_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr1_2 r1_1 r1_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xr1_3 r1_2 nr1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -60,41 +70,6 @@ xsu_park su_det PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 xneg_source VNEG VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xneg_top vmid vmid VNEG VNEG sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xneg_bottom VSS VSS vmid vmid sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-
-* VPOS BRANCH
-xpos_source VPOS VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr5_1 VPOS r5_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_2 r5_1 r5_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_3 r5_2 r5_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_4 r5_3 r5_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_5 r5_4 r5_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_6 r5_5 r5_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_7 r5_6 r5_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_8 r5_7 r5_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_9 r5_8 r5_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_10 r5_9 r5_10 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_11 r5_10 r5_11 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_12 r5_11 r5_12 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_13 r5_12 r5_13 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_14 r5_13 r5_14 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_15 r5_14 r5_15 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_16 r5_15 r5_16 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_17 r5_16 r5_17 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_18 r5_17 r5_18 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_19 r5_18 r5_19 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_20 r5_19 r5_20 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_21 r5_20 r5_21 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_22 r5_21 r5_22 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_23 r5_22 r5_23 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_24 r5_23 r5_24 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_25 r5_24 r5_25 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_26 r5_25 r5_26 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_27 r5_26 r5_27 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_28 r5_27 r5_28 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_29 r5_28 r5_29 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_30 r5_29 r5_30 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_31 r5_30 r5_31 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr5_32 r5_31 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * VDD TRACKING BRANCH
 * A copy of I1 through an hvt PMOS diode at the switch length and half the switch width gives
@@ -123,37 +98,7 @@ xpark_vtrk VTRK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 .ends bias_reference
 
 
-.subckt vpos_converter VDD VSS REF BIAS PDB VCAS OUT GATE SUM
-xota VDD VSS ipos REF OUT BIAS PDB ota5t
-
-* PASS DEVICE AND R2
-* pfet_01v8 at L = 1 keeps the copy error from the unequal drain voltages near 1 %
-xpass ipos GATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xr2_1 ipos r2_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_2 r2_1 r2_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_3 r2_2 r2_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_4 r2_3 r2_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_5 r2_4 r2_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_6 r2_5 r2_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_7 r2_6 r2_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_8 r2_7 r2_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_9 r2_8 r2_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xr2_10 r2_9 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-
-* COMPENSATION
-* Miller capacitor with a nulling resistor near 1/gm of the pass device
-xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=9 l=9
-xrz zero ipos VSS sky130_fd_pr__res_high_po_0p35 l=16
-
-* COPY
-xcopy cpos GATE VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xcascode SUM VCAS cpos VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-
-xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-.ends vpos_converter
-
-
-.subckt vneg_converter VDD VSS REF BIAS PDB VCAS OUT GATE SUM
+.subckt vneg_converter VDD VSS REF BIAS PDB OUT GATE
 xota VDD VSS ineg REF OUT BIAS PDB ota5t
 
 * PASS DEVICE AND R4
@@ -176,10 +121,6 @@ xr4_11 r4_10 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, half the earlier 14 x 14; 72 degrees at ff_hot on the extracted core
 xrz zero ineg VSS sky130_fd_pr__res_high_po_0p35 l=35
 
-* COPY
-xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode SUM VCAS cneg VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vneg_converter
 
@@ -197,17 +138,40 @@ xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xrt_3 rt_2 rt_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xrt_4 rt_3 rt_4 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xrt_5 rt_4 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_3 rt_2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz zero itrk VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the pass device, so the string runs at half the summed current
+xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for 60 uA at the VCAS of an I1 diode
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vtrk_converter
+
+
+.subckt square_branch VDD VSS VGN GATE_N VCAS PDB SUM
+* Four matched lvt PMOS, each in its own n-well tied to its source, so that
+* |Vgs,top| + |Vgs,bottom| = |Vgs,follow| + |Vgs,out| and in weak inversion
+* ISQ = (I1/2)^2 / (INEG/8) = 2 I1^2 / INEG. At 40/1 they run in moderate inversion, which
+* leaves ISQ about 14 % under that at tt with a coefficient near +9300 ppm/K.
+
+* STACK
+xsink stack_b VGN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ I1/2, half the mirror diode
+xstack_top stack_a stack_a VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ L = 1 for less DIBL than at 0.5, which doubled ISQ from ss to ff
+xstack_bottom stack_b stack_b stack_a stack_a sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* FOLLOWER
+xfollow_source follow GATE_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ INEG/8, an eighth of the VNEG pass device
+xfollow VSS stack_b follow follow sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* OUTPUT
+xout drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcascode SUM VCAS drain VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* POWER-DOWN
+* The follower source is off with GATE_N parked, so the output gate is parked at VDD.
+xpark follow PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends square_branch

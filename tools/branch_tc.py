@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
-"""Converter branch currents over temperature at the six drift combinations, and laws fitted to them.
+"""Bias branch currents over temperature at the nine drift combinations, and laws predicted from them.
 
-Each converter of cells/bias_core.spice runs on the cell's own reference into a fixed 0.85 V, as in
-benches/bias_tc.sp, at -20 to 85 C (operating points only). The currents go to a CSV. With
---required (the CSV of tools/required_current.py), the script predicts the LSB drift of a law
-ITOTAL = sum of the branch currents, each scaled by the unit counts given, as
-drift = max over T of |(ITOTAL(T)/ITOTAL(27) / r(T))^-e - 1|, with r the required current ratio and
+Each branch of cells/bias_core.spice runs on the cell's own reference into a fixed 0.85 V (the line's
+VBN level), at -20 to 85 C, operating points only. I1 is the drain current of the reference's NMOS
+mirror device. The laws are sums of the branches, each scaled by a weight against the cell as
+drawn, and their LSB drift is predicted against the required-current table as
+drift = max over T of |(ITOTAL(T)/ITOTAL(27) / r(T))^e - 1|, with r the required current ratio and
 e the delay exponent of that table.
 """
 
 import argparse
 import csv
+import itertools
 import os
 import subprocess
 import sys
@@ -20,53 +21,61 @@ from concurrent.futures import ThreadPoolExecutor
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
 COMBINED = f"{PDK}/sky130A/libs.tech/combined"
-# process, resistor and capacitor corner of each signoff corner, as signoff/ulltick.limits.toml
-CORNERS = {"tt": ("tt", "typical", "typical", "nom"), "ss": ("ss", "high", "high", "high"),
-           "ff": ("ff", "low", "low", "low")}
-COMBINATIONS = [("tt", 1.71), ("tt", 1.89), ("ss", 1.71), ("ss", 1.89), ("ff", 1.71), ("ff", 1.89)]
+# fet corner, resistor and capacitor corner of each process, as signoff/ulltick.limits.toml
+CORNERS = {"tt": ("tt", "typical", "typical"), "ss": ("ss", "high", "high"), "ff": ("ff", "low", "low")}
+PARAMETER_SET = {"typical": "nom", "high": "high", "low": "low"}
+COMBINATIONS = [(process, vdd) for process in ("tt", "ss", "ff") for vdd in (1.71, 1.8, 1.89)]
 TEMPERATURES = [-20, 0, 27, 55, 85]
-BRANCHES = ["ipos", "ineg", "itrk"]
+BRANCHES = ["i1", "ineg", "itrk", "isq"]
+SHIFTED = ["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"]
 
 
-def header(process):
-    fet, res, cap, param = CORNERS[process]
-    return "\n".join([
+def header(process, res=None, vth_shift=0.0):
+    fet, res_corner, cap = CORNERS[process]
+    if res:
+        res_corner, cap = res, res  # the kit pairs the resistor and capacitor corners
+    lines = [
         ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
         ".param process_mc_factor=1", ".param mismatch_factor=1",
         f".include {COMBINED}/continuous/parameters_fet_{fet}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{param}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{param}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{PARAMETER_SET[res_corner]}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{PARAMETER_SET[cap]}.spice",
     ] + [f".include {COMBINED}/continuous/models_{kind}.spice"
          for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")] + [
         f".include {COMBINED}/corners/{fet}.spice",
         f".include {COMBINED}/corners/{fet}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/res_{res}__cap_{cap}.spice",
-        f".include {COMBINED}/rescap/res_{res}__cap_{cap}__lin.spice",
-    ])
+        f".include {COMBINED}/rescap/res_{res_corner}__cap_{cap}.spice",
+        f".include {COMBINED}/rescap/res_{res_corner}__cap_{cap}__lin.spice",
+    ]
+    # The kit adds each *_mc term to delvto twice, so half the shift goes in.
+    if vth_shift:
+        lines += [f".param sw_vth0_sky130_fd_pr__{kind}_mc = {vth_shift / 2:.6g}" for kind in SHIFTED]
+    return "\n".join(lines)
 
 
-def deck(process, vdd, cells):
-    lines = [f"branch currents {process} {vdd}", header(process),
+def deck(process, vdd, cells, res=None, vth_shift=0.0):
+    lines = [f"branch currents {process} {vdd}", header(process, res, vth_shift),
              f".include {cells}/bias_core.spice", f".include {cells}/ota5t.spice",
              f"vdd vdd 0 {vdd}", "vpd pd 0 0", f"vpdb pdb 0 {vdd}",
-             "xref vdd 0 pd pdb vgp vgn vpos vneg vcas vtrk bias_reference",
-             "xconv_p vdd 0 vpos vgn pdb vcas gate_p gate_p sum_p vpos_converter",
+             "xref vdd 0 pd pdb vgp vgn vneg vcas vtrk bias_reference",
              "xconv_n vdd 0 vneg vgn pdb vcas gate_n gate_n sum_n vneg_converter",
              "xconv_t vdd 0 vtrk vgn pdb vcas gate_t gate_t sum_t vgp vtrk_converter",
-             "vipos sum_p level 0", "vineg sum_n level 0", "vitrk sum_t level 0", "vlevel level 0 0.85",
+             "xsquare vdd 0 vgn gate_n vcas pdb sum_sq square_branch",
+             "vineg sum_n level 0", "vitrk sum_t level 0", "visq sum_sq level 0", "vlevel level 0 0.85",
              ".control", "set num_threads=1"]
     for temp in TEMPERATURES:
         lines += [f"option temp={temp}", "op",
-                  f"echo ROW {temp} $&i(vipos) $&i(vineg) $&i(vitrk) $&v(vtrk) $&v(xref.vtrk_low)",
+                  f"echo ROW {temp} $&@m.xref.xref_na.msky130_fd_pr__nfet_01v8[id] $&i(vineg) $&i(vitrk) $&i(visq)",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(process, vdd, cells, workdir):
-    path = os.path.join(workdir, f"branch_{process}_{vdd}.sp")
+def simulate(process, vdd, cells, workdir, res=None, vth_shift=0.0):
+    tag = f"{process}_{vdd}_{res or 'corner'}_{vth_shift * 1e3:+.0f}mV"
+    path = os.path.join(workdir, f"branch_{tag}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(process, vdd, cells))
+        handle.write(deck(process, vdd, cells, res, vth_shift))
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
@@ -74,67 +83,99 @@ def simulate(process, vdd, cells, workdir):
     for line in result.stdout.splitlines():
         if line.startswith("ROW "):
             words = [float(w) for w in line.split()[1:]]
-            rows[words[0]] = dict(zip(BRANCHES + ["vtrk", "vtrk_low"], words[1:]))
-    if len(rows) != len(TEMPERATURES):
+            rows[int(words[0])] = dict(zip(BRANCHES, words[1:]))
+    if result.returncode != 0 or len(rows) != len(TEMPERATURES):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
-        raise SystemExit(f"ngspice failed at {process} {vdd} V")
+        raise SystemExit(f"ngspice failed at {tag}")
     return rows
 
 
+def read_required(path):
+    required = {}
+    with open(path) as handle:
+        lines = [line for line in handle if not line.startswith("#")]
+    for row in csv.DictReader(lines):
+        key = (row["process"], float(row["vdd_v"]))
+        required[key] = {t: float(row[f"i_ratio_{t:g}c".replace("-", "m")]) for t in TEMPERATURES}
+        required[key]["delay_exponent"] = float(row["delay_exponent"])
+    return required
+
+
+def drift(rows, required, weights):
+    """Predicted worst LSB change from 27 C, in percent, and ITOTAL at 27 C."""
+    total = {t: sum(weights.get(b, 0.0) * rows[t][b] for b in BRANCHES) for t in TEMPERATURES}
+    exponent = required["delay_exponent"]
+    worst = max(abs((total[t] / total[27] / required[t]) ** exponent - 1) for t in TEMPERATURES)
+    return 100 * worst, total[27]
+
+
 def predict(currents, required, weights):
-    """Predicted LSB drift in percent at each combination, for branch weights relative to the cell."""
-    out = {}
-    for key, rows in currents.items():
-        total = {t: sum(weights[b] * rows[t][b] for b in BRANCHES) for t in TEMPERATURES}
-        exponent = -required[key]["delay_exponent"]
-        worst = 0.0
-        for t in TEMPERATURES:
-            ratio = total[t] / total[27] / required[key][t]
-            worst = max(worst, abs(ratio ** -exponent - 1))
-        out[key] = (100 * worst, total[27])
-    return out
+    return {key: drift(rows, required[key], weights) for key, rows in currents.items()}
+
+
+def perturbed(weights, error):
+    """Every law with each nonzero weight moved by +error or -error."""
+    names = [b for b in BRANCHES if weights.get(b)]
+    for signs in itertools.product((1 - error, 1 + error), repeat=len(names)):
+        yield {**weights, **{b: weights[b] * s for b, s in zip(names, signs)}}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--cells", default=os.path.join(ROOT, "cells"), type=os.path.abspath)
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--out", default=None, help="CSV of the branch currents")
-    parser.add_argument("--required", default=os.path.join(ROOT, "doc", "tables", "required_current.csv"))
-    parser.add_argument("--weights", nargs=3, type=float, metavar=("WPOS", "WNEG", "WTRK"), action="append",
-                        help="branch scale factors against the cell as drawn; repeat for several laws")
-    parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--out", default=None, help="CSV of the branch currents at the signoff corners")
+    parser.add_argument("--required", default=os.path.join(ROOT, "doc", "tables", "required_current_lvt.csv"))
+    parser.add_argument("--law", nargs=len(BRANCHES), type=float, action="append", metavar=tuple(BRANCHES),
+                        help="branch weights against the cell as drawn; repeat for several laws")
+    parser.add_argument("--weight-error", type=float, default=0.02)
+    parser.add_argument("--robust", action="store_true",
+                        help="also the resistor corners at tt and a threshold shift of +-10 mV everywhere")
+    parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args()
 
     workdir = os.path.abspath(args.workdir or tempfile.mkdtemp(prefix="branch_tc_"))
     os.makedirs(workdir, exist_ok=True)
-    with ThreadPoolExecutor(max_workers=min(args.jobs, 4)) as pool:
-        runs = list(pool.map(lambda pv: simulate(pv[0], pv[1], args.cells, workdir), COMBINATIONS))
-    currents = dict(zip(COMBINATIONS, runs))
+    cases = {"corner": [(p, v, None, 0.0) for p, v in COMBINATIONS]}
+    if args.robust:
+        cases["res high"] = [(p, v, "high", 0.0) for p, v in COMBINATIONS if p == "tt"]
+        cases["res low"] = [(p, v, "low", 0.0) for p, v in COMBINATIONS if p == "tt"]
+        cases["vth +10 mV"] = [(p, v, None, 0.01) for p, v in COMBINATIONS]
+        cases["vth -10 mV"] = [(p, v, None, -0.01) for p, v in COMBINATIONS]
+    jobs = [job for group in cases.values() for job in group]
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        runs = list(pool.map(lambda job: simulate(job[0], job[1], args.cells, workdir, job[2], job[3]), jobs))
+    results = dict(zip(jobs, runs))
+    currents = {(p, v): results[(p, v, None, 0.0)] for p, v in COMBINATIONS}
+
     if args.out:
         with open(args.out, "w") as handle:
             handle.write(f"# generated by tools/branch_tc.py from {os.path.relpath(args.cells, ROOT)}/bias_core.spice\n")
-            handle.write("process,vdd_v,temp_c,ipos_ua,ineg_ua,itrk_ua,vtrk_v,vtrk_low_v\n")
+            handle.write("process,vdd_v,temp_c," + ",".join(f"{b}_ua" for b in BRANCHES) + "\n")
             for (process, vdd), rows in currents.items():
                 for t in TEMPERATURES:
-                    r = rows[t]
-                    handle.write(f"{process},{vdd:.2f},{t},{r['ipos']*1e6:.4f},{r['ineg']*1e6:.4f},"
-                                 f"{r['itrk']*1e6:.4f},{r['vtrk']:.4f},{r['vtrk_low']:.4f}\n")
+                    handle.write(f"{process},{vdd:.2f},{t}," + ",".join(f"{rows[t][b] * 1e6:.4f}" for b in BRANCHES) + "\n")
     for (process, vdd), rows in currents.items():
-        print(process, vdd, " ".join(f"{t}:" + "/".join(f"{rows[t][b]*1e6:.2f}" for b in BRANCHES)
-                                     + f"/{rows[t]['vtrk_low']:.3f}" for t in TEMPERATURES))
-    if args.weights and os.path.exists(args.required):
-        required = {}
-        with open(args.required) as handle:
-            lines = [line for line in handle if not line.startswith("#")]
-        for row in csv.DictReader(lines):
-            key = (row["process"], float(row["vdd_v"]))
-            required[key] = {t: float(row[f"i_ratio_{t:g}c".replace("-", "m")]) for t in TEMPERATURES}
-            required[key]["delay_exponent"] = float(row["delay_exponent"])
-        for weights in args.weights:
-            result = predict(currents, required, dict(zip(BRANCHES, weights)))
-            print("law", weights, " ".join(f"{p}{v}:{d:.2f}%/{i*1e6:.1f}uA" for (p, v), (d, i) in result.items()),
-                  f"worst {max(d for d, _ in result.values()):.2f}%")
+        print(process, vdd, " ".join(f"{t}:" + "/".join(f"{rows[t][b] * 1e6:.2f}" for b in BRANCHES) for t in TEMPERATURES))
+
+    if not args.law:
+        return
+    required = read_required(args.required)
+    for law in args.law:
+        weights = dict(zip(BRANCHES, law))
+        nominal = predict(currents, required, weights)
+        print("law", law, " ".join(f"{p}{v}:{d:.2f}%" for (p, v), (d, _) in nominal.items()),
+              f"worst {max(d for d, _ in nominal.values()):.2f}% ITOTAL(tt 1.8 V, 27 C) {nominal[('tt', 1.8)][1] * 1e6:.1f} uA")
+        worst = max(max(d for d, _ in predict(currents, required, w).values())
+                    for w in perturbed(weights, args.weight_error))
+        print(f"    weights {args.weight_error:.0%} off: worst {worst:.2f}%")
+        for name, group in cases.items():
+            if name == "corner":
+                continue
+            shifted = {(p, v): results[(p, v, r, s)] for p, v, r, s in group}
+            worst = max(max(d for d, _ in predict(shifted, required, w).values())
+                        for w in perturbed(weights, args.weight_error))
+            print(f"    {name}, weights {args.weight_error:.0%} off: worst {worst:.2f}%")
 
 
 if __name__ == "__main__":
