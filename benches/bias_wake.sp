@@ -158,16 +158,17 @@ xps66 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 p
 xps67 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xps68 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
+* I1 READING
+.include r1_copy.inc
+
 .control
-save i(vmeter) vdd xbias.xref.nr1
+save i(vmeter) i(vr1_copy)
 tran 0.1n 1550n 0 0.5n
 
 * ITOTAL AND I1 FOR THE WAKE TIME
-* I1 is the drop across R1 divided by 24.3 kOhm, the single R1 of the first core. The string of
-* three units is about 15 % higher, so I1 reads high. tdc.post finds the wake time, and holds
-* the settled currents to a quarter of their design values (30 uA ITOTAL, 4 uA I1) first.
-let i1 = (v(vdd) - v(xbias.xref.nr1)) / 24.3e3
-wrdata wake.txt i(vmeter) i1
+* tdc.post finds the wake time, and holds the settled currents to a quarter of their design
+* values (30 uA ITOTAL, 4 uA I1) first.
+wrdata wake.txt i(vmeter) i(vr1_copy)
 .endc
 
 .end

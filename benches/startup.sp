@@ -17,13 +17,16 @@ xline vdd 0 pd arm start ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 delay_line
 
+* I1 READING
+.include r1_copy.inc
+
 .control
-save i(vmeter) vdd xbias.xref.nr1
+save i(vmeter) i(vr1_copy) vdd
 
 * OPERATING POINT
 op
 let supply = v(vdd)
-let i1_op_ua = (v(vdd) - v(xbias.xref.nr1)) / 24.3e3 * 1e6
+let i1_op_ua = i(vr1_copy) * 1e6
 let itotal_op_ua = i(vmeter) * 1e6
 print i1_op_ua itotal_op_ua
 
@@ -37,14 +40,12 @@ alter @vsupply[pwl] = ramp
 tran 0.2n 4u 0 1n
 
 * REFERENCE AT THE END
-* I1 from the drop across R1 divided by 24.3 kOhm, the single R1 of the first core, so it reads
-* about 15 % high on the string of three units. A core below a quarter of its design
-* current (4 uA I1, 30 uA ITOTAL) at either point reports a 100 % error.
-let drop = v(vdd) - v(xbias.xref.nr1)
-meas tran r1_drop avg drop from=3.9u to=4u
+* A core below a quarter of its design current (4 uA I1, 30 uA ITOTAL) at either point reports a
+* 100 % error.
+meas tran i1_end avg i(vr1_copy) from=3.9u to=4u
 meas tran itotal_end avg i(vmeter) from=3.9u to=4u
 meas tran supply_mid find v(vdd) at=1u
-let i1_end_ua = r1_drop / 24.3e3 * 1e6
+let i1_end_ua = i1_end * 1e6
 let itotal_end_ua = itotal_end * 1e6
 print i1_end_ua itotal_end_ua
 let start_error_pct = abs(i1_end_ua / op1.i1_op_ua - 1) * 100

@@ -17,16 +17,17 @@ xline vdd 0 pd arm start ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 delay_line
 
+* I1 READING
+.include r1_copy.inc
+
 .control
-save i(vmeter) vdd xbias.xref.nr1
+save i(vmeter) i(vr1_copy)
 tran 0.1n 1550n 0 0.5n
 
 * ITOTAL AND I1 FOR THE WAKE TIME
-* I1 is the drop across R1 divided by 24.3 kOhm, the single R1 of the first core. The string of
-* three units is about 15 % higher, so I1 reads high. tdc.post finds the wake time, and holds
-* the settled currents to a quarter of their design values (30 uA ITOTAL, 4 uA I1) first.
-let i1 = (v(vdd) - v(xbias.xref.nr1)) / 24.3e3
-wrdata wake.txt i(vmeter) i1
+* tdc.post finds the wake time, and holds the settled currents to a quarter of their design
+* values (30 uA ITOTAL, 4 uA I1) first.
+wrdata wake.txt i(vmeter) i(vr1_copy)
 .endc
 
 .end
