@@ -22,6 +22,22 @@ XHEAD HEAD PD VDD VDD sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.
 XVBN_UP IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ VBN to VDD in power-down; hvt for leakage into the diode while active
 XVBP_UP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ VBP to VDD in power-down, so the PMOS starving devices are off and the lvt switches carry no leakage path; hvt as XVBN_UP
 
+* WAKE BOOST ON VBP
+* After PD falls, only the 30 uA copy pulls the 3.6 pF of VBP down. A copy of IBIAS six times
+* larger joins it while VBP stands well above the level that IBIAS asks for. SENSE compares a
+* replica of the PMOS diode, gated by VBP, with a small copy of IBIAS. At the operating point the
+* replica can source about 1.5 times what the copy sinks (narrow-width effects, since W/L alone
+* gives 1.06), so SENSE rests near VDD and BOOST is off. The trip point follows IBIAS, so the
+* boost ends by itself with VBP some 40 to 150 mV above its level, and the diode settles the rest.
+* In power-down VBP is at VDD, which turns the replica off, and the boost hangs from the copy's
+* footer, so neither adds a DC path.
+XSP SENSE VBP VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ same device and length as XPD, so the trip point tracks the diode; width sets the 1.5 ratio
+XSN SENSE IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=0.63 l=4 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 0.1 of XNM, 3 uA; long, because the copy must stay small
+XBOOSTP BOOST SENSE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum; hvt, so SENSE just below VDD leaves it off
+XBOOSTN BOOST SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+XNB_SW VBP BOOST NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, well below the copy's resistance at 180 uA
+XNB NB IBIAS FOOT_M VSS sky130_fd_pr__nfet_01v8 w=9.48 l=1 ad=2.7492 as=2.7492 pd=19.54 ps=19.54 $ 6 times XNM, 180 uA while the boost is on
+
 Cwvbn IBIAS VSS 20f $ wire estimate
 Cwvbp VBP VSS 20f $ wire estimate
 

@@ -130,6 +130,47 @@ Delay line and sampler
   time. With a bench current source the transition sat at 0.97, 0.90 and 1.02 LSB at tt,
   ss_cold and ff_hot (block runs outside CI, schematic, before the rail generator change). In
   the CI run of 32881a1 the sweep puts it within 0.3 LSB of one LSB at every corner.
+- **VBP settling after power-down.** The wake bench measures ITOTAL only, so we ran it again with
+  ``v(xline.vbp)`` saved (a copy of ``benches/wake.sp`` under ``build/``, extracted core,
+  schematic line, outside CI) and took the last time VBP stood more than 1 % of its 1.38 to
+  1.43 V swing from its final value. The 30 uA copy does not slew VBP from VDD alone, as we had
+  expected. VBN is parked at VDD in power-down, so XNM pulls VBP to 0.7 to 0.9 V within 20 ns of
+  PD release, and VBP then follows ITOTAL. The settling is set by ITOTAL and by the diode's own
+  pole (3.6 pF against the gm of XPD, about 24 ns).
+
+  We added a boost on VBP, a copy of IBIAS six times XNM that is switched in while a sense node
+  finds VBP well above the level that IBIAS asks for. The first sense pair, sized by W/L for a
+  ratio of 1.33, never tripped during a wake, because narrow-width effects put its real ratio near
+  2.3 (operating-point runs of the pair alone at the three corners). The pair now uses a 0.5/1
+  replica of XPD against a 0.63/4 copy of XNM, a real ratio of 1.46 to 1.55, and the boost ends
+  with VBP 40 to 150 mV above its level.
+  The boost also pulls VBP to 0.15 to 0.33 V for a few ns at PD release, while VBN is still at
+  VDD, and the diode lifts it back before ITOTAL rises.
+
+  With the bias core, VBP settles (ns after PD release, tt, ss_cold, ff_hot):
+
+  ==============================  ===============  ===============
+  Criterion                       Before           With the boost
+  ==============================  ===============  ===============
+  VBP within 1 % of its swing     195, 284, 164    183, 275, 146
+  VBP within 1 mV                 243, 354, 223    198, 360, 201
+  ITOTAL within 1 %               197, 317, 134    197, 317, 134
+  ==============================  ===============  ===============
+
+  READY rises 515.5 ns after PD falls (``first_shot`` bench), so with the boost VBP is within 1 %
+  of its swing 332, 240 and 369 ns before READY. With a bench current source that steps ITOTAL
+  to its settled value 100 ns after PD release, the faster bias core that this guards against,
+  VBP comes within 1 % of its swing 98, 100 and 98 ns after the step without the boost and 70,
+  50 and 79 ns with it. The remaining time is the diode's pole, which the boost cannot shorten.
+
+  The boost is off in operation (SENSE rests at 1.57, 1.50 and 1.62 V), and the settled VBP is
+  unchanged to 0.1 mV. The sense copy adds 3.9 uA to the active current and 0.3 nA in power-down
+  (``signoff sim signoff/ulltick.toml supply --corner ff_hot``, schematic line: 165.8 to
+  169.7 uA and 0.0944 to 0.0948 uA, and 126.9 uA at tt). The LSB at tt, 1.8 V, 27 C moves from
+  282.96 to 282.98 ps and its drift stays 7.37 % (``signoff sim signoff/ulltick.toml drift
+  --corner tt --at vdd=1.8``, extracted core). ``first_shot`` gives no code difference at any
+  corner before or after the boost (``signoff sim signoff/ulltick.toml first_shot``, extracted
+  core, schematic line and sampler).
 - **ngspice control traps.** ``meas`` names such as ``t1`` collide with tap node vectors, ``>``
   inside ``let`` is an output redirect (``gt`` is used), and ``let`` vectors vanish when a new
   analysis plot is made.

@@ -122,6 +122,45 @@ def code_dnl(found):
             for k in sorted(found) if found[k] is not None and found.get(k + 1) is not None}
 
 
+# FIRST SHOT AFTER WAKE-UP
+
+def mid_code_interval(lsb, code):
+    """Interval in the middle of code k of an ideal converter, whose transition k sits at k LSB."""
+    (lsb,) = _finite([lsb], "LSB")
+    if not lsb > 0:
+        raise MeasureError("LSB must be positive")
+    if code != int(code) or not 0 <= code <= FULL_SCALE:
+        raise MeasureError(f"code {code!r} is outside 0 to {FULL_SCALE}")
+    return (code + 0.5) * lsb
+
+
+def first_shot_figures(codes):
+    """Figures of the shots first, low neighbour, high neighbour, repeat, all after READY.
+
+    The neighbours lie a fraction of an LSB either side of the interval. They must give the repeat's code, or the
+    interval sits on a transition and the comparison means nothing.
+    """
+    if len(codes) != 4:
+        raise MeasureError(f"{len(codes)} codes, not 4 (first, low, high, repeat)")
+    for n, code in enumerate(codes):
+        if code is None:
+            raise MeasureError(f"shot {n} gave no code")
+        if code != int(code) or not 0 <= code <= FULL_SCALE:
+            raise MeasureError(f"code {code!r} is outside 0 to {FULL_SCALE}")
+    first, low, high, repeat = (int(code) for code in codes)
+    if not low == high == repeat:
+        raise MeasureError(f"codes {low}, {repeat}, {high} about the repeated interval: it is not mid-code")
+    return {"code_difference": abs(first - repeat), "first_code": first, "repeat_code": repeat,
+            "low_code": low, "high_code": high}
+
+
+def check_first_start(ready, start, window):
+    """The first START must follow READY, and by no more than window."""
+    ready, start, window = _finite([ready, start, window], "READY and START times")
+    if not 0 < start - ready <= window:
+        raise MeasureError(f"first START {(start - ready) * 1e9:.3g} ns after READY, not within 0 to {window * 1e9:.3g} ns")
+
+
 # LINE
 
 def tap_delays(tap_times):

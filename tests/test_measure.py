@@ -296,3 +296,45 @@ def test_read_values():
     assert measure.need(values, "lsb") == 2.6e-10
     with pytest.raises(measure.MeasureError):
         measure.need(values, "note")
+
+
+# FIRST SHOT AFTER WAKE-UP
+
+def test_mid_code_interval():
+    assert measure.mid_code_interval(LSB, 30) == pytest.approx(7.625e-9, rel=1e-9)
+    assert measure.mid_code_interval(2 * LSB, 30) == pytest.approx(15.25e-9, rel=1e-9)
+    assert measure.mid_code_interval(LSB, 0) == pytest.approx(125e-12, rel=1e-9)
+
+
+@pytest.mark.parametrize("lsb, code", [(0.0, 30), (-LSB, 30), (math.nan, 30), (LSB, 32), (LSB, -1), (LSB, 2.5)])
+def test_mid_code_interval_refuses(lsb, code):
+    with pytest.raises(measure.MeasureError):
+        measure.mid_code_interval(lsb, code)
+
+
+@pytest.mark.parametrize("first, repeat", [(28, 30), (30, 28)])
+def test_first_shot_difference_in_both_orders(first, repeat):
+    figures = measure.first_shot_figures([first, repeat, repeat, repeat])
+    assert figures["code_difference"] == 2
+    assert (figures["first_code"], figures["repeat_code"]) == (first, repeat)
+
+
+def test_first_shot_equal():
+    assert measure.first_shot_figures([30, 30, 30, 30])["code_difference"] == 0
+
+
+@pytest.mark.parametrize("codes", [[30, 29, 30, 30], [30, 30, 31, 30], [30, 30, 30], [30, None, 30, 30],
+                                   [None, 30, 30, 30], [30, 30, 30, 30, 30], [30, 33, 33, 33]])
+def test_first_shot_refuses(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.first_shot_figures(codes)
+
+
+def test_first_start_after_ready():
+    measure.check_first_start(545.5e-9, 547.3e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_first_start(547.4e-9, 547.3e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_first_start(540e-9, 547.3e-9, 5e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.check_first_start(math.nan, 547.3e-9, 5e-9)

@@ -1,6 +1,6 @@
 import pytest
 
-from tdc import deck, sweep
+from tdc import deck, first_shot, measure, sweep
 
 VDD = 1.8
 
@@ -67,3 +67,21 @@ def test_kit_cells_come_with_their_own_subcells():
 def test_not_run_by_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     assert sweep.main([]) == 1
+
+
+def test_first_shot_plan():
+    shots = first_shot.plan(250e-12)
+    assert [start for start, _ in shots] == pytest.approx([547.3e-9, 647.3e-9, 747.3e-9, 847.3e-9], rel=1e-12)
+    assert [interval for _, interval in shots] == pytest.approx([7.625e-9, 7.5625e-9, 7.6875e-9, 7.625e-9], rel=1e-9)
+
+
+def test_first_shot_codes_from_a_table(tmp_path):
+    plan = first_shot.plan(250e-12)
+    table(tmp_path / "shots.txt", plan, [29, 30, 30, 30])
+    codes, _ = sweep.read_codes(tmp_path / "shots.txt", plan, VDD)
+    assert measure.first_shot_figures(codes)["code_difference"] == 1
+
+
+def test_first_shot_not_run_by_signoff(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    assert first_shot.main() == 1

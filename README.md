@@ -243,6 +243,7 @@ synchroniser or is read as held data two cycles after HIT.
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
 | crossings | the command of `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
 | bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
+| first shot after READY | `signoff sim signoff/ulltick.toml first_shot`, outside CI, on the tree of 64e5ef4 and with the VBP wake boost | extracted core | code_difference 0 at tt, ss_cold and ff_hot both times (code 30 for the first shot and three shots later); 2.4 to 2.8 CPU minutes a corner |
 | start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
 
 The crossing runs shared the machine with part of the whole CI run, whose CPU minutes count its own processes only.
