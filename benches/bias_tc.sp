@@ -17,10 +17,9 @@ vtotal itotal ibias 0
 * The subcircuits exist only in the schematic, so this bench runs with --schematic.
 xref vdd 0 pd pdb vgp vgn vneg vcas vtrk bias_reference
 xconv_t vdd 0 vtrk vgn pdb vcas gate_t gate_t sum_t vgp vtrk_converter
-xconv_n vdd 0 vneg vgn pdb gate_n gate_n vneg_converter
+xconv_n vdd 0 vneg vgn pdb vcas gate_n gate_n sum_n vneg_converter
 xsquare vdd 0 vgn gate_n vcas pdb sum_q square_branch
 xsubtract sum_s vgn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xineg_copy sum_n gate_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 vitrk sum_t vbn_level 0
 visq sum_q vbn_level 0
 vi1 vbn_level sum_s 0
@@ -141,8 +140,8 @@ foreach celsius -20 0 27 55 85
 end
 
 * BRANCH SUM
-* ITOTAL against 3.33 ITRK (RT of three units, 2:1 copy, as drawn) less seven I1 copies plus ISQ
-let sum_ua = itrk_ua - 7 * i1_ua + isq_ua
+* ITOTAL against the copies as drawn (ITRK, 0.75 INEG, four ISQ units) less four I1 copies
+let sum_ua = itrk_ua + ineg_ua + isq_ua - 4 * i1_ua
 print temperatures itrk_ua i1_ua isq_ua ineg_ua sum_ua itotal_ua lsb_ps lsb_fixed_ps
 
 * TEMPERATURE COEFFICIENTS

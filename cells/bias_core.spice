@@ -11,21 +11,19 @@ xref VDD VSS PD pdb vgp vgn vneg vcas vtrk bias_reference
 * Each OTA output and pass gate are separate ports, joined by net name in the parent, so the
 * loop bench can open both loops on this cell, schematic or extracted.
 xconv_t VDD VSS vtrk vgn pdb vcas OUT_P GATE_P ITOTAL vgp vtrk_converter
-xconv_n VDD VSS vneg vgn pdb OUT_N GATE_N vneg_converter
+xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 
 * SUM
-* ITOTAL = 3.33 ITRK - 7 I1 + ISQ. The lvt stage needs a current whose coefficient runs from
-* +1360 ppm/K (ff, 1.89 V) to +2950 ppm/K (ss, 1.71 V) and bends upward. Taking seven I1 copies
-* off the tracking current steepens it and makes it follow the supply and the switch threshold
-* as the stage does, and the translinear I1^2/INEG branch adds the upward bend.
+* ITOTAL = ITRK + 0.75 INEG + 4 ISQ - 4 I1, about 31 uA at tt. The coefficient that the lvt stage
+* needs rises with its own current (+1600 ppm/K at 20 uA to +3500 ppm/K at 50 uA) and falls with
+* the supply at a fixed current. The I1 copies taken off the tracking current make the sum rise
+* with the supply and the process speed just enough for the two to cancel, and the translinear
+* branch, at about +9300 ppm/K, gives the upward bend that the stage has.
 xsquare VDD VSS vgn GATE_N vcas pdb ITOTAL square_branch
 xsubtract_1 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 copy, as the mirror diode
 xsubtract_2 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsubtract_3 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsubtract_4 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsubtract_5 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsubtract_6 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsubtract_7 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias_core
 
@@ -98,7 +96,7 @@ xpark_vtrk VTRK PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12
 .ends bias_reference
 
 
-.subckt vneg_converter VDD VSS REF BIAS PDB OUT GATE
+.subckt vneg_converter VDD VSS REF BIAS PDB VCAS OUT GATE SUM
 xota VDD VSS ineg REF OUT BIAS PDB ota5t
 
 * PASS DEVICE AND R4
@@ -120,6 +118,10 @@ xr4_11 r4_10 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 * COMPENSATION
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, half the earlier 14 x 14; 72 degrees at ff_hot on the extracted core
 xrz zero ineg VSS sky130_fd_pr__res_high_po_0p35 l=35
+
+* COPY
+xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 INEG
+xcascode SUM VCAS cneg VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vneg_converter
@@ -145,8 +147,8 @@ xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz zero itrk VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ twice the pass device, so the string runs at half the summed current
-xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 nf=10 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ wide for 60 uA at the VCAS of an I1 diode
+xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends vtrk_converter
@@ -155,7 +157,7 @@ xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 .subckt square_branch VDD VSS VGN GATE_N VCAS PDB SUM
 * Four matched lvt PMOS, each in its own n-well tied to its source, so that
 * |Vgs,top| + |Vgs,bottom| = |Vgs,follow| + |Vgs,out| and in weak inversion
-* ISQ = (I1/2)^2 / (INEG/8) = 2 I1^2 / INEG. At 40/1 they run in moderate inversion, which
+* ISQ = (I1/2)^2 / (INEG/8) = 2 I1^2 / INEG for each output unit. At 40/1 they run in moderate inversion, which
 * leaves ISQ about 14 % under that at tt with a coefficient near +9300 ppm/K.
 
 * STACK
@@ -168,8 +170,11 @@ xfollow_source follow GATE_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29
 xfollow VSS stack_b follow follow sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * OUTPUT
-xout drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xcascode SUM VCAS drain VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xout_1 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units, 4 ISQ
+xout_2 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout_3 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xout_4 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xcascode SUM VCAS drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * POWER-DOWN
 * The follower source is off with GATE_N parked, so the output gate is parked at VDD.

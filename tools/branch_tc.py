@@ -2,8 +2,9 @@
 """Bias branch currents over temperature at the nine drift combinations, and laws predicted from them.
 
 Each branch of cells/bias_core.spice runs on the cell's own reference into a fixed 0.85 V (the line's
-VBN level), at -20 to 85 C, operating points only. I1 is the drain current of the reference's NMOS
-mirror device. The laws are sums of the branches, each scaled by a weight against the cell as
+VBN level), at -20 to 85 C, operating points only. I1 is the current of one of the NMOS copies that
+the cell takes off the sum. The other branches are the copies as drawn (ITRK, 0.75 INEG and the four
+output units of the translinear branch). The laws are sums of the branches, each scaled by a weight against the cell as
 drawn, and their LSB drift is predicted against the required-current table as
 drift = max over T of |(ITOTAL(T)/ITOTAL(27) / r(T))^e - 1|, with r the required current ratio and
 e the delay exponent of that table.
@@ -53,7 +54,7 @@ def header(process, res=None, vth_shift=0.0):
     return "\n".join(lines)
 
 
-def deck(process, vdd, cells, res=None, vth_shift=0.0):
+def deck(process, vdd, cells, res=None, vth_shift=0.0, level=0.85):
     lines = [f"branch currents {process} {vdd}", header(process, res, vth_shift),
              f".include {cells}/bias_core.spice", f".include {cells}/ota5t.spice",
              f"vdd vdd 0 {vdd}", "vpd pd 0 0", f"vpdb pdb 0 {vdd}",
@@ -61,21 +62,23 @@ def deck(process, vdd, cells, res=None, vth_shift=0.0):
              "xconv_n vdd 0 vneg vgn pdb vcas gate_n gate_n sum_n vneg_converter",
              "xconv_t vdd 0 vtrk vgn pdb vcas gate_t gate_t sum_t vgp vtrk_converter",
              "xsquare vdd 0 vgn gate_n vcas pdb sum_sq square_branch",
-             "vineg sum_n level 0", "vitrk sum_t level 0", "visq sum_sq level 0", "vlevel level 0 0.85",
+             # one of the subtracting I1 copies
+             "xi1_copy level vgn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58",
+             "vineg sum_n level 0", "vitrk sum_t level 0", "visq sum_sq level 0", f"vlevel level 0 {level}",
              ".control", "set num_threads=1"]
     for temp in TEMPERATURES:
         lines += [f"option temp={temp}", "op",
-                  f"echo ROW {temp} $&@m.xref.xref_na.msky130_fd_pr__nfet_01v8[id] $&i(vineg) $&i(vitrk) $&i(visq)",
+                  f"echo ROW {temp} $&@m.xi1_copy.msky130_fd_pr__nfet_01v8[id] $&i(vineg) $&i(vitrk) $&i(visq)",
                   "destroy all"]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def simulate(process, vdd, cells, workdir, res=None, vth_shift=0.0):
+def simulate(process, vdd, cells, workdir, res=None, vth_shift=0.0, level=0.85):
     tag = f"{process}_{vdd}_{res or 'corner'}_{vth_shift * 1e3:+.0f}mV"
     path = os.path.join(workdir, f"branch_{tag}.sp")
     with open(path, "w") as handle:
-        handle.write(deck(process, vdd, cells, res, vth_shift))
+        handle.write(deck(process, vdd, cells, res, vth_shift, level))
     with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
         handle.write("set num_threads=1\n")
     result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
@@ -131,6 +134,7 @@ def main():
     parser.add_argument("--weight-error", type=float, default=0.02)
     parser.add_argument("--robust", action="store_true",
                         help="also the resistor corners at tt and a threshold shift of +-10 mV everywhere")
+    parser.add_argument("--level", type=float, default=0.85, help="summing node voltage, V")
     parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args()
 
@@ -144,7 +148,7 @@ def main():
         cases["vth -10 mV"] = [(p, v, None, -0.01) for p, v in COMBINATIONS]
     jobs = [job for group in cases.values() for job in group]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        runs = list(pool.map(lambda job: simulate(job[0], job[1], args.cells, workdir, job[2], job[3]), jobs))
+        runs = list(pool.map(lambda job: simulate(job[0], job[1], args.cells, workdir, job[2], job[3], args.level), jobs))
     results = dict(zip(jobs, runs))
     currents = {(p, v): results[(p, v, None, 0.0)] for p, v in COMBINATIONS}
 

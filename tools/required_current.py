@@ -67,21 +67,32 @@ def deck(process, vdd, current_ua, cells):
     return "\n".join(lines)
 
 
-def simulate(process, vdd, current_ua, cells, workdir):
+def simulate(process, vdd, current_ua, cells, workdir, reuse=False):
     path = os.path.join(workdir, f"required_{process}_{vdd}.sp")
-    with open(path, "w") as handle:
-        handle.write(deck(process, vdd, current_ua, cells))
-    with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\n")
-    result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
-    with open(path + ".log", "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    text = deck(process, vdd, current_ua, cells)
+    if reuse and os.path.exists(path + ".log") and open(path).read() == text:
+        log = open(path + ".log").read()
+        result = subprocess.CompletedProcess(path, 0, log, "")
+    else:
+        with open(path, "w") as handle:
+            handle.write(text)
+        with open(os.path.join(workdir, ".spiceinit"), "w") as handle:
+            handle.write("set num_threads=1\n")
+        result = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True)
+        with open(path + ".log", "w") as handle:
+            handle.write(result.stdout + result.stderr)
     delays = {}
+    rows = 0
     for line in result.stdout.splitlines():
         if line.startswith("ROW "):
-            temp, ratio, tap = line.split()[1:]
-            delays[(float(temp), float(ratio))] = float(tap)
-    if result.returncode != 0 or len(delays) != len(TEMPERATURES) * len(RATIOS):
+            rows += 1
+            words = line.split()[1:]
+            # an edge that does not reach T31 in the window leaves the tap empty, and the fit
+            # at that temperature uses the other currents
+            if len(words) == 3:
+                delays[(float(words[0]), float(words[1]))] = float(words[2])
+    short = [t for t in TEMPERATURES if sum((float(t), r) in delays for r in RATIOS) < len(RATIOS) - 1]
+    if result.returncode != 0 or rows != len(TEMPERATURES) * len(RATIOS) or short:
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
         raise SystemExit(f"ngspice failed at {process} {vdd} V")
     return delays
@@ -92,8 +103,9 @@ def solve(delays, current_ua):
     log_ratio = np.log(RATIOS)
     fits = {}
     for temp in TEMPERATURES:
-        log_delay = np.log([delays[(float(temp), ratio)] for ratio in RATIOS])
-        fits[temp] = np.polyfit(log_ratio, log_delay, 2)
+        known = [(math.log(ratio), math.log(delays[(float(temp), ratio)]))
+                 for ratio in RATIOS if (float(temp), ratio) in delays]
+        fits[temp] = np.polyfit(*zip(*known), 2)
     target = np.polyval(fits[REFERENCE_C], 0.0)
     required = {}
     for temp in TEMPERATURES:
@@ -125,6 +137,7 @@ def main():
                         help="folder of delay_line and delay_stage")
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "tables", "required_current.csv"))
     parser.add_argument("--workdir", default=None)
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run of the same decks in --workdir")
     parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help=f"ngspice processes, at most {MAX_WORKERS}")
     args = parser.parse_args()
 
@@ -133,7 +146,7 @@ def main():
     currents = {(process, float(vdd)): float(ua) for process, vdd, ua in args.current_at}
     current = {pv: currents.get(pv, args.current) for pv in COMBINATIONS}
     with ThreadPoolExecutor(max_workers=min(args.jobs, MAX_WORKERS)) as pool:
-        runs = list(pool.map(lambda pv: simulate(pv[0], pv[1], current[pv], args.cells, workdir), COMBINATIONS))
+        runs = list(pool.map(lambda pv: simulate(pv[0], pv[1], current[pv], args.cells, workdir, args.reuse), COMBINATIONS))
 
     columns = (["process", "vdd_v", "current_27c_ua", "tap_27c_ps", "delay_exponent"]
                + [f"i_ratio_{t:g}c".replace("-", "m") for t in TEMPERATURES]
