@@ -177,6 +177,11 @@ xout_4 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as
 xcascode SUM VCAS drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * POWER-DOWN
-* The follower source is off with GATE_N parked, so the output gate is parked at VDD.
+* The follower source is off with GATE_N parked, so the output gate is parked at VDD. Both stack
+* nodes are parked too. With the sink off, stack_b keeps its active level for milliseconds and
+* the follower then carries 4 uA from the parked output gate at ss, -20 C, and with stack_b alone
+* parked, the bottom diode's drain junction charges the floating stack_a well for microseconds.
 xpark follow PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_stack_a stack_a PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xpark_stack_b stack_b PDB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends square_branch
