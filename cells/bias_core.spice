@@ -83,7 +83,7 @@ xtrk_follow VSS vtrk_low VTRK VTRK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 a
 * The small lvt diode runs near IC 20 against IC 2 in the cascodes, which holds the copy drains
 * 0.3 to 0.4 V below VDD at every corner.
 xcas_sink VCAS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcas_diode VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcas_diode VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.64 l=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * POWER-DOWN PARKING
 xpark_vgp VGP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -136,8 +136,9 @@ xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 
 * PASS DEVICE AND RT
 * lvt as in the VNEG converter, since the string voltage is low and the pass device sees most of VDD.
-* 8/1 keeps the slewed gate small, as in the VNEG converter.
-xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 16/1 keeps the copy saturated at ff, 85 C with 1.71 V, where the line's VBN leaves about 0.6 V
+* for copy and cascode at 50 uA.
+xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_3 rt_2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -147,7 +148,7 @@ xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xrz zero itrk VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcopy ctrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xcascode SUM VCAS ctrk VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

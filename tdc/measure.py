@@ -154,6 +154,24 @@ def first_shot_figures(codes):
             "low_code": low, "high_code": high}
 
 
+def mid_code_shift(codes):
+    """LSB to move the interval by so that it sits mid-code, from the shots first, low, high, repeat.
+
+    A high neighbour above the repeat puts a transition just above the interval, and a low neighbour
+    below it one just below, so the interval moves half an LSB away. Both at once is no converter.
+    """
+    if len(codes) != 4 or any(code is None for code in codes):
+        raise MeasureError(f"codes {codes}: need first, low, high and repeat")
+    _, low, high, repeat = codes
+    if low != repeat and high != repeat:
+        raise MeasureError(f"codes {low}, {repeat}, {high} about the repeated interval: both neighbours differ")
+    if high != repeat:
+        return -0.5
+    if low != repeat:
+        return 0.5
+    return 0.0
+
+
 def check_first_start(ready, start, window):
     """The first START must follow READY, and by no more than window."""
     ready, start, window = _finite([ready, start, window], "READY and START times")

@@ -338,3 +338,15 @@ def test_first_start_after_ready():
         measure.check_first_start(540e-9, 547.3e-9, 5e-9)
     with pytest.raises(measure.MeasureError):
         measure.check_first_start(math.nan, 547.3e-9, 5e-9)
+
+
+@pytest.mark.parametrize("codes, shift", [([30, 30, 30, 30], 0.0), ([30, 30, 31, 30], -0.5),
+                                          ([30, 29, 30, 30], 0.5), ([31, 30, 30, 30], 0.0)])
+def test_mid_code_shift(codes, shift):
+    assert measure.mid_code_shift(codes) == shift
+
+
+@pytest.mark.parametrize("codes", [[30, 29, 31, 30], [30, 30, None, 30], [30, 30, 30]])
+def test_mid_code_shift_refuses(codes):
+    with pytest.raises(measure.MeasureError):
+        measure.mid_code_shift(codes)
