@@ -140,8 +140,8 @@ foreach celsius -20 0 27 55 85
 end
 
 * BRANCH SUM
-* ITOTAL against the copies as drawn (ITRK, 0.75 INEG, four ISQ units) less four I1 copies
-let sum_ua = itrk_ua + ineg_ua + isq_ua - 4 * i1_ua
+* ITOTAL against the copies as drawn (ITRK, 0.875 INEG, three ISQ units) less two I1 copies
+let sum_ua = itrk_ua + ineg_ua + isq_ua - 2 * i1_ua
 print temperatures itrk_ua i1_ua isq_ua ineg_ua sum_ua itotal_ua lsb_ps lsb_fixed_ps
 
 * TEMPERATURE COEFFICIENTS

@@ -14,7 +14,7 @@ xconv_t VDD VSS vtrk vgn pdb vcas OUT_P GATE_P ITOTAL vgp vtrk_converter
 xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 
 * SUM
-* ITOTAL = ITRK + 0.75 INEG + 4 ISQ - 4 I1, about 31 uA at tt. The coefficient that the lvt stage
+* ITOTAL = ITRK + 0.875 INEG + 3 ISQ - 2 I1, about 30 uA at tt. The coefficient that the lvt stage
 * needs rises with its own current (+1600 ppm/K at 20 uA to +3500 ppm/K at 50 uA) and falls with
 * the supply at a fixed current. The I1 copies taken off the tracking current make the sum rise
 * with the supply and the process speed just enough for the two to cancel, and the translinear
@@ -22,8 +22,6 @@ xconv_n VDD VSS vneg vgn pdb vcas OUT_N GATE_N ITOTAL vneg_converter
 xsquare VDD VSS vgn GATE_N vcas pdb ITOTAL square_branch
 xsubtract_1 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 copy, as the mirror diode
 xsubtract_2 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsubtract_3 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsubtract_4 ITOTAL vgn VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 .ends bias_core
 
@@ -120,7 +118,7 @@ xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ about 0.2 pF, half the earl
 xrz zero ineg VSS sky130_fd_pr__res_high_po_0p35 l=35
 
 * COPY
-xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=1 nf=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.75 INEG
+xcopy cneg GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=1 nf=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 $ 0.875 INEG
 xcascode SUM VCAS cneg VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 xpark GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -141,7 +139,8 @@ xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xrt_3 rt_2 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_3 rt_2 rt_3 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrt_4 rt_3 VSS VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 
 * COMPENSATION
 xcc GATE zero sky130_fd_pr__cap_mim_m3_1 w=10 l=10
@@ -171,10 +170,9 @@ xfollow_source follow GATE_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29
 xfollow VSS stack_b follow follow sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * OUTPUT
-xout_1 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ four units, 4 ISQ
+xout_1 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ three units, 3 ISQ
 xout_2 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xout_3 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xout_4 drain follow VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xcascode SUM VCAS drain VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * POWER-DOWN
