@@ -91,16 +91,73 @@ change of the LSB from its 27 C value over -20, 0, 27, 55 and 85 C, with the 27 
   (``mismatch --samples 20``). A bench outside signoff (launched step held, PD raised at 30 ns,
   ff 85 C 1.89 V and ss -20 C 1.71 V) holds every tap and MID below 10 uV after PD, with 38 nA
   from VDD for the line and flops at ff.
-- **Best by worst-case drift: attempt 2** (3.37 % at ss, 1.71 V, against 5.78 % for attempt 1 and
-  5.91 % for attempt 3). None meets 2 %. The lvt stage's common upward bend is the most promising
-  lead: a bias whose ln I bends upward with temperature as the stage does would take the six
-  lvt curves to within about 1 % of one another.
+- **Attempts 1 to 3 against each other.** Attempt 2 was the best of the three by worst-case
+  drift (3.37 % at ss, 1.71 V, against 5.78 % for attempt 1 and 5.91 % for attempt 3). On the
+  extracted core it gave 3.50 % (278.9 ps), 1.80 % (234.1 ps), 3.39 % (333.1 ps), 2.25 %
+  (274.4 ps), 2.79 % (233.7 ps) and 2.33 % (199.8 ps) at tt, ss_cold and ff_hot at 1.71 and
+  1.89 V (CI run of 27f22b7), and 2.61 % at tt, 1.8 V.
 
-- **Attempt 2 as kept, extracted.** With the tracking converter's pass device at 8/1 and the
-  10 x 10 um capacitor, on the extracted core (tree of 27f22b7, ``signoff sim`` drift at both
-  supply ends): 3.50 % (278.9 ps), 1.80 % (234.1 ps), 3.39 % (333.1 ps), 2.25 % (274.4 ps),
-  2.79 % (233.7 ps) and 2.33 % (199.8 ps) at tt, ss_cold and ff_hot, each at 1.71 and 1.89 V.
-  The row stays pending with these figures.
+Attempt 4 keeps the lvt stage of attempt 3 and gives the bias the stage's upward bend. Every
+figure below is from the drift bench at nine combinations (``signoff sim signoff/ulltick.toml drift
+--at vdd=1.71,1.8,1.89``), on the schematic or the extracted core as stated, each with the worst
+change of the LSB from its 27 C value.
+
+- **Required current of the lvt stage.** ``tools/required_current.py`` at 30 uA on every
+  combination gives a ln I coefficient from +1364 ppm/K (ff, 1.89 V) to +2947 ppm/K (ss, 1.71 V)
+  with 0.9 to 7.5 ppm/K\ :sup:`2` of upward bend (``doc/tables/required_current_lvt.csv``). At
+  the currents of the first law below (``doc/tables/required_current_lvt_law1.csv``), the same
+  line needs +1584 ppm/K at 20 uA (ss, 1.71 V) and +3511 ppm/K at 50 uA (ff, 1.89 V). The coefficient follows the stage current more
+  than the process or the supply, because the switch resistance takes a larger share of the delay
+  at a higher current.
+- **Translinear branch.** Four matched pfet_01v8_lvt in their own wells give ISQ = 2 I1\ :sup:`2`/INEG
+  in weak inversion. At 40/0.5 the branch rose 2.8 times from ss to ff (DIBL on the follower at
+  1.4 V of Vds), and at 40/1 it runs 14 % under the ideal law at tt with about +9300 ppm/K and a
+  1.9 times spread from ss to ff that I1 and INEG cause themselves (``tools/branch_tc.py``
+  operating points). Laws of INEG and ISQ alone miss by 5.9 %: neither branch follows the supply
+  or the switch threshold. The tracking current of attempt 2 does, and the sums below use it.
+- **First law, predicted at a fixed 30 uA (failed).** 3.33 ITRK - 7 I1 + ISQ was predicted at
+  1.25 % against the 30 uA surface (1.36 % with each weight 2 % off, 1.12 and 1.66 % at tt with
+  the resistor corners, 1.58 and 1.38 % with every threshold 10 mV up and down). Measured on the
+  schematic core: 1.20 to 4.41 %, five combinations outside. Subtracting I1 widens ITOTAL from
+  20 uA (ss, 1.71 V) to 50 uA (ff, 1.89 V), and the surface at those currents differs from the
+  one at 30 uA. The independent reviewer reproduced the miss (3.9 % and 4.7 % with an ideal
+  source carrying the law's current).
+- **Prediction at the law's own current.** ``tools/required_current.py --current-at`` runs the
+  line at each combination's own current. A fit of ln(delay) against ln(I) at each temperature,
+  over both runs (``doc/tables/line_delay_lvt_30ua.csv`` and ``line_delay_lvt_law1.csv``), gives
+  the delay at any current from about 18 to 62 uA, and the drift of a law follows from its
+  absolute branch currents (``tools/branch_tc.py --grid``). ITRK + 0.75 INEG + 4 ISQ - 4 I1 was predicted at 1.20 % and
+  measured at 0.99 to 1.78 % on the schematic core.
+- **Copies out of saturation.** At ff, 85 C the 8/1 tracking copy sat 31 to 60 mV inside triode
+  and the cascodes 4 to 18 mV above Vdsat at 1.71 V, because the line's VBN rises to 1.1 V and
+  leaves about 0.6 V for copy and cascode. The tracking pass device and copy are 32/1 and the
+  cascode-bias diode 0.64/1, which keeps every copy and cascode at least 52 mV above Vdsat at
+  ss, -20 C, 1.71 V, ff, 85 C at 1.71 and 1.89 V, and tt (operating points). The extracted drift
+  of the same law then went to 2.46 to 3.69 %.
+- **The line runs faster on the bias core than on an ideal source.** At ff, 1.8 V an ideal source
+  carrying the core's own ITOTAL(T) gave 231.3 ps and 2.73 %, while the core itself gave 220.7 ps
+  and 1.59 %. The copies, cascodes and I1 sinks put capacitance on VBN, which holds the starving
+  current through the switching of 68 stages. The surface is taken with an ideal source, so the
+  prediction now multiplies each law's LSB curve by the measured-to-predicted ratio of a built
+  law (``--calibrate``). On the previous law this correction predicted 0.92 to 1.65 % against the
+  measured 0.99 to 1.78 %.
+- **Attempt 4 as built, extracted.** ITOTAL = ITRK + 0.875 INEG + 3 ISQ - 2 I1 (RT of four units,
+  30.6 uA at tt). Measured on the extracted core, with the
+  27 C LSB: 0.93 % (288.2 ps), 0.97 % (266.9 ps), 1.17 % (250.7 ps) at tt, 0.79 % (337.0 ps),
+  0.82 % (311.4 ps), 0.82 % (291.6 ps) at ss_cold, 0.97 % (245.7 ps), 1.03 % (227.2 ps), 1.28 %
+  (213.3 ps) at ff_hot, each at 1.71, 1.8 and 1.89 V. The row is met at all nine combinations.
+  The LSB still falls 13 % from 1.71 to 1.89 V at tt, because ITOTAL rises with the supply.
+- **Robustness short of the target.** Calibrated on its own extracted run, the built law is
+  predicted at 1.74 % with each weight 2 % off, 2.94 and 2.85 % at tt with the resistor and
+  capacitor corners high and low, and 1.65 and 1.82 % with every threshold 10 mV up and down,
+  each with the 2 % weight error (``tools/branch_tc.py --level 1.0 --grid ... --calibrate ...
+  --robust``), against a 1.5 % target. The stage's coefficient follows its
+  current, so an R-defined law moves with the resistor corner. Mismatch is not in the row; the
+  independent reviewer's 40-seed operating-point run of the first law put 10 of 40 dies over 2 %.
+- **Power-down from an active core.** After an active period, the supply bench read 5.3 uA in
+  power-down at ss_cold, against 0.15 uA at ff_hot. With the I1 sink off, the stack node of the
+  translinear branch held its active level, and the follower carried 4 uA from the parked output
+  gate. Both stack nodes are now parked at VDD in power-down.
 
 Delay line and sampler
 ----------------------

@@ -3,8 +3,14 @@
 
 Each branch of cells/bias_core.spice runs on the cell's own reference into a fixed 0.85 V (the line's
 VBN level), at -20 to 85 C, operating points only. I1 is the current of one of the NMOS copies that
-the cell takes off the sum. The other branches are the copies as drawn (ITRK, 0.75 INEG and the four
-output units of the translinear branch). The laws are sums of the branches, each scaled by a weight against the cell as
+the cell takes off the sum. The other branches are the copies as drawn (ITRK, 0.875 INEG and the three
+output units of the translinear branch).
+
+With --grid (the tap delays that tools/required_current.py --grid-out writes), a law's drift comes from
+its absolute current instead: at each combination and temperature a quadratic in ln I fits ln(delay),
+because the lvt stage's coefficient follows its own current. With --calibrate, the LSB curves of a
+drift run of the cell as drawn (the first --law) scale every law's curves, because the line runs
+faster on the core's capacitive output than on the grid's ideal source. The laws are sums of the branches, each scaled by a weight against the cell as
 drawn, and their LSB drift is predicted against the required-current table as
 drift = max over T of |(ITOTAL(T)/ITOTAL(27) / r(T))^e - 1|, with r the required current ratio and
 e the delay exponent of that table.
@@ -13,11 +19,14 @@ e the delay exponent of that table.
 import argparse
 import csv
 import itertools
+import math
 import os
 import subprocess
 import sys
 import tempfile
 from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PDK = os.environ.get("PDK_ROOT", "/opt/pdk")
@@ -116,6 +125,64 @@ def predict(currents, required, weights):
     return {key: drift(rows, required[key], weights) for key, rows in currents.items()}
 
 
+def read_grid(paths):
+    """Fits of ln(tap delay) against ln(current), keyed by (process, vdd, temperature)."""
+    points = {}
+    for path in paths:
+        with open(path) as handle:
+            lines = [line for line in handle if not line.startswith("#")]
+        for row in csv.DictReader(lines):
+            key = (row["process"], float(row["vdd_v"]), int(float(row["temp_c"])))
+            points.setdefault(key, []).append((math.log(float(row["current_ua"])), math.log(float(row["tap_ps"]))))
+    fits = {}
+    for key, known in points.items():
+        if len(known) < 3:
+            raise SystemExit(f"grid: {len(known)} points at {key}, need 3")
+        x, y = zip(*known)
+        fits[key] = (np.polyfit(x, y, 2), math.exp(min(x)), math.exp(max(x)))
+    return fits
+
+
+def lsb_curve(rows, fits, key, weights):
+    """LSB at each temperature against its 27 C value, from the law's absolute current."""
+    curve = {}
+    for t in TEMPERATURES:
+        current = sum(weights.get(b, 0.0) * rows[t][b] for b in BRANCHES) * 1e6
+        coefficients, low, high = fits[(key[0], key[1], t)]
+        if not 0.9 * low <= current <= 1.1 * high:
+            raise SystemExit(f"{key} {t} C: {current:.1f} uA lies outside the grid ({low:.1f} to {high:.1f} uA)")
+        curve[t] = math.exp(np.polyval(coefficients, math.log(current)))
+    return {t: curve[t] / curve[27] for t in TEMPERATURES}
+
+
+def measured_curves(run):
+    """LSB curves of a signoff drift run folder, keyed by (process, vdd)."""
+    corners = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+    curves = {}
+    for process, vdd in COMBINATIONS:
+        path = os.path.join(run, "spec", "drift", f"{corners[process]}_vdd_{vdd:g}", "post.log")
+        values = {}
+        with open(path) as handle:
+            for line in handle:
+                if line.startswith("lsb_ps_at_"):
+                    name, value = line.split("=")
+                    values[int(name.strip()[10:].replace("m", "-"))] = float(value)
+        if sorted(values) != sorted(TEMPERATURES):
+            raise SystemExit(f"{path}: LSB at {sorted(values)}, need {TEMPERATURES}")
+        curves[(process, vdd)] = {t: values[t] / values[27] for t in TEMPERATURES}
+    return curves
+
+
+def predict_absolute(currents, fits, weights, correction):
+    out = {}
+    for key, rows in currents.items():
+        curve = lsb_curve(rows, fits, key, weights)
+        factor = correction.get(key, {})
+        out[key] = (100 * max(abs(curve[t] * factor.get(t, 1.0) - 1) for t in TEMPERATURES),
+                    sum(weights.get(b, 0.0) * rows[27][b] for b in BRANCHES))
+    return out
+
+
 def perturbed(weights, error):
     """Every law with each nonzero weight moved by +error or -error."""
     names = [b for b in BRANCHES if weights.get(b)]
@@ -135,6 +202,8 @@ def main():
     parser.add_argument("--robust", action="store_true",
                         help="also the resistor corners at tt and a threshold shift of +-10 mV everywhere")
     parser.add_argument("--level", type=float, default=0.85, help="summing node voltage, V")
+    parser.add_argument("--grid", nargs="+", default=None, help="tap delay grids of tools/required_current.py")
+    parser.add_argument("--calibrate", default=None, help="signoff drift run folder of the cell as drawn (the first --law)")
     parser.add_argument("--jobs", type=int, default=6)
     args = parser.parse_args()
 
@@ -164,20 +233,32 @@ def main():
 
     if not args.law:
         return
-    required = read_required(args.required)
+    if args.grid:
+        fits = read_grid(args.grid)
+        correction = {}
+        if args.calibrate:
+            built = dict(zip(BRANCHES, args.law[0]))
+            measured = measured_curves(args.calibrate)
+            for key, rows in currents.items():
+                curve = lsb_curve(rows, fits, key, built)
+                correction[key] = {t: measured[key][t] / curve[t] for t in TEMPERATURES}
+        predictor = lambda rows_by_key, weights: predict_absolute(rows_by_key, fits, weights, correction)
+    else:
+        required = read_required(args.required)
+        predictor = lambda rows_by_key, weights: predict(rows_by_key, required, weights)
     for law in args.law:
         weights = dict(zip(BRANCHES, law))
-        nominal = predict(currents, required, weights)
+        nominal = predictor(currents, weights)
         print("law", law, " ".join(f"{p}{v}:{d:.2f}%" for (p, v), (d, _) in nominal.items()),
               f"worst {max(d for d, _ in nominal.values()):.2f}% ITOTAL(tt 1.8 V, 27 C) {nominal[('tt', 1.8)][1] * 1e6:.1f} uA")
-        worst = max(max(d for d, _ in predict(currents, required, w).values())
+        worst = max(max(d for d, _ in predictor(currents, w).values())
                     for w in perturbed(weights, args.weight_error))
         print(f"    weights {args.weight_error:.0%} off: worst {worst:.2f}%")
         for name, group in cases.items():
             if name == "corner":
                 continue
             shifted = {(p, v): results[(p, v, r, s)] for p, v, r, s in group}
-            worst = max(max(d for d, _ in predict(shifted, required, w).values())
+            worst = max(max(d for d, _ in predictor(shifted, w).values())
                         for w in perturbed(weights, args.weight_error))
             print(f"    {name}, weights {args.weight_error:.0%} off: worst {worst:.2f}%")
 
