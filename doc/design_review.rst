@@ -205,3 +205,148 @@ T1 to T3.
      - Open. The floors of a quarter of the design value still separate a dead core from a live
        one (the start-up fault reads 1500 ns).
      - row ``startup``, planted fault ``startup_removed``
+
+A review of the second and third landings ran the whole CI in a clean clone, ran the drift bench
+at 1.8 V on the extracted core, and read the cells, the decks, the layout script and the datasheet.
+One more reviewer read the revised plan. Their findings are M1 to M13.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - At tt, 1.8 V the extracted core gave 2.61 %, and the lock ran the drift at the supply ends
+       only.
+     - serious
+     - The drift rows run at 1.71, 1.8 and 1.89 V at every process corner.
+     - row ``lsb_drift`` at nine combinations, met (0.79 to 1.28 %, extracted core)
+   * - M2
+     - The hvt stage needs a bias coefficient from -1638 to +220 ppm/K across process and supply,
+       and the lvt stage bends upward 4 to 6 % at 85 C on an IPOS-heavy mix.
+     - serious
+     - Attempt 4: the lvt stage, and a bias of the tracking current, INEG, a translinear
+       I1\ :sup:`2`/INEG branch and two I1 copies taken off the sum, chosen against the stage's
+       delay at its own current (design notes).
+     - ``doc/tables/required_current_lvt.csv``, ``tools/branch_tc.py``, row ``lsb_drift``
+   * - M3
+     - xpos_source and the R5 string drew about 4 uA and a third of the resistor array for no
+       current in the sum, and vpos_converter was never used.
+     - serious
+     - Removed from the cell and the layout. ``bias_tc`` measures the branches of ITOTAL.
+     - LVS of the redrawn core, row ``active_current``, ``bias_tc`` bench
+   * - M4
+     - The README's block diagram showed the first core.
+     - minor
+     - The README and the datasheet show the core as built.
+     - reading of both
+   * - M5
+     - The wake, start-up and bias_wake decks read I1 from a nominal 24.3 kOhm.
+     - minor
+     - I1 is the current of a copy of the R1 string held at R1's terminal voltages
+       (``benches/r1_copy.inc``). The string is 26.2 kOhm at tt, so the old reading was 7.7 % high.
+     - ``tests/test_i1_reading.py`` on a known 4 uA at three resistor corners
+   * - M6
+     - The OTA input ranges were stated as 0.6 to 1.0 V.
+     - minor
+     - From operating points at ss_cold, ff_hot, ff 85 C 1.71 V and tt: the tracking OTA takes
+       1.36 to 1.58 V and the VNEG OTA 0.85 to 1.43 V, with every pair, tail and load device at
+       least 146 mV above Vdsat.
+     - rows ``pm_pos``, ``pm_neg``, ``wake_up`` at every corner
+   * - M7
+     - The layout script is a netlist-driven placer with a channel router, more than the core's
+       matching needs.
+     - minor
+     - No rewrite of the bias core. The line and the sampler are to be drawn by short tiled
+       scripts.
+     - open (``signoff/pending``: delay_line_layout, sampler_layout)
+   * - M8
+     - The line and the sampler rest on estimated wire loads.
+     - minor
+     - Open: both blocks are to be drawn and extracted.
+     - open (``signoff/pending``)
+   * - M9
+     - The plan's curvature arithmetic was wrong: linear branches sum to a current whose logarithm
+       bends downward.
+     - serious
+     - The law was chosen by prediction from the stage's delay and the branch currents at nine
+       combinations, not by curvature arithmetic.
+     - ``tools/branch_tc.py --grid``, row ``lsb_drift``
+   * - M10
+     - A branch set by a threshold in weak inversion moves 24 % with 10 mV of threshold and does
+       not follow the resistor corners.
+     - serious
+     - The translinear branch is a ratio of I1 and INEG, in which the thresholds of its four
+       matched devices cancel. The law's prediction moves 1.65 to 1.82 % with every threshold
+       10 mV off, but 2.85 to 2.94 % at tt with the resistor corners, because the lvt stage's own
+       coefficient follows its current.
+     - ``tools/branch_tc.py --robust``; the resistor corners at tt stay short of the 1.5 % target
+       (design notes)
+   * - M11
+     - Power-down parks VBP at VDD, and the wake row sees ITOTAL only.
+     - serious
+     - Measured first: XNM pulls VBP to 0.7 to 0.9 V within 20 ns, and VBP then follows ITOTAL.
+       A self-timed boost copy on VBP shortens the 1 % settling by 9 to 18 ns. A project row
+       compares the first full-scale shot after READY with the same interval three shots later.
+     - row ``first_shot`` at every corner
+   * - M12
+     - CI had 39 CPU minutes of room, and nine drift runs and the extracted blocks add to it.
+     - serious
+     - CI's CPU minutes are recorded with each landing.
+     - the README's table of runs
+   * - M13
+     - No row catches a tap-wire slip of believable size.
+     - serious
+     - Open: the line's own row and its planted slip come with the drawn line.
+     - open (``signoff/pending``: delay_line_layout)
+
+Attempt 4's first law had an independent review before it was built, given the specification,
+the plan, the required-current table, the branch figures and the prediction. It is A1 to A5. The
+law was being built while the review ran, and the review's first finding had already shown in the
+first drift run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The surface was solved at 30 uA while the law runs the line at 20 to 50 uA. With an ideal
+       source carrying the built current the drift is 3.9 % at ss, 1.71 V and 4.7 % at ff, 1.89 V.
+     - serious
+     - The line's delay is simulated at each combination's own current, and the law is predicted
+       from its absolute current, calibrated on a built law's drift run.
+     - row ``lsb_drift`` at nine combinations
+   * - A2
+     - The 2:1 tracking copy sat in triode at ff, 85 C, so the built weights were not the law's.
+     - serious
+     - Tracking pass and copy 32/1 at 1:1, cascode-bias diode 0.64/1. Every copy and cascode is at
+       least 52 mV above Vdsat at ss_cold, ff 85 C at both supply ends and tt.
+     - operating points in the design notes, row ``lsb_drift``
+   * - A3
+     - In 40 mismatch samples of the first law, 10 dies exceed 2 % drift. The tracking diode
+       (0.84/0.15) alone gives 15.5 mV of sigma on the string voltage.
+     - serious
+     - Open. The drift row holds no mismatch, and the tracking path's devices are still small.
+     - not covered: no mismatch drift run exists
+   * - A4
+     - At the law's currents the 27 C LSB is 370 ps at ss, 1.71 V and 200 ps at ff, 1.89 V, so the
+       range at ff, 1.89 V is 6.4 ns.
+     - minor
+     - The final law narrows the spread (337 to 213 ps). The range at ff, 1.89 V is 6.8 ns, short
+       of 8 ns. The specification binds the LSB at typical only.
+     - row ``lsb_typical``; the datasheet's LSB table
+   * - A5
+     - The I1 sinks come up about 100 ns before the tracking copy, so ITOTAL goes negative after
+       PD release, which costs about 100 ns of wake time.
+     - minor
+     - Accepted. The extracted core wakes in 266, 351 and 241 ns at tt, ss_cold and ff_hot.
+     - row ``wake_up``, row ``first_shot``
