@@ -43,7 +43,7 @@ sim: rtl
 
 # BLOCK RUNS OUTSIDE CI
 bias-tc:
-	for corner in $(CORNERS); do signoff sim signoff/ulltick.toml bias_tc --corner $$corner; done
+	signoff sim signoff/ulltick.toml bias_tc --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89 --schematic -j 9 --out build/bias_tc
 
 crossings: rtl layout
 	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings

@@ -11,10 +11,11 @@ wakes, settles and converts within 530 ns of PD falling.
            PD ──────────────┬──────────────────────────────┐
                             v                              v
   ┌──────────────── bias_core ─────────────────┐    ┌── tdc_ctrl (SV) ──┐
-  │ delta-Vgs reference, start-up branch       │    │ wake count, arm,  │
-  │ VPOS = I1·R5 ─ OTA_P ─ R2 ─> IPOS (+TC)    │    │ capture, bubble   │
+  │ delta-Vgs reference (I1), start-up branch  │    │ wake count, arm,  │
+  │ tracking converter ─ RT ─> ITRK (+TC)      │    │ capture, bubble   │
   │ VNEG stack ─ OTA_N ─ R4 ─> INEG (−TC)      │    │ filter, count,    │
-  │ cascode sum ─> ITOTAL                      │    │ timeout           │
+  │ translinear loop ─> ISQ = 2·I1²/INEG       │    │ timeout           │
+  │ ITRK + 0.875 INEG + 3 ISQ − 2 I1 ─> ITOTAL │    │                   │
   └────────────────────┬───────────────────────┘    └──┬───────┬────┬───┘
                        v ITOTAL                     ARM │  CODE[4:0], DONE, READY, OVF
                                                         v
@@ -108,7 +109,7 @@ Other targets: `make rtl` builds the control for d_cosim, `make layout` draws th
 `build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make flow` runs the control's
 OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
 corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
-build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's temperature bench at tt, ss_cold and ff_hot,
+build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's branch and temperature bench at tt, ss_cold and ff_hot at 1.71, 1.8 and 1.89 V (schematic core),
 `make crossings` runs the short benches at the crossings of the specification's ranges, and
 `make tables` rebuilds the gm/ID and stage delay tables in `doc/tables`.
 `python3 tools/required_current.py` rebuilds the table of bias current needed for a constant tap
@@ -130,8 +131,9 @@ delay.
 
 ## Operation
 
-PD high turns every bias branch off, drives the line's VBN rail to VDD and VBP to VSS, and holds
-ARM low, so only leakage flows. PD high also sets the PD synchroniser and clears ARM, READY and the
+PD high turns every bias branch off, drives both of the line's rails to VDD, so the NMOS starving
+devices stay on and the PMOS ones turn off, holds every inner node and tap low through minimum PD
+devices, and holds ARM low, so only leakage flows. PD high also sets the PD synchroniser and clears ARM, READY and the
 wake count at once, even with CLK stopped. After PD falls, the control counts 50 CLK cycles and
 then raises ARM and READY.
 
@@ -157,14 +159,28 @@ L ≥ 0.5 um have kt1 of -0.85 to -0.31 V in the kit's model cards, so the stack
 temperature wherever it fits under the supply. The stack is therefore the negative-TC branch
 (INEG through R4).
 
-The positive-TC branch is a VDD-referenced tracking current. A copy of I1 through a
-diode-connected pfet_01v8_hvt at the switch length gives VDD - |Vgs|, and its own 5-transistor
-OTA converter forces it, lifted by an lvt follower, across a res_high_po string RT. This current
-rises with temperature and with the supply, and its threshold term follows the stage's switches
-across process, which a copy of I1 on a resistor (the first design's VPOS) does not. The delta-Vgs
-reference, the PMOS stack, the 5-transistor OTA converters on res_high_po and the cascode sum are
-kept. The LSB drift row is still missed, as the results show. The three attempts are in the
-design notes.
+The line's stages have lvt PMOS switches, so their delay at a fixed current barely moves with
+the supply. Their own coefficient follows the stage current instead: the current that holds the
+27 C delay rises +1364 to +2947 ppm/K at 30 uA across process and supply, and +1584 ppm/K at
+20 uA to +3511 ppm/K at 50 uA along the currents of a law (`doc/tables/required_current_lvt.csv`,
+`doc/tables/required_current_lvt_law1.csv`). ITOTAL is built from four R-defined branches:
+
+| Branch | Source | At tt, 1.8 V, 27 C |
+|---|---|---|
+| ITRK | (VDD - \|Vgs\| of a pfet_01v8_hvt diode at the switch length on I1) / RT, own 5T OTA converter | 21.5 uA |
+| 0.875 INEG | VNEG / R4, VNEG converter | 9.8 uA |
+| 3 ISQ | translinear loop of four matched pfet_01v8_lvt, each in its own n-well: 2 I1²/INEG per unit | 8.7 uA |
+| -2 I1 | two NMOS copies of the reference current, taken off the sum | -7.7 uA |
+
+The shares are from the `bias_tc` bench at tt (`make bias-tc`, schematic core), whose ITOTAL into
+the line is 32.2 uA.
+
+The two I1 copies make ITOTAL rise with the supply and the process speed by just enough to set
+the stage at the current whose coefficient the sum has, and the translinear branch, at about
++9300 ppm/K, gives the upward bend that the stage has. The law was chosen by predicting each
+candidate's drift from its absolute branch currents against the line's simulated delay
+(`tools/branch_tc.py --grid`). The delta-Vgs reference, the PMOS stack, the 5-transistor OTA
+converters on res_high_po and the cascode sum are kept. Attempts 1 to 4 are in the design notes.
 
 The delta-Vgs step across R1 is 97.6 mV in the cell, not Vt·ln 8 (53.8 mV), because pfet_01v8 has
 a long subthreshold tail. R1, R4 and RT are strings of one 7.8 um res_high_po unit, drawn in one

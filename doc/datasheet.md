@@ -3,19 +3,20 @@
 Ulltick is a 5-bit fine time-to-digital converter hard macro on SKY130 for a duty-cycled
 time-of-flight ranging chip. The LSB is 250 ps at typical and the range is 32 LSB (8 ns). A START
 edge runs down a line of 32 current-starved delay stages, and a STOP edge samples the 32 taps
-into sky130_fd_sc_hd__dfxtp_1 flip-flops. Every stage is biased from ITOTAL, the sum of a
-negative-TC current and a VDD-referenced tracking current from the bias core, so that the LSB
-needs no trim. The conversion control counts the ones of the bubble-filtered thermometer code.
+into sky130_fd_sc_hd__dfxtp_1 flip-flops. Every stage is biased from ITOTAL, a sum of a
+VDD-referenced tracking current, a negative-TC current and a translinear I1²/INEG current, less two
+copies of the reference current, so that the LSB needs no trim. The conversion control counts the ones of the bubble-filtered thermometer code.
 Between shots the macro sits in power-down and draws leakage only.
 
 ```
            PD ──────────────┬──────────────────────────────┐
                             v                              v
   ┌──────────────── bias_core ─────────────────┐    ┌── tdc_ctrl (SV) ──┐
-  │ delta-Vgs reference, start-up branch       │    │ wake count, arm,  │
+  │ delta-Vgs reference (I1), start-up branch  │    │ wake count, arm,  │
   │ tracking converter ─ RT ─> ITRK (+TC)      │    │ capture, bubble   │
   │ VNEG stack ─ OTA_N ─ R4 ─> INEG (−TC)      │    │ filter, count,    │
-  │ cascode sum ─> ITOTAL                      │    │ timeout           │
+  │ translinear loop ─> ISQ = 2·I1²/INEG       │    │ timeout           │
+  │ ITRK + 0.875 INEG + 3 ISQ − 2 I1 ─> ITOTAL │    │                   │
   └────────────────────┬───────────────────────┘    └──┬───────┬────┬───┘
                        v ITOTAL                     ARM │  CODE[4:0], DONE, READY, OVF
                                                         v
