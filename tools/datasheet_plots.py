@@ -17,8 +17,10 @@ from tdc import measure, post, transfer  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green"}
+SUPPLIES = ["1.71", "1.8", "1.89"]
 DRIFT_RUNS = [(process, corner, vdd) for process, corner in (("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot"))
-              for vdd in ("1.71", "1.89")]
+              for vdd in SUPPLIES]
+LINES = {"1.71": "-", "1.8": "-.", "1.89": "--"}
 TEMPERATURES = [-20, 0, 27, 55, 85]
 DRIFT_LIMIT_PCT = 2.0
 SIZE = (6, 4)
@@ -66,17 +68,22 @@ def tidy(axes):
 
 # LSB OVER TEMPERATURE
 
+def drift_lsb(spec, corner, vdd, kinds):
+    """LSB at each temperature of one drift run, in ps."""
+    bench_run = spec / "drift" / f"{corner}_vdd_{vdd}"
+    kinds.add(bias_core_netlist(bench_run))
+    values = post_values(bench_run)
+    return [measure.need(values, f"lsb_ps_at_{temperature}".replace("-", "m")) for temperature in TEMPERATURES]
+
+
 def lsb_temperature(spec, label, output):
     figure, (top, bottom) = new_figure(2)
     kinds = set()
     for process, corner, vdd in DRIFT_RUNS:
-        bench_run = spec / "drift" / f"{corner}_vdd_{vdd}"
-        kinds.add(bias_core_netlist(bench_run))
-        values = post_values(bench_run)
-        lsb = [measure.need(values, f"lsb_ps_at_{temperature}".replace("-", "m")) for temperature in TEMPERATURES]
+        lsb = drift_lsb(spec, corner, vdd, kinds)
         reference = lsb[TEMPERATURES.index(27)]
         drift = [100 * (value / reference - 1) for value in lsb]
-        style = dict(color=COLOURS[process], linestyle="-" if vdd == "1.71" else "--", marker="o", markersize=3)
+        style = dict(color=COLOURS[process], linestyle=LINES[vdd], marker="o", markersize=3)
         top.plot(TEMPERATURES, lsb, label=f"{process}, {vdd} V", **style)
         bottom.plot(TEMPERATURES, drift, **style)
     bottom.axhspan(-DRIFT_LIMIT_PCT, DRIFT_LIMIT_PCT, color="0.85", zorder=0, label="limit, +-2 %")
@@ -86,10 +93,24 @@ def lsb_temperature(spec, label, output):
     handles, labels = top.get_legend_handles_labels()
     band, band_label = bottom.get_legend_handles_labels()
     bottom.legend(handles + band, labels + band_label, fontsize=6, ncol=4, loc="lower left")
-    bottom.set_ylim(-6, 4)
+    bottom.set_ylim(-4, 3)
     for axes in (top, bottom):
         tidy(axes)
     finish(figure, f"LSB over temperature (drift bench), {label}, {' and '.join(sorted(kinds))}", output)
+
+
+def lsb_supply(spec, label, output):
+    figure, (axes,) = new_figure(1)
+    kinds = set()
+    for process, corner in (("tt", "tt"), ("ss", "ss_cold"), ("ff", "ff_hot")):
+        lsb = [drift_lsb(spec, corner, vdd, kinds)[TEMPERATURES.index(27)] for vdd in SUPPLIES]
+        axes.plot([float(vdd) for vdd in SUPPLIES], lsb, color=COLOURS[process], marker="o", markersize=4,
+                  label=f"{process} models, 27 C")
+    axes.set_xlabel("supply (V)", fontsize=8)
+    axes.set_ylabel("LSB (ps)", fontsize=8)
+    axes.legend(fontsize=7)
+    tidy(axes)
+    finish(figure, f"LSB at 27 C over the supply (drift bench), {label}, {' and '.join(sorted(kinds))}", output)
 
 
 # CODE TRANSFER
@@ -191,7 +212,7 @@ def wake_itotal(spec, label, output):
     finish(figure, f"ITOTAL after PD release, 1 % bands (wake bench), {label}, {' and '.join(sorted(kinds))}", output)
 
 
-PLOTS = {"lsb_temperature": lsb_temperature, "code_transfer": code_transfer, "dnl_inl_sweep": dnl_inl_sweep,
+PLOTS = {"lsb_supply": lsb_supply, "lsb_temperature": lsb_temperature, "code_transfer": code_transfer, "dnl_inl_sweep": dnl_inl_sweep,
          "wake_itotal": wake_itotal}
 
 
