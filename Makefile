@@ -47,6 +47,7 @@ bias-tc:
 
 crossings: rtl layout
 	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings
+	signoff sim tools/crossings.toml drift --corner tt_rc_high,tt_rc_low --at vdd=1.71,1.8,1.89 -j 6 --out build/crossings_drift
 
 flow:
 	bash flow/run.sh
