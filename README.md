@@ -191,10 +191,11 @@ interdigitated array.
 `make layout` runs `layout/bias_core.py`, a gdstk script that reads the bias core's netlist,
 places the delta-Vgs pair as a 3 x 3 common centroid with its unit in the centre and a ring of
 dummies, the resistor strings as one interdigitated array with end dummies, and the OTA pairs and
-mirrors interdigitated, each group in a guard ring. Every net has one track in the channel beside
-its row and one trunk at the left. Resistors and MIM capacitors come from Magic's kit generators.
-The core is 101 x 146 um. `signoff run signoff/bias_core.toml` passed DRC (KLayout and Magic),
-LVS (netgen) and its own wake row on the tree of commit 27f22b7.
+mirrors interdigitated, each group in a guard ring. Devices whose body is not a supply, such as
+the four translinear PMOS and the VNEG stack, each get their own well and ring. Every net has one
+track in the channel beside its row and one trunk at the left. Resistors and MIM capacitors come
+from Magic's kit generators. The core is 89.6 x 181.3 um, with 69 MOS, 20 resistor units and 2 MIM
+capacitors. The line and the sampler are not drawn yet (`signoff/pending`).
 
 ![Bias core layout](doc/bias_core_layout.png)
 
