@@ -328,6 +328,11 @@ Benches
   gave the same codes as 0.2 ns on a ten-shot run at tt in 30% less CPU time, because the
   line edges are resolved by the truncation-error control anyway.
 
+- **First shot on a transition.** The ``first_shot`` bench places its interval in the middle of
+  code 30 of an ideal converter. On the attempt 4 core at tt the shots a quarter LSB either side
+  read 30 and 31, so the interval sat on the corner's own transition and the bench refused it. The
+  neighbours now tell which side the transition lies, and the bench runs once more half an LSB
+  away (``tdc.measure.mid_code_shift``).
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
