@@ -173,7 +173,11 @@ the supply. Their own coefficient follows the stage current instead: the current
 | -2 I1 | two NMOS copies of the reference current, taken off the sum | -7.7 uA |
 
 The shares are from the `bias_tc` bench at tt (`make bias-tc`, schematic core), whose ITOTAL into
-the line is 32.2 uA.
+the line is 32.2 uA. Over -20 to 85 C at the nine combinations the same bench gives ITRK +1657 to
++2569 ppm/K, I1 +2034 to +2119, ISQ +9286 to +10439, INEG -2600 to -3095 and ITOTAL +2187 to
++3037 ppm/K (end-point slopes), and the LSB on the core moves -71 to +34 ppm/K end to end.
+`doc/tables/branch_currents.csv` gives the branch currents at every combination and temperature
+(`tools/branch_tc.py --level 1.0`, operating points).
 
 The two I1 copies make ITOTAL rise with the supply and the process speed by just enough to set
 the stage at the current whose coefficient the sum has, and the translinear branch, at about
