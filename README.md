@@ -26,28 +26,29 @@ wakes, settles and converts within 530 ns of PD falling.
 
 ## Results
 
-Every figure below is from the CI run of commit 03a2f67 (`.ci/run` in a clean clone,
-2026-12-24). The bias core is simulated extracted (C only, from `make layout`), and the line and
-the sampler are simulated on their schematics with estimated wire loads. The transistor figures
-are the same to the last digit as those of the earlier CI run of 27f22b7, whose circuits are the
-same. model_agreement compares the model with transistors, logic_bench and logic_reset run the
-model and the RTL in Icarus, and the flow rows come from the routed tdc_ctrl.
+Every figure below is from the CI run of commit abcc2a4 (`.ci/run` in a clean clone,
+2026-12-25), which ended in `SIGNOFF PASS` for both configurations. The bias core is simulated
+extracted (C only, from `make layout`), and the line and the sampler are simulated on their
+schematics with estimated wire loads. model_agreement compares the model with transistors,
+logic_bench and logic_reset run the model and the RTL in Icarus, and the flow rows come from the
+routed tdc_ctrl.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (missing codes) | 0 | 0 | 0 | 0 | met |
-| code_error (LSB) | ≤ 1 | 0.50 | 0.50 | 0.50 | met |
+| code_error (LSB) | ≤ 1 | 0.58 | 0.50 | 0.50 | met |
 | monotonic (steps) | 0 | 0 | 0 | 0 | met |
-| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 255.0 | | | met |
-| lsb_drift (%), 1.71 V | ≤ 2 | 3.50 | 3.39 | 2.79 | **missed**, pending after three attempts |
-| lsb_drift (%), 1.89 V | ≤ 2 | 1.80 | 2.25 | 2.33 | **missed**, pending after three attempts |
-| wake_up (ns) | ≤ 500 | 196 | 317 | 134 | met |
-| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.180 | met |
-| active_current (uA) | ≤ 200 | 123.7 | | | met |
-| mismatch_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.064 | | | met |
-| pm_pos, tracking converter (degrees) | ≥ 60 | 76.4 | 84.8 | 71.0 | met |
-| pm_neg (degrees) | ≥ 60 | 79.2 | 90.5 | 72.1 | met |
-| startup (%) | ≤ 2 | 1e-7 | 2e-6 | 2e-5 | met |
+| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 268.2 | | | met |
+| lsb_drift (%), 1.71 V | ≤ 2 | 0.93 | 0.79 | 0.97 | met |
+| lsb_drift (%), 1.8 V | ≤ 2 | 0.97 | 0.82 | 1.03 | met |
+| lsb_drift (%), 1.89 V | ≤ 2 | 1.17 | 0.82 | 1.28 | met |
+| wake_up (ns) | ≤ 500 | 212 | 336 | 195 | met |
+| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.206 | met |
+| active_current (uA) | ≤ 200 | 145.6 | | | met |
+| mismatch_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.066 | | | met |
+| pm_pos, tracking converter (degrees) | ≥ 60 | 73.7 | 81.8 | 68.7 | met |
+| pm_neg (degrees) | ≥ 60 | 83.1 | 94.4 | 74.3 | met |
+| startup (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | met |
 | model_agreement (LSB, largest code difference over 19 shots) | ≤ 1 | 1 | 0 | 1 | met |
 | logic_bench (failed checks of 1925) | 0 | 0 | | | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | met |
@@ -55,41 +56,47 @@ model and the RTL in Icarus, and the flow rows come from the routed tdc_ctrl.
 | flow_setup_fast, flow_hold_fast (ns) | ≥ 0 | 7.183, 0.158 | | | met |
 | flow_route (violations) | 0 | 0 | | | met |
 | rtl_cases (failed checks, the project's own row) | 0 | 0 | | | met |
-| lsb_drift_stretch (%) | ≤ 0.5 | 3.50 | 3.39 | 2.79 | missed (stretch) |
-| wake_up_stretch (ns) | ≤ 150 | 196 | 317 | 134 | missed (stretch) |
+| first_shot (code difference, the project's own row) | 0 | 0 | 0 | 0 | met |
+| lsb_drift_stretch (%) | ≤ 0.5 | 1.17 | 0.82 | 1.28 | missed (stretch) |
+| wake_up_stretch (ns) | ≤ 150 | 212 | 336 | 195 | missed (stretch) |
 
-The four planted faults were caught in the same run: startup_removed (wake_up fails),
-r4_one_unit (one R4 unit in place of eleven, active_current fails at 324.9 uA), filter_zero_fill
-(the bubble filter reads 0 below T0, logic_bench fails), and layout_pair_source (one delta-Vgs unit
-drawn without source contacts, LVS fails in the bias core's own run).
+The bias core's own configuration passed DRC (KLayout and Magic), LVS (netgen), extraction and its
+wake row in the same run. The four planted faults were caught: startup_removed (wake_up fails),
+r4_one_unit (one R4 unit in place of eleven, active_current fails), filter_zero_fill (the bubble
+filter reads 0 below T0, logic_bench fails) and layout_pair_source (one delta-Vgs unit drawn
+without source contacts, LVS fails in the bias core's own run). first_shot compares the first
+full-scale shot after READY (code 30 at every corner) with the same interval three shots later.
 
-The endpoint-fit LSB is 345.1 ps at ss_cold and 204.7 ps at ff_hot. The specification binds the
+The endpoint-fit LSB is 342.4 ps at ss_cold and 215.7 ps at ff_hot. The specification binds the
 LSB at typical only. The drift rows run the bias core into the line at five temperatures at each
-process corner and supply end. The LSB in the same CI run, in ps:
+process corner and supply. The LSB in the same CI run, in ps:
 
 | Corner, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|
-| tt, 1.71 V | 288.7 | 284.0 | 278.9 | 275.0 | 272.2 |
-| tt, 1.89 V | 238.3 | 236.0 | 234.1 | 233.3 | 233.7 |
-| ss, 1.71 V | 344.2 | 339.5 | 333.1 | 327.1 | 321.8 |
-| ss, 1.89 V | 280.6 | 277.6 | 274.4 | 272.1 | 270.6 |
-| ff, 1.71 V | 240.2 | 236.4 | 233.7 | 232.9 | 233.9 |
-| ff, 1.89 V | 202.1 | 200.3 | 199.8 | 201.3 | 204.4 |
+| tt, 1.71 V | 290.9 | 289.3 | 288.2 | 288.4 | 289.7 |
+| tt, 1.8 V | 269.5 | 268.0 | 266.9 | 267.2 | 268.6 |
+| tt, 1.89 V | 253.6 | 251.9 | 250.7 | 250.7 | 251.9 |
+| ss, 1.71 V | 339.7 | 338.5 | 337.0 | 336.5 | 337.1 |
+| ss, 1.8 V | 314.0 | 312.6 | 311.4 | 311.3 | 312.3 |
+| ss, 1.89 V | 294.0 | 292.6 | 291.6 | 291.6 | 292.7 |
+| ff, 1.71 V | 247.2 | 246.1 | 245.7 | 246.5 | 248.1 |
+| ff, 1.8 V | 229.1 | 227.8 | 227.2 | 228.0 | 229.6 |
+| ff, 1.89 V | 216.0 | 214.3 | 213.3 | 213.6 | 214.9 |
 
-The LSB drift row is missed at five of the six combinations. The stage's own coefficient at
-constant current follows process and supply, and the current that holds the tap delay constant
-runs from -1638 ppm/K (ss, 1.71 V) to +220 ppm/K (ff, 1.89 V) (`doc/tables/required_current.csv`).
-Three mechanisms were tried: R2 to R4 mixes of the first core (worst 5.78 %), the VDD-referenced
-tracking current with INEG that the core now carries (worst 3.50 %), and a stage with lvt PMOS
-switches (worst 5.91 %). The design notes record each with its six figures, and the design review
-(T1) shows why the tracking law cannot reach 2 % at tt. The row stays in `signoff/pending`. The
-LSB falls by about 16 % from 1.71 to 1.89 V at tt.
+The drift row is met at all nine combinations, with attempt 4 of the bias law (the lvt stage and
+the law of the bias core section). Every curve keeps a small upward bend of 0.8 to 1.3 % at
+-20 C. The LSB falls 13 % from 1.71 to 1.89 V at each process, because ITOTAL rises with the
+supply. The drift row holds neither mismatch nor the resistor corners at tt: at tt with resistors
+and capacitors high and low (`make crossings`, extracted core, outside CI) the drift is 2.54,
+2.63, 2.85 % and 2.08, 2.41, 2.45 % at 1.71, 1.8 and 1.89 V, and that case stands in
+`signoff/pending`. The design notes record the four attempts with their figures, and the design
+review (A3) gives a mismatch estimate of the law.
 
 ![Code transfer at tt](doc/code_transfer_tt.png)
 
-The plot was generated by `python3 -m tdc.transfer` from the tt sweep of the CI run of 27f22b7,
-whose codes the run of 03a2f67 repeats. The datasheet (`doc/datasheet.md`) has the curves at
-every corner, the model's parameters and the jitter estimate.
+The plot was generated by `python3 -m tdc.transfer` from the tt sweep of the CI run of abcc2a4.
+The datasheet (`doc/datasheet.md`) has the curves at every corner, the LSB over the supply, the
+model's parameters and the bias branches.
 
 ## Use
 
@@ -248,6 +255,12 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit abcc2a4 | extracted core, model, RTL | 30.9 minutes, 178.3 CPU minutes (10615 s user, 85 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.1, 25.8, 24.3, model 9.82, 10.2, 9.66 and first_shot 2.87, 2.94, 4.76 CPU minutes (tt, ss_cold, ff_hot). Its first 8 minutes shared the machine with the nine runs of `make bias-tc`. On 2 cores this is about 90 minutes of wall time |
+| drift at nine combinations, attempt 4 as built | `signoff sim ... drift --at vdd=1.71,1.8,1.89`, outside CI, tree of ecd7959 | extracted core | the figures of the CI run of abcc2a4, 38.9 CPU minutes in all |
+| drift, attempt 4 on the way | the same, trees of e0ce27b, efd66bf, effa89f | schematic, schematic, extracted core | first law 1.20 to 4.41 %, second law 0.99 to 1.78 %, second law with the saturated copies 2.46 to 3.69 % (design notes) |
+| required current of the lvt stage | `python3 tools/required_current.py`, outside CI, at 30 uA and at the first law's currents | schematic line, bench current | `doc/tables/required_current_lvt.csv`, `required_current_lvt_law1.csv` and their delay grids; 17.5 and 19.7 minutes, 123 and 119 CPU minutes on 9 processes |
+| drift at tt with the resistor corners | `signoff sim tools/crossings.toml drift` (`make crossings`), outside CI, tree of f9f64cd | extracted core | 2.54, 2.63, 2.85 % (high) and 2.08, 2.41, 2.45 % (low) at 1.71, 1.8, 1.89 V; in `signoff/pending` |
+| bias branches at nine combinations | `make bias-tc`, outside CI, tree of f9f64cd | schematic core | the coefficients in the bias core section |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit fd96541 | extracted core, model, RTL | 23.6 minutes, 130.6 CPU minutes (7755 s user, 81 s system), every figure as in the run of 03a2f67, `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0; sweep 20.3, 21.2, 19.8 and model 8.38, 9.02, 8.16 CPU minutes |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 5dc63ad | extracted core, model, RTL | 26.2 minutes, 141.5 CPU minutes (8395 s user, 89 s system), every figure as in the run of 03a2f67, `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0; sweep 22.9, 21.9, 21.6 and model 8.94, 8.95, 8.17 CPU minutes |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 03a2f67 | extracted core, model, RTL | 25.7 minutes, 135.2 CPU minutes (8033 s user, 80 s system), `SIGNOFF PASS` for bias_core and `SIGNOFF OPEN` for ulltick (only lsb_drift fails), four faults caught, exit 0 |
