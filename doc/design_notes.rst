@@ -204,7 +204,8 @@ Delay line and sampler
   The boost also pulls VBP to 0.15 to 0.33 V for a few ns at PD release, while VBN is still at
   VDD, and the diode lifts it back before ITOTAL rises.
 
-  With the bias core, VBP settles (ns after PD release, tt, ss_cold, ff_hot):
+  With the bias core of attempt 2 (tree of 64e5ef4), VBP settles (ns after PD release, tt, ss_cold,
+  ff_hot):
 
   ==============================  ===============  ===============
   Criterion                       Before           With the boost
