@@ -275,7 +275,7 @@ synchroniser or is read as held data two cycles after HIT.
 | 10-shot sweep before the solver options (`--thin 8`) | `signoff sim`, outside CI, commit 99a4557 with the VNEG converter change | schematic core | 10.9 (tt), 11.7 (ss_cold), 11.1 (ff_hot) CPU minutes |
 | 10-shot sweep with KLU, bypass and the probe TMAX | the same, with the sweep decks of f1e49ac | schematic core | 4.15, 4.39, 4.19 CPU minutes |
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
-| crossings | the command of `make crossings`, outside CI, tree of 27f22b7 | extracted core | table below |
+| crossings | the command of `make crossings`, outside CI, tree of eea45d1 | extracted core | table below; 3.2 minutes, 13.7 CPU minutes |
 | bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
 | first shot after READY | `signoff sim signoff/ulltick.toml first_shot`, outside CI, on the tree of 64e5ef4 and with the VBP wake boost | extracted core | code_difference 0 at tt, ss_cold and ff_hot both times (code 30 for the first shot and three shots later); 2.4 to 2.8 CPU minutes a corner |
 | start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
@@ -289,14 +289,16 @@ with the new options, gave the same ten codes. The probe alone took 186 s at tt 
 settings and 53 s with the new.
 
 The crossings run each block's shortest benches at the corners that the specification's ranges
-allow beyond the three of the lock. Every figure meets its row.
+allow beyond the three of the lock (`make crossings`, outside CI, tree of eea45d1, extracted core).
+Every figure below meets its row. The drift at tt with the resistor corners does not, and stands
+in `signoff/pending` (Results).
 
 | Crossing | wake (ns) | pm_pos, pm_neg (deg) | start error (%) | pd current (uA) | active current (uA) |
 |---|---|---|---|---|---|
-| ss, -20 C, 1.71 V, res and cap low | 231.6 | 74.5, 86.3 | 2e-8 | 0.005 | 134.4 |
-| ff, 85 C, 1.71 V, res and cap low | 141.3 | 72.0, 72.3 | 4e-5 | 0.138 | 137.6 |
-| tt, res and cap high | 234.4 | 80.0, 83.0 | 5e-6 | 0.006 | 109.0 |
-| tt, res and cap low | 169.4 | 71.8, 74.4 | 7e-8 | 0.006 | 144.1 |
+| ss, -20 C, 1.71 V, res and cap low | 249.0 | 73.0, 88.1 | 3e-6 | 0.009 | 144.3 |
+| ff, 85 C, 1.71 V, res and cap low | 161.1 | 69.8, 74.4 | 4e-6 | 0.183 | 189.2 |
+| tt, res and cap high | 244.2 | 76.9, 87.4 | 7e-6 | 0.011 | 128.8 |
+| tt, res and cap low | 182.9 | 69.7, 78.0 | 6e-6 | 0.011 | 168.8 |
 
 ## Layout of the repository
 
