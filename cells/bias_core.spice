@@ -68,18 +68,19 @@ xneg_top vmid vmid VNEG VNEG sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as
 xneg_bottom VSS VSS vmid vmid sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VDD TRACKING BRANCH
-* A copy of I1 through an hvt PMOS diode at the switch length and half the switch width gives
-* VDD - |Vgs|, which follows the supply and the PMOS switch threshold as the stage delay does. An
+* A copy of I1 through an hvt PMOS diode gives VDD - |Vgs|, which rises with the supply and the
+* process speed. The diode kept the size of the earlier hvt switch; with lvt switches in the line
+* it no longer tracks a switch, and the law's weights were chosen with it as it is. An
 * lvt follower on a second I1 copy lifts it by one |Vgs| into the common-mode range of ota5t; the
 * converter lifts its own feedback node by an identical follower, so the two shifts cancel.
 xtrk_sink vtrk_low VGN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ I1 copy, as the mirror diode
-xtrk_diode vtrk_low vtrk_low VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ half a stage switch, so |Vgs| follows the switch threshold
+xtrk_diode vtrk_low vtrk_low VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ the size of half the earlier hvt switch, which the law's weights assume
 xtrk_source VTRK VGP VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ I1 copy, as the pair units
 xtrk_follow VSS vtrk_low VTRK VTRK sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ level shift, own n-well; same device as the converter's feedback follower
 
 * CASCODE BIAS
-* The small lvt diode runs near IC 20 against IC 2 in the cascodes, which holds the copy drains
-* 0.3 to 0.4 V below VDD at every corner.
+* The small lvt diode runs at a much higher inversion level than the cascodes. At 0.64/1 every
+* copy and cascode stays at least 50 mV above Vdsat from ss, -20 C, 1.71 V to ff, 85 C.
 xcas_sink VCAS VGN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xcas_diode VCAS VCAS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.64 l=1 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
@@ -134,8 +135,8 @@ xfb_follow VSS itrk fb fb sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd
 
 * PASS DEVICE AND RT
 * lvt as in the VNEG converter, since the string voltage is low and the pass device sees most of VDD.
-* 16/1 keeps the copy saturated at ff, 85 C with 1.71 V, where the line's VBN leaves about 0.6 V
-* for copy and cascode at 50 uA.
+* 32/1 keeps the copy saturated at ff, 85 C with 1.71 V, where the line's VBN leaves about 0.6 V
+* for copy and cascode.
 xpass itrk GATE VDD VDD sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrt_1 itrk rt_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrt_2 rt_1 rt_2 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
