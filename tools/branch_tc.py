@@ -1,19 +1,21 @@
 #!/usr/bin/env python3
 """Bias branch currents over temperature at the nine drift combinations, and laws predicted from them.
 
-Each branch of cells/bias_core.spice runs on the cell's own reference into a fixed 0.85 V (the line's
-VBN level), at -20 to 85 C, operating points only. I1 is the current of one of the NMOS copies that
-the cell takes off the sum. The other branches are the copies as drawn (ITRK, 0.875 INEG and the three
-output units of the translinear branch).
+Each branch of cells/bias_core.spice runs on the cell's own reference into a fixed level (the line's
+VBN, 0.85 V unless --level), at -20 to 85 C, operating points only. I1 is the current of one of the
+NMOS copies that the cell takes off the sum. The other branches are the copies as drawn (ITRK,
+0.875 INEG and the three output units of the translinear branch).
 
-With --grid (the tap delays that tools/required_current.py --grid-out writes), a law's drift comes from
-its absolute current instead: at each combination and temperature a quadratic in ln I fits ln(delay),
-because the lvt stage's coefficient follows its own current. With --calibrate, the LSB curves of a
-drift run of the cell as drawn (the first --law) scale every law's curves, because the line runs
-faster on the core's capacitive output than on the grid's ideal source. The laws are sums of the branches, each scaled by a weight against the cell as
-drawn, and their LSB drift is predicted against the required-current table as
+A law is a sum of the branches, each scaled by a weight against the cell as drawn. By default its
+LSB drift is predicted against the required-current table as
 drift = max over T of |(ITOTAL(T)/ITOTAL(27) / r(T))^e - 1|, with r the required current ratio and
 e the delay exponent of that table.
+
+With --grid (the tap delays that tools/required_current.py --grid-out writes), the drift comes from
+the law's absolute current instead: at each combination and temperature a quadratic in ln I fits
+ln(delay), because the lvt stage's coefficient follows its own current. With --calibrate, the LSB
+curves of a drift run of the cell as drawn (the first --law) scale every law's curves, because the
+line runs faster on the core's capacitive output than on the grid's ideal source.
 """
 
 import argparse
@@ -113,9 +115,13 @@ def read_required(path):
     return required
 
 
+def law_current(rows, temp, weights):
+    return sum(weights.get(b, 0.0) * rows[temp][b] for b in BRANCHES)
+
+
 def drift(rows, required, weights):
     """Predicted worst LSB change from 27 C, in percent, and ITOTAL at 27 C."""
-    total = {t: sum(weights.get(b, 0.0) * rows[t][b] for b in BRANCHES) for t in TEMPERATURES}
+    total = {t: law_current(rows, t, weights) for t in TEMPERATURES}
     exponent = required["delay_exponent"]
     worst = max(abs((total[t] / total[27] / required[t]) ** exponent - 1) for t in TEMPERATURES)
     return 100 * worst, total[27]
@@ -147,7 +153,7 @@ def lsb_curve(rows, fits, key, weights):
     """LSB at each temperature against its 27 C value, from the law's absolute current."""
     curve = {}
     for t in TEMPERATURES:
-        current = sum(weights.get(b, 0.0) * rows[t][b] for b in BRANCHES) * 1e6
+        current = law_current(rows, t, weights) * 1e6
         coefficients, low, high = fits[(key[0], key[1], t)]
         if not 0.9 * low <= current <= 1.1 * high:
             raise SystemExit(f"{key} {t} C: {current:.1f} uA lies outside the grid ({low:.1f} to {high:.1f} uA)")
@@ -179,7 +185,7 @@ def predict_absolute(currents, fits, weights, correction):
         curve = lsb_curve(rows, fits, key, weights)
         factor = correction.get(key, {})
         out[key] = (100 * max(abs(curve[t] * factor.get(t, 1.0) - 1) for t in TEMPERATURES),
-                    sum(weights.get(b, 0.0) * rows[27][b] for b in BRANCHES))
+                    law_current(rows, 27, weights))
     return out
 
 

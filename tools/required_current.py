@@ -138,7 +138,7 @@ def main():
     parser.add_argument("--out", default=os.path.join(ROOT, "doc", "tables", "required_current.csv"))
     parser.add_argument("--grid-out", default=None, help="CSV of every simulated tap delay, for tools/branch_tc.py --grid")
     parser.add_argument("--workdir", default=None)
-    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run of the same decks in --workdir")
+    parser.add_argument("--reuse", action="store_true", help="read the logs of an earlier run of the same decks in --workdir; the decks name the cells by path, so rerun after a cell changes")
     parser.add_argument("--jobs", type=int, default=MAX_WORKERS, help=f"ngspice processes, at most {MAX_WORKERS}")
     args = parser.parse_args()
 
