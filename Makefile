@@ -5,7 +5,7 @@ SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 RUN ?= build/signoff
 LABEL ?= run in $(RUN)
 
-.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png flow datasheet-plots model-fine
+.PHONY: all rtl test test-rtl check sim bias-tc crossings drift-mismatch tables layout layout-png flow datasheet-plots model-fine
 
 all: rtl
 
@@ -45,9 +45,24 @@ sim: rtl
 bias-tc:
 	signoff sim signoff/ulltick.toml bias_tc --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89 --schematic -j 9 --out build/bias_tc
 
+# CROSSINGS AND DRIFT MISMATCH OUTSIDE CI
+JOBS ?= 3
+CROSSINGS_OUT ?= build/crossings
+SHORT_CORNERS ?= ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low
+DRIFT_CORNERS ?= ss_rc_low,ff_rc_high,tt_rc_high,tt_rc_low
+DRIFT_SUPPLIES ?= 1.71,1.8,1.89
+SAMPLES ?= 30
+# CI's mismatch row draws seeds 1 to 20, and --seed 3 draws 30001 upwards.
+MISMATCH_SEED := 3
+
 crossings: rtl layout
-	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings
-	signoff sim tools/crossings.toml drift --corner tt_rc_high,tt_rc_low --at vdd=1.71,1.8,1.89 -j 6 --out build/crossings_drift
+	signoff sim tools/crossings.toml wake loop startup supply --corner $(SHORT_CORNERS) -j $(JOBS) --out $(CROSSINGS_OUT)/short
+	signoff sim tools/crossings.toml drift --corner $(DRIFT_CORNERS) --at vdd=$(DRIFT_SUPPLIES) -j $(JOBS) --out $(CROSSINGS_OUT)/drift
+	python3 -m tdc.crossings $(CROSSINGS_OUT)/drift --corners $(DRIFT_CORNERS) --supplies $(DRIFT_SUPPLIES)
+
+drift-mismatch: layout
+	signoff sim tools/drift_mismatch.toml drift --corner tt --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out $(CROSSINGS_OUT)/drift_mismatch
+	python3 -m tdc.crossings $(CROSSINGS_OUT)/drift_mismatch --samples $(SAMPLES)
 
 flow:
 	bash flow/run.sh
