@@ -117,10 +117,19 @@ Other targets: `make rtl` builds the control for d_cosim, `make layout` draws th
 OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
 corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
 build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's branch and temperature bench at tt, ss_cold and ff_hot at 1.71, 1.8 and 1.89 V (schematic core),
-`make crossings` runs the short benches at the crossings of the specification's ranges, and
-`make tables` rebuilds the gm/ID and stage delay tables in `doc/tables`.
+and `make tables` rebuilds the gm/ID and stage delay tables in `doc/tables`.
 `python3 tools/required_current.py` rebuilds the table of bias current needed for a constant tap
 delay.
+
+`make crossings` runs the short benches at the crossings of the specification's ranges, and the
+drift bench where the MOS corner crosses the resistor and capacitor corner (ss with both low, ff
+with both high, tt with each) at 1.71, 1.8 and 1.89 V. It prints the drift and the 27 C LSB of
+every drift run against the lsb_drift limit, and fails if a run gave no figure.
+`make drift-mismatch` runs the drift bench at tt, 1.8 V on 30 mismatch samples drawn with `--seed 3`,
+away from the default draw of CI's mismatch row, and prints their spread, mean, sigma, mean + 3
+sigma and the count above the limit, where a sample without a figure counts as a miss. Both stay
+outside CI and use `JOBS` cores (3). `SAMPLES=2`, or one corner in `DRIFT_CORNERS` and one supply
+in `DRIFT_SUPPLIES`, gives a short check.
 
 ## Ports
 
