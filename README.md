@@ -285,6 +285,7 @@ synchroniser or is read as held data two cycles after HIT.
 | 10-shot sweep with KLU, bypass and the probe TMAX | the same, with the sweep decks of f1e49ac | schematic core | 4.15, 4.39, 4.19 CPU minutes |
 | drift at both supply ends | `signoff sim ... drift --at vdd=V`, outside CI, tree of 27f22b7 | extracted core | table under Results |
 | crossings | the command of `make crossings`, outside CI, tree of eea45d1 | extracted core | table below; 3.2 minutes, 13.7 CPU minutes |
+| drift targets, short check | `make crossings SHORT_CORNERS=tt_rc_low DRIFT_CORNERS=ff_rc_high DRIFT_SUPPLIES=1.8 JOBS=2` on the tree of e1c45d9 and `make drift-mismatch SAMPLES=2 JOBS=2` on the tree of dbef1b5, outside CI | extracted core | ff with R and C high at 1.8 V drifts 5.66 % (LSB 282.9, 267.7 and 257.0 ps at -20, 27 and 85 C), missed. Samples 30001 and 30002 drift 2.95 % (missed) and 0.91 %, with LSB 276.1 and 269.4 ps at 27 C. The short benches at tt with R and C low repeat the crossings table below. 7.7 and 8.8 CPU minutes |
 | bias core alone | `signoff run signoff/bias_core.toml`, tree of 27f22b7 | extracted | SIGNOFF PASS: DRC, LVS, pex, wake 169 to 324 ns, layout fault caught |
 | first shot after READY | `signoff sim signoff/ulltick.toml first_shot`, outside CI, on the tree of 64e5ef4 and with the VBP wake boost | extracted core | code_difference 0 at tt, ss_cold and ff_hot both times (code 30 for the first shot and three shots later); 2.4 to 2.8 CPU minutes a corner |
 | start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
