@@ -4,10 +4,24 @@ CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 RUN ?= build/signoff
 LABEL ?= run in $(RUN)
+VENV := build/venv
 
-.PHONY: all rtl test test-rtl check sim bias-tc crossings tables layout layout-png flow datasheet-plots model-fine
+# Recipes, and the commands that signoff runs from the configurations, find the
+# environment's python3 first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl test test-rtl check sim bias-tc crossings tables layout layout-png flow datasheet-plots model-fine
 
 all: rtl
+
+# PYTHON ENVIRONMENT
+# The environment is rebuilt when requirements.txt differs from its own copy, not by
+# file times, because a fault's copy of the project need not keep them.
+venv:
+	@cmp -s requirements.txt $(VENV)/requirements.txt || { \
+		rm -rf $(VENV) && python3 -m venv $(VENV) && \
+		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
+		cp requirements.txt $(VENV)/requirements.txt; }
 
 # CONTROL FOR D_COSIM
 rtl: build/tdc_ctrl.vvp
@@ -17,17 +31,17 @@ build/tdc_ctrl.vvp: $(RTL)
 	iverilog -g2012 -s tdc_ctrl_cosim -o $@ $(RTL)
 
 # BIAS CORE LAYOUT
-layout:
+layout: venv
 	python3 layout/bias_core.py --out build/gds/bias_core.gds
 
 layout-png: layout
 	klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl venv
 	python3 -m pytest -q tests
 
-test-rtl:
+test-rtl: venv
 	python3 -m pytest -q tests/test_tdc_ctrl_rtl.py
 
 check: test layout
@@ -37,29 +51,29 @@ check: test layout
 	done; exit $$status
 
 # TYPICAL SWEEP
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/ulltick.toml sweep --corner tt
 	python3 -m tdc.transfer $(SWEEP_TT)/sweep.csv
 
 # BLOCK RUNS OUTSIDE CI
-bias-tc:
+bias-tc: venv
 	signoff sim signoff/ulltick.toml bias_tc --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89 --schematic -j 9 --out build/bias_tc
 
 crossings: rtl layout
 	signoff sim tools/crossings.toml wake loop startup supply --corner ss_cold_rc_low,ff_hot_low_supply,tt_rc_high,tt_rc_low -j 3 --out build/crossings
 	signoff sim tools/crossings.toml drift --corner tt_rc_high,tt_rc_low --at vdd=1.71,1.8,1.89 -j 6 --out build/crossings_drift
 
-flow:
+flow: venv
 	bash flow/run.sh
 
 model-fine: rtl layout
 	signoff sim signoff/ulltick.toml model_fine --corner tt,ss_cold,ff_hot -j 3 --out build/model_fine
 
-tables:
+tables: venv
 	python3 tools/gmid_tables.py
 	python3 tools/stage_table.py
 
 # DATASHEET PLOTS
-datasheet-plots:
+datasheet-plots: venv
 	python3 tools/datasheet_plots.py $(RUN) --label "$(LABEL)" \
 		$(if $(MODEL_FINE),--model-fine $(MODEL_FINE) --model-label "$(MODEL_LABEL)")
