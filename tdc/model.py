@@ -70,7 +70,6 @@ meas tran launched_at when v(launched)={vdd / 2} rise=1 from={START_AT:.6e}
 {chr(10).join(measures)}
 meas tran slew_low when v(t16)={0.2 * vdd} rise=1 from={START_AT:.6e}
 meas tran slew_high when v(t16)={0.8 * vdd} rise=1 from={START_AT:.6e}
-linearize i(vsense)
 wrdata itotal.txt i(vsense)
 .endc
 .end
@@ -163,34 +162,48 @@ def write_parameters(path, parameters):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def running_mean(times, values, window):
-    """Mean of each sample and those before it within window, on a table of any time step."""
+def charge_mean(times, values, window):
+    """Mean current over each sample's trailing window, as charge over elapsed time.
+
+    The trapezoidal rule rings from step to step, but each pair of neighbouring samples
+    still averages to the charge of its step. The charge is therefore summed on the
+    simulator's own time points, and the window starts on a sample. A plain mean of the
+    samples, or one of a resampled table, keeps part of the ringing and jumps wherever
+    the step size changes.
+    """
     times = measure._finite(times, "times")
     values = measure._finite(values, "values")
-    if len(times) != len(values):
+    if len(times) != len(values) or not times:
         raise measure.MeasureError("times and values must pair up")
-    means, first, total = [], 0, 0.0
-    for n, value in enumerate(values):
-        total += value
-        while times[n] - times[first] > window:
-            total -= values[first]
+    if any(later < earlier for earlier, later in zip(times, times[1:])):
+        raise measure.MeasureError("times must not fall")
+    if not window > 0:
+        raise measure.MeasureError("the window must be positive")
+    charge = [0.0]
+    for n in range(1, len(times)):
+        charge.append(charge[-1] + 0.5 * (values[n] + values[n - 1]) * (times[n] - times[n - 1]))
+    means, first = [], 0
+    for n, time in enumerate(times):
+        while time - times[first] > window:
             first += 1
-        means.append(total / (n - first + 1))
+        means.append((charge[n] - charge[first]) / (time - times[first]) if time > times[first] else values[n])
     return means
 
 
 def settled_current(path, release):
     """ITOTAL before the START edge and its wake time, from the line run's table.
 
-    The ammeter current rings from step to step under trapezoidal integration, so it is
-    averaged over 4 ns first. The line's own delays need the trapezoidal rule of the sweep.
+    The line's own delays need the trapezoidal rule of the sweep, so ITOTAL is taken as a
+    4 ns charge mean. The table must hold the simulator's own time points (no linearize).
     """
     times, current = deck.read_table(path, 1)
-    kept = [(time, abs(value)) for time, value in zip(times, current) if time <= START_AT - 1e-9]
+    kept = [(time, value) for time, value in zip(times, current) if time <= START_AT - 1e-9]
     if len(kept) < 2:
         raise measure.MeasureError("no ITOTAL before the START edge")
     times, current = [list(column) for column in zip(*kept)]
-    current = running_mean(times, current, 4e-9)
+
+    # The sign goes after the mean, because the ringing crosses zero while the core is off.
+    current = [abs(value) for value in charge_mean(times, current, 4e-9)]
     return current[-1], measure.wake_time(times, current, release, 0.25 * 30e-6)
 
 
@@ -247,7 +260,7 @@ def block_runs(env, folder):
     if not slew > 0:
         raise measure.MeasureError("tap 16 did not rise through 20 % and 80 %")
     ramp = slew / 0.6
-    parameters["itotal_settled"], parameters["wake_time"] = settled_current(folder / "itotal.txt", sweep.WAKE_START)
+    parameters["itotal_settled"], parameters["wake_time"] = settled_current(folder / "itotal.txt", sweep.WAKE_START + EDGE / 2)
 
     # Coarse D crossings find the aperture within one step; the fine run spreads
     # the 32 flops across that step.

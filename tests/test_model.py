@@ -1,11 +1,13 @@
 import math
 import random
+from pathlib import Path
 
 import pytest
 
-from tdc import measure, model
+from tdc import deck, measure, model
 
 LSB = 250e-12
+CASES = Path(__file__).parent / "cases"
 
 
 # APERTURE
@@ -70,25 +72,100 @@ def test_offset_counts_start_path_against_stop_path():
 
 # CURRENT
 
-def test_running_mean_removes_step_to_step_ringing():
-    times = [n * 100e-12 for n in range(400)]
-    values = [30e-6 + (1e-6 if n % 2 else -1e-6) for n in range(400)]
-    means = model.running_mean(times, values, 4e-9)
-    assert means[-1] == pytest.approx(30e-6, rel=2e-3)
+def ringing(times, current, amplitude, until):
+    """Samples of current that ring from step to step as the trapezoidal rule does, up to until.
+
+    Like ngspice at a breakpoint, the caller follows until with a short step.
+    """
+    sign = [1 if n % 2 else -1 for n in range(len(times))]
+    return [current(time) + (amplitude * s if time <= until else 0.0) for time, s in zip(times, sign)]
 
 
-def test_running_mean_of_a_step_follows_its_window():
-    times = [n * 1e-9 for n in range(20)]
+def test_charge_mean_removes_ringing_on_uneven_steps():
+    times, time = [], 0.0
+    for n in range(200):
+        times.append(time)
+        time += (1.0 if n % 3 else 0.37) * 1e-9
+    values = ringing(times, lambda t: 22e-6, 3.5e-6, until=1.0)
+    means = model.charge_mean(times, values, 4e-9)
+    assert max(abs(mean / 22e-6 - 1) for mean in means[10:]) < 1e-9
+
+
+def test_charge_mean_does_not_jump_where_the_ringing_stops():
+    times = [n * 1e-9 for n in range(541)] + [540.01e-9 + n * 0.1e-9 for n in range(600)]
+    values = ringing(times, lambda t: 22e-6, 3.5e-6, until=540e-9)
+    means = model.charge_mean(times, values, 4e-9)
+    assert max(abs(mean / 22e-6 - 1) for mean in means[10:]) < 1e-3
+
+
+def test_charge_mean_of_a_step_follows_its_window():
+    times = [float(n) for n in range(20)]
     values = [0.0] * 10 + [1.0] * 10
-    means = model.running_mean(times, values, 3e-9)
+    means = model.charge_mean(times, values, 3.0)
     assert means[9] == 0.0
-    assert means[10] == pytest.approx(0.25)
+    assert means[10] == pytest.approx(0.5 / 3)
+    assert means[11] == pytest.approx(1.5 / 3)
     assert means[13] == pytest.approx(1.0)
 
 
-def test_running_mean_rejects_unpaired_input():
+@pytest.mark.parametrize("times, values, window", [
+    ([0.0, 1.0], [1.0], 1.0),
+    ([], [], 1.0),
+    ([0.0, 2.0, 1.0], [1.0, 1.0, 1.0], 1.0),
+    ([0.0, 1.0], [1.0, math.nan], 1.0),
+    ([0.0, 1.0], [1.0, 1.0], 0.0),
+])
+def test_charge_mean_rejects_bad_input(times, values, window):
     with pytest.raises(measure.MeasureError):
-        model.running_mean([0.0, 1.0], [1.0], 1.0)
+        model.charge_mean(times, values, window)
+
+
+def write_itotal(path, times, values):
+    path.write_text("".join(f" {time:.10e}  {value:.10e} \n" for time, value in zip(times, values)))
+
+
+WAKE_RELEASE = 30.05e-9
+WAKE_TAU = 60e-9
+
+
+def wake_table(sign=1.0):
+    """ITOTAL rising from PD release, ringing on 1 ns steps until ARM and quiet after it."""
+    times = [n * 1e-9 for n in range(541)] + [540.01e-9 + n * 0.1e-9 for n in range(1100)]
+
+    def current(time):
+        return sign * 22e-6 * (1 - math.exp(-(time - WAKE_RELEASE) / WAKE_TAU)) if time > WAKE_RELEASE else 0.0
+    return times, ringing(times, current, sign * 3.5e-6, until=540e-9)
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settled_current_wakes_as_the_core_does(tmp_path, sign):
+    write_itotal(tmp_path / "itotal.txt", *wake_table(sign))
+    settled, wake = model.settled_current(tmp_path / "itotal.txt", WAKE_RELEASE)
+    assert settled == pytest.approx(22e-6, rel=1e-4)
+    assert wake == pytest.approx(WAKE_TAU * math.log(100), abs=4e-9)
+
+
+def test_settled_current_counts_from_release(tmp_path):
+    write_itotal(tmp_path / "itotal.txt", *wake_table())
+    _, early = model.settled_current(tmp_path / "itotal.txt", WAKE_RELEASE)
+    _, late = model.settled_current(tmp_path / "itotal.txt", WAKE_RELEASE + 20e-9)
+    assert early - late == pytest.approx(20e-9)
+
+
+def test_settled_current_of_a_garbled_table_fails():
+    with pytest.raises(deck.SimulationError):
+        model.settled_current(CASES / "model_itotal_garbled.txt", WAKE_RELEASE)
+
+
+def test_settled_current_without_samples_before_start_fails(tmp_path):
+    write_itotal(tmp_path / "itotal.txt", [model.START_AT, model.START_AT + 1e-9], [22e-6, 22e-6])
+    with pytest.raises(measure.MeasureError):
+        model.settled_current(tmp_path / "itotal.txt", WAKE_RELEASE)
+
+
+def test_settled_current_of_a_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        model.settled_current(tmp_path / "itotal.txt", WAKE_RELEASE)
 
 
 # COMPARISON
