@@ -102,7 +102,8 @@ model's parameters and the bias branches.
 
 Two commands cover the work:
 
-- `make sim` runs the repeated-shot sweep at the typical corner and prints its code transfer.
+- `make sim` builds the control and the bias core's layout, then runs the repeated-shot sweep at
+  the typical corner and prints its code transfer.
 - `make check` runs the tests, then `signoff run` on every configuration in `signoff/`.
 
 `signoff` is a tool the project needs; it is installed on the project's machines and is not part
@@ -110,7 +111,13 @@ of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. 
 in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The other tools
 are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the sky130A PDK
 under `$PDK_ROOT`, Magic, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
-`$FLOW_HOME`, and Python 3 with numpy, pytest, matplotlib and gdstk.
+`$FLOW_HOME`, and Python 3 with its venv module (Debian's python3-venv).
+
+The Makefile installs the Python packages of `requirements.txt` into its own environment in
+`build/venv` the first time a target needs them, and again when that file changes (`make venv`
+does only that). It puts `build/venv/bin` first on PATH, so its recipes and the commands that
+signoff runs from the configurations use that environment. A command run outside make needs the
+same PATH.
 
 Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core into
 `build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make flow` runs the control's
