@@ -299,8 +299,32 @@ first STOP run places the flops' aperture within 50 ps, the second within about 
 - **Ammeter ringing.** Under trapezoidal integration the line run's ITOTAL rings from step to step
   by about 1 uA until ARM rises, which put the 1 % wake time at 510 ns at tt. The wake bench uses
   gear for that reason, but the tap times need the sweep's own integration, so the model bench
-  averages ITOTAL over 4 ns before it finds the wake time. It then reads 204 ns at tt against
+  averaged ITOTAL over 4 ns before it found the wake time. It then read 204 ns at tt against
   the wake bench's 196 ns.
+- **Ringing left in the 4 ns average.** At ss_cold the averaged estimate still read 512 ns,
+  against 336 ns from the wake bench on the same extracted core (``model`` and ``wake`` at
+  ss_cold, outside CI, tree of 1085fad). Plotted against time from PD release, the two runs
+  agree once the ringing is averaged out, both stay within 1 % from 336 ns on, and ARM does not
+  move ITOTAL. Before ARM the line run takes
+  1 ns steps and ITOTAL rings by 3.5 uA (16 %) from step to step. The table was resampled to
+  100 ps, and the plain mean of the 41 samples in a window kept about 0.3 % of that ringing. The
+  ARM edge at 540 ns shortens the steps and ends the ringing, and the windows across that change
+  read up to 1.2 % high, which set the wake time at ARM plus the window. The model bench now
+  writes ITOTAL at the simulator's own time points and takes the 4 ns mean as charge over time.
+  Under the trapezoidal rule each pair of neighbouring samples averages to the charge of its
+  step, so the ringing cancels on any pattern of steps. PD release is counted from the middle of
+  its edge, as in the wake bench. The model bench then gives 212.2, 337.4 and 221.7 ns at tt,
+  ss_cold and ff_hot (outside CI, trees of a6120ae and 64292c6, whose code is the same, extracted
+  core), against 212.1, 336.0 and 194.7 ns from the wake bench on the same core and line. The
+  model's ITOTAL at the first shot was 0.4 % short of its settled value at ss_cold with the old
+  figure and is 0.02 % short with the new one. The model agreement is 1, 0 and 1 LSB, as in the CI run of abcc2a4.
+- **Device bypass in the line run.** At ff_hot the line run's ITOTAL keeps a slow tail that the
+  wake bench lacks, and settles 0.07 % low. The same deck without ``bypass=1`` gives 196.2 ns
+  and the wake bench's 51.093 uA, and with gear and bypass it gives 242.6 ns (decks of the
+  ff_hot run above, rerun by hand). The line run keeps the sweep's solver options, because the
+  model must reproduce the sweep's tap delays, so its wake figure is that of the sweep's
+  numerics. It only sets the model's bias time constant, which is settled long before the first
+  shot. The wake_up row reads the wake bench.
 - **Parameter names in Icarus.** ``$fscanf`` with ``%s`` into a ``string`` leaves it empty in Icarus 13,
   so every name compared false, vvp printed an error and ran on, and the model converted with
   its ideal defaults. The names are read into a vector, and the bench fails on any error line

@@ -195,6 +195,9 @@ def settled_current(path, release):
 
     The line's own delays need the trapezoidal rule of the sweep, so ITOTAL is taken as a
     4 ns charge mean. The table must hold the simulator's own time points (no linearize).
+    The wake time is that of this run under the sweep's solver options, for the model's bias
+    time constant. Device bypass slows the tail at ff_hot, so the wake_up row reads the wake
+    bench instead.
     """
     times, current = deck.read_table(path, 1)
     kept = [(time, value) for time, value in zip(times, current) if time <= START_AT - 1e-9]

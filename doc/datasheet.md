@@ -244,8 +244,12 @@ the start of the 100 ps pin edge.
 | START pin to LAUNCHED, STOP pin to HIT (ps) | 311, 300 | 416, 401 | 263, 252 |
 | Offset of the code 1 transition (LSB) | -0.074 | -0.053 | -0.119 |
 
-At ss_cold the model bench puts the wake time at 512 ns, against 336 ns from the wake bench on the
-same core.
+At ss_cold that model bench put the wake time at 512 ns, against 336 ns from the wake bench on the
+same core, because its 4 ns average kept part of the trapezoidal ringing of the line run. The
+model bench now takes a charge mean, and gives 212.2, 337.4 and 221.7 ns at tt, ss_cold and
+ff_hot (outside CI, trees of a6120ae and 64292c6, extracted core) against 212.1, 336.0 and
+194.7 ns from the wake bench. The ff_hot difference comes from the device bypass of the sweep's solver options,
+which the line run keeps (design notes).
 
 The model converts every fourth shot of the sweep's plan (19 shots) at each corner, and the
 transistors convert the same shots. The plan places every shot on an ideal transition of that
