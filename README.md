@@ -263,6 +263,8 @@ synchroniser or is read as held data two cycles after HIT.
 | Run | Where | Kind | Result |
 |---|---|---|---|
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit abcc2a4 | extracted core, model, RTL | 30.9 minutes, 178.3 CPU minutes (10615 s user, 85 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.1, 25.8, 24.3, model 9.82, 10.2, 9.66 and first_shot 2.87, 2.94, 4.76 CPU minutes (tt, ss_cold, ff_hot). Its first 8 minutes shared the machine with the nine runs of `make bias-tc`. On 2 cores this is about 90 minutes of wall time |
+| `make sim` in a fresh clone | clean clone of a6120ae with no build folder, PATH of the system's folders only, empty HOME; `.ci/run`'s install steps, `make test` and `make layout` passed there before | extracted core | environment, control and layout built first, exit 0, the sweep's tt figures of the CI run of abcc2a4 (268.2 ps, code error 0.58 LSB, no missing codes), 26.3 CPU minutes |
+| model bench with the charge mean | `signoff sim ... model`, outside CI, trees of a6120ae (ss_cold) and 64292c6 (tt, ff_hot) | extracted core, model | wake 212.2, 337.4, 221.7 ns, code_diff_lsb 1, 0, 1; 10.1, 10.1, 10.5 CPU minutes |
 | drift at nine combinations, attempt 4 as built | `signoff sim ... drift --at vdd=1.71,1.8,1.89`, outside CI, tree of ecd7959 | extracted core | the figures of the CI run of abcc2a4, 38.9 CPU minutes in all |
 | drift, attempt 4 on the way | the same, trees of e0ce27b, efd66bf, effa89f | schematic, schematic, extracted core | first law 1.20 to 4.41 %, second law 0.99 to 1.78 %, second law with the saturated copies 2.46 to 3.69 % (design notes) |
 | required current of the lvt stage | `python3 tools/required_current.py`, outside CI, at 30 uA and at the first law's currents | schematic line, bench current | `doc/tables/required_current_lvt.csv`, `required_current_lvt_law1.csv` and their delay grids; 17.5 and 19.7 minutes, 123 and 119 CPU minutes on 9 processes |
