@@ -4,10 +4,24 @@ CORNERS := tt ss_cold ff_hot
 SWEEP_TT := build/signoff/ulltick.sim.sweep/spec/sweep/tt
 RUN ?= build/signoff
 LABEL ?= run in $(RUN)
+VENV := build/venv
 
-.PHONY: all rtl test test-rtl check sim bias-tc crossings drift-mismatch tables layout layout-png flow datasheet-plots model-fine
+# Recipes, and the commands that signoff runs from the configurations, find the
+# environment's python3 first on PATH.
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all venv rtl test test-rtl check sim bias-tc crossings drift-mismatch tables layout layout-png flow datasheet-plots model-fine
 
 all: rtl
+
+# PYTHON ENVIRONMENT
+# The environment is rebuilt when requirements.txt differs from its own copy, not by
+# file times, because a fault's copy of the project need not keep them.
+venv:
+	@cmp -s requirements.txt $(VENV)/requirements.txt || { \
+		rm -rf $(VENV) && python3 -m venv $(VENV) && \
+		$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check -r requirements.txt && \
+		cp requirements.txt $(VENV)/requirements.txt; }
 
 # CONTROL FOR D_COSIM
 rtl: build/tdc_ctrl.vvp
@@ -17,17 +31,17 @@ build/tdc_ctrl.vvp: $(RTL)
 	iverilog -g2012 -s tdc_ctrl_cosim -o $@ $(RTL)
 
 # BIAS CORE LAYOUT
-layout:
+layout: venv
 	python3 layout/bias_core.py --out build/gds/bias_core.gds
 
 layout-png: layout
 	klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
 
 # TESTS AND SIGN-OFF
-test: rtl
+test: rtl venv
 	python3 -m pytest -q tests
 
-test-rtl:
+test-rtl: venv
 	python3 -m pytest -q tests/test_tdc_ctrl_rtl.py
 
 check: test layout
@@ -37,12 +51,12 @@ check: test layout
 	done; exit $$status
 
 # TYPICAL SWEEP
-sim: rtl
+sim: rtl layout
 	signoff sim signoff/ulltick.toml sweep --corner tt
 	python3 -m tdc.transfer $(SWEEP_TT)/sweep.csv
 
 # BLOCK RUNS OUTSIDE CI
-bias-tc:
+bias-tc: venv
 	signoff sim signoff/ulltick.toml bias_tc --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89 --schematic -j 9 --out build/bias_tc
 
 # CROSSINGS AND DRIFT MISMATCH OUTSIDE CI
@@ -55,27 +69,27 @@ SAMPLES ?= 30
 # CI's mismatch row draws seeds 1 to 20, and --seed 3 draws 30001 upwards.
 MISMATCH_SEED := 3
 
-crossings: rtl layout
+crossings: rtl layout venv
 	signoff sim tools/crossings.toml wake loop startup supply --corner $(SHORT_CORNERS) -j $(JOBS) --out $(CROSSINGS_OUT)/short
 	signoff sim tools/crossings.toml drift --corner $(DRIFT_CORNERS) --at vdd=$(DRIFT_SUPPLIES) -j $(JOBS) --out $(CROSSINGS_OUT)/drift
 	python3 -m tdc.crossings $(CROSSINGS_OUT)/drift --corners $(DRIFT_CORNERS) --supplies $(DRIFT_SUPPLIES)
 
 # signoff sim fails when a sample misses its row. Its error is ignored, because the summary judges every sample.
-drift-mismatch: layout
+drift-mismatch: layout venv
 	-signoff sim tools/drift_mismatch.toml drift --corner tt --samples $(SAMPLES) --seed $(MISMATCH_SEED) -j $(JOBS) --out $(CROSSINGS_OUT)/drift_mismatch
 	python3 -m tdc.crossings $(CROSSINGS_OUT)/drift_mismatch --samples $(SAMPLES)
 
-flow:
+flow: venv
 	bash flow/run.sh
 
 model-fine: rtl layout
 	signoff sim signoff/ulltick.toml model_fine --corner tt,ss_cold,ff_hot -j 3 --out build/model_fine
 
-tables:
+tables: venv
 	python3 tools/gmid_tables.py
 	python3 tools/stage_table.py
 
 # DATASHEET PLOTS
-datasheet-plots:
+datasheet-plots: venv
 	python3 tools/datasheet_plots.py $(RUN) --label "$(LABEL)" \
 		$(if $(MODEL_FINE),--model-fine $(MODEL_FINE) --model-label "$(MODEL_LABEL)")

@@ -102,7 +102,8 @@ model's parameters and the bias branches.
 
 Two commands cover the work:
 
-- `make sim` runs the repeated-shot sweep at the typical corner and prints its code transfer.
+- `make sim` builds the control and the bias core's layout, then runs the repeated-shot sweep at
+  the typical corner and prints its code transfer.
 - `make check` runs the tests, then `signoff run` on every configuration in `signoff/`.
 
 `signoff` is a tool the project needs; it is installed on the project's machines and is not part
@@ -110,7 +111,13 @@ of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. 
 in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The other tools
 are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the sky130A PDK
 under `$PDK_ROOT`, Magic, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
-`$FLOW_HOME`, and Python 3 with numpy, pytest, matplotlib and gdstk.
+`$FLOW_HOME`, and Python 3 with its venv module (Debian's python3-venv).
+
+The Makefile installs the Python packages of `requirements.txt` into its own environment in
+`build/venv` the first time a target needs them, and again when that file changes (`make venv`
+does only that). It puts `build/venv/bin` first on PATH, so its recipes and the commands that
+signoff runs from the configurations use that environment. A command run outside make needs the
+same PATH.
 
 Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core into
 `build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make flow` runs the control's
@@ -265,6 +272,8 @@ synchroniser or is read as held data two cycles after HIT.
 | Run | Where | Kind | Result |
 |---|---|---|---|
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit abcc2a4 | extracted core, model, RTL | 30.9 minutes, 178.3 CPU minutes (10615 s user, 85 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.1, 25.8, 24.3, model 9.82, 10.2, 9.66 and first_shot 2.87, 2.94, 4.76 CPU minutes (tt, ss_cold, ff_hot). Its first 8 minutes shared the machine with the nine runs of `make bias-tc`. On 2 cores this is about 90 minutes of wall time |
+| `make sim` in a fresh clone | clean clone of a6120ae with no build folder, PATH of the system's folders only, empty HOME; `.ci/run`'s install steps, `make test` and `make layout` passed there before | extracted core | environment, control and layout built first, exit 0, the sweep's tt figures of the CI run of abcc2a4 (268.2 ps, code error 0.58 LSB, no missing codes), 26.3 CPU minutes |
+| model bench with the charge mean | `signoff sim ... model`, outside CI, trees of a6120ae (ss_cold) and 64292c6 (tt, ff_hot) | extracted core, model | wake 212.2, 337.4, 221.7 ns, code_diff_lsb 1, 0, 1; 10.1, 10.1, 10.5 CPU minutes |
 | drift at nine combinations, attempt 4 as built | `signoff sim ... drift --at vdd=1.71,1.8,1.89`, outside CI, tree of ecd7959 | extracted core | the figures of the CI run of abcc2a4, 38.9 CPU minutes in all |
 | drift, attempt 4 on the way | the same, trees of e0ce27b, efd66bf, effa89f | schematic, schematic, extracted core | first law 1.20 to 4.41 %, second law 0.99 to 1.78 %, second law with the saturated copies 2.46 to 3.69 % (design notes) |
 | required current of the lvt stage | `python3 tools/required_current.py`, outside CI, at 30 uA and at the first law's currents | schematic line, bench current | `doc/tables/required_current_lvt.csv`, `required_current_lvt_law1.csv` and their delay grids; 17.5 and 19.7 minutes, 123 and 119 CPU minutes on 9 processes |
