@@ -8,12 +8,13 @@ rhalf_top vdd half 10meg
 rhalf_bottom half 0 10meg
 
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
+xlinebias vdd 0 pd itotal gpos gneg ibias gline gline line_bias
 
 * LINE
 varm arm 0 pwl(0 0 20n 0 20.1n {vdd})
 vstart start_drive 0 pwl(0 0 30n 0 30.1n {vdd})
 rstart start_drive start 50
-xline vdd 0 pd arm start itotal launched
+xline vdd 0 pd arm start ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 delay_line
 

@@ -7,7 +7,8 @@ vpd pd 0 0
 
 * BIAS CORE INTO THE LINE
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
-vmeter itotal ibias 0
+xlinebias vdd 0 pd itotal gpos gneg line_out gline gline line_bias
+vmeter line_out ibias 0
 vstart start 0 0
 varm arm 0 0
 xline vdd 0 pd arm start ibias launched

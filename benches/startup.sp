@@ -8,7 +8,8 @@ vsupply vdd 0 pwl(0 {vdd} 1 {vdd})
 vpd pd 0 0
 
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
-vmeter itotal ibias 0
+xlinebias vdd 0 pd itotal gpos gneg line_out gline gline line_bias
+vmeter line_out ibias 0
 
 * LINE AS LOAD
 vstart start 0 0

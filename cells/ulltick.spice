@@ -2,7 +2,8 @@
 
 * ANALOG BLOCKS
 xbias VDD VSS PD itotal gpos gpos gneg gneg bias_core
-xline VDD VSS PD arm START itotal launched
+xlinebias VDD VSS PD itotal gpos gneg ibias gline gline line_bias
+xline VDD VSS PD arm START ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + delay_line
 xsampler VDD VSS arm STOP

@@ -47,7 +47,8 @@ cwarm arm 0 20f
 {sweep.pulses("start", vdd, [START_AT])}vstop stop 0 0
 
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
-vsense itotal ibias 0
+xlinebias vdd 0 pd itotal gpos gneg line_out gline gline line_bias
+vsense line_out ibias 0
 xline vdd 0 pd arm start ibias launched {taps()} delay_line
 xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
 cwlaunched launched 0 5f
