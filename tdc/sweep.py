@@ -7,7 +7,8 @@ from tdc import deck, measure
 
 CLOCK_PERIOD = 10e-9
 WAKE_START = 30e-9              # PD released here
-FIRST_SHOT = 640e-9             # after 50 wake cycles and the bias settling
+FIRST_SHOT = 640e-9             # single-edge probe, after 50 wake cycles and the bias settling
+READY_AT = 545e-9               # the CLK edge on which READY rises
 SHOT_PERIOD = 100e-9
 SHOT_PHASE = 2.3e-9             # keeps START off the CLK edges
 EDGE_TMAX = 1e-9                # lifts the 100 ps step cap over the wake-up
@@ -16,6 +17,9 @@ EDGE = 100e-12
 PROBE_INTERVAL = 16 * 250e-12
 TAP = "xdut.t{}"
 DONE_DELAY = 5e-9               # sample CODE mid-way through the DONE cycle
+FIRST_CODE = 30
+NEIGHBOUR = 0.25                # LSB either side of the first shot's interval
+READY_WINDOW = 5e-9
 
 
 # DECKS
@@ -79,7 +83,7 @@ meas tran probe_code4 find v(code4) at=sample
 """
 
 
-def shots_deck(env, folder, shots):
+def shots_deck(env, folder, shots, table="shots.txt"):
     vdd = float(env["vdd"])
     end = shots[-1][0] + SHOT_PERIOD
     return header(env, folder, "ulltick sweep: repeated shots") + stimulus(vdd, shots) + f"""
@@ -88,7 +92,7 @@ def shots_deck(env, folder, shots):
 save v(ready) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
 tran 1n {end:.6e}
 linearize v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
-wrdata shots.txt v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
+wrdata {table} v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(ovf)
 setplot tran1
 meas tran ready_at when v(ready)={vdd / 2} rise=1
 .endc
@@ -104,20 +108,40 @@ def code_at(columns, index, vdd):
 
 
 def read_codes(path, shots, vdd):
-    """The code of each shot: the first DONE pulse inside its period, or None where it gave none."""
+    """The code of each shot from the first DONE pulse inside its period, or None where it gave none.
+
+    Also returns the count of DONE pulses inside the shots' periods.
+    """
     columns = deck.read_table(path, 7)
     times, done = columns[0], columns[1]
     rises = [times[n] for n in range(1, len(times)) if done[n - 1] <= vdd / 2 < done[n]]
-    codes = []
+    codes, results = [], 0
     for start, _ in shots:
         inside = [time for time in rises if start <= time < start + SHOT_PERIOD]
+        results += len(inside)
         if not inside:
             codes.append(None)
             continue
         sample = inside[0] + DONE_DELAY
         index = min(range(len(times)), key=lambda n: abs(times[n] - sample))
         codes.append(code_at(columns, index, vdd))
-    return codes, len(rises)
+    return codes, results
+
+
+# SHOT PLAN
+
+def first_shots(lsb, shift=0.0):
+    """The first full-scale shot after READY, its low and high neighbours and its repeat, one period apart."""
+    interval = measure.mid_code_interval(lsb, FIRST_CODE) + shift * lsb
+    intervals = [interval, interval - NEIGHBOUR * lsb, interval + NEIGHBOUR * lsb, interval]
+    return [(READY_AT + SHOT_PHASE + n * SHOT_PERIOD, value) for n, value in enumerate(intervals)]
+
+
+def plan(lsb, intervals):
+    """The four first shots, then one shot for each sweep interval."""
+    first = first_shots(lsb)
+    begin = first[-1][0] + SHOT_PERIOD
+    return first, [(begin + n * SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
 
 
 def probe(env, folder):
@@ -138,22 +162,37 @@ def main(argv=None):
     try:
         env = deck.environment()
         folder = Path(env["dir"])
+        vdd = float(env["vdd"])
         lsb, offset, probe_code, probe_cpu = probe(env, folder)
         print(f"probe_lsb_ps = {lsb * 1e12:.4g}")
         print(f"probe_code = {probe_code}")
         print(f"probe_offset_lsb = {offset:.3g}")
 
         intervals = measure.sweep_plan(lsb, offset)[:: args.thin]
-        shots = [(FIRST_SHOT + SHOT_PHASE + n * SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
-        log, cpu = deck.run(folder, "shots", shots_deck(env, folder, shots))
+        first, shots = plan(lsb, intervals)
+        log, cpu = deck.run(folder, "shots", shots_deck(env, folder, first + shots))
         ready = measure.need(measure.read_values(log), "ready_at")
-        codes, results = read_codes(folder / "shots.txt", shots, float(env["vdd"]))
+        codes, results = read_codes(folder / "shots.txt", shots, vdd)
+        first_codes, _ = read_codes(folder / "shots.txt", first, vdd)
         with open(folder / "sweep.csv", "w", newline="") as stream:
             writer = csv.writer(stream)
             writer.writerow(["interval_ps", "code"])
             writer.writerows([f"{interval * 1e12:.3f}", "" if code is None else code] for interval, code in zip(intervals, codes))
-
         figures = measure.sweep_figures(intervals, codes, 0.5 * lsb * args.thin)
+
+        # The ideal mid-code interval can sit on a transition of the corner's own converter. The
+        # neighbours tell which side, and a short run of the first shots alone, half an LSB away, settles it.
+        measure.check_first_start(ready, first[0][0], READY_WINDOW)
+        shift, runs, first_ready = measure.mid_code_shift(first_codes), 1, ready
+        if shift:
+            first = first_shots(lsb, shift)
+            log, first_cpu = deck.run(folder, "first_shots", shots_deck(env, folder, first, "first_shots.txt"))
+            cpu += first_cpu
+            runs += 1
+            first_ready = measure.need(measure.read_values(log), "ready_at")
+            measure.check_first_start(first_ready, first[0][0], READY_WINDOW)
+            first_codes, _ = read_codes(folder / "first_shots.txt", first, vdd)
+        first_figures = measure.first_shot_figures(first_codes)
     except (deck.SimulationError, measure.MeasureError, OSError) as error:
         print(f"sweep: {error}", file=sys.stderr)
         return 1
@@ -162,6 +201,12 @@ def main(argv=None):
     print(f"ready_ns = {ready * 1e9:.4g}")
     print(f"shots = {len(shots)}")
     print(f"results = {results}")
+    for name, value in first_figures.items():
+        print(f"first_shot_{name} = {value}")
+    print(f"first_shot_interval_ps = {first[0][1] * 1e12:.1f}")
+    print(f"first_shot_after_ready_ns = {(first[0][0] - first_ready) * 1e9:.3g}")
+    print(f"first_shot_shift_lsb = {shift:.3g}")
+    print(f"shot_runs = {runs}")
     print(f"cpu_minutes = {(probe_cpu + cpu) / 60:.3g}")
     return 0
 

@@ -1,9 +1,10 @@
 import math
 import random
+import re
 
 import pytest
 
-from tdc import measure, model
+from tdc import measure, model, sweep
 
 LSB = 250e-12
 
@@ -124,7 +125,7 @@ def ideal(lsb, aperture=0.0, clock=0.0):
 
 def convert(tmp_path, parameters, intervals):
     model.write_parameters(tmp_path / "parameters.txt", parameters)
-    shots = [(model.START_AT + n * 100e-9, interval) for n, interval in enumerate(intervals)]
+    shots = [(model.START_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
     return model.run_model(tmp_path, tmp_path / "parameters.txt", shots)
 
 
@@ -143,6 +144,12 @@ def test_model_aperture_and_tree_shift_codes_the_right_way(tmp_path):
 
 def test_model_stop_before_start_reads_zero_in_every_shot(tmp_path):
     assert convert(tmp_path, ideal(LSB), [-300e-12, -300e-12, 1.01e-9, -100e-12]) == [0, 0, 4, 0]
+
+
+def test_model_bench_windows_follow_the_shot_period():
+    text = (model.ROOT / "benches/model_tb.sv").read_text()
+    found = re.search(r"SHOT_PERIOD\s*=\s*([\d_.]+)", text)
+    assert float(found[1].replace("_", "")) * 1e-12 == pytest.approx(sweep.SHOT_PERIOD, rel=1e-9)
 
 
 def test_model_refuses_a_short_parameter_file(tmp_path):

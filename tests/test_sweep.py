@@ -1,6 +1,6 @@
 import pytest
 
-from tdc import deck, first_shot, measure, sweep
+from tdc import deck, measure, sweep
 
 VDD = 1.8
 
@@ -70,18 +70,42 @@ def test_not_run_by_signoff(monkeypatch):
 
 
 def test_first_shot_plan():
-    shots = first_shot.plan(250e-12)
-    assert [start for start, _ in shots] == pytest.approx([547.3e-9, 647.3e-9, 747.3e-9, 847.3e-9], rel=1e-12)
+    shots = sweep.first_shots(250e-12)
+    period = sweep.SHOT_PERIOD
+    assert [start for start, _ in shots] == pytest.approx([547.3e-9 + n * period for n in range(4)], rel=1e-12)
     assert [interval for _, interval in shots] == pytest.approx([7.625e-9, 7.5625e-9, 7.6875e-9, 7.625e-9], rel=1e-9)
+    assert [interval for _, interval in sweep.first_shots(250e-12, -0.5)] == pytest.approx(
+        [7.5e-9, 7.4375e-9, 7.5625e-9, 7.5e-9], rel=1e-9)
+
+
+def test_sweep_follows_the_first_shots():
+    first, shots = sweep.plan(300e-12, [-600e-12, -450e-12, -300e-12])
+    starts = [start for start, _ in first + shots]
+    assert starts == pytest.approx([547.3e-9 + n * sweep.SHOT_PERIOD for n in range(7)], rel=1e-12)
+    assert [interval for _, interval in shots] == [-600e-12, -450e-12, -300e-12]
+    assert first[0][1] == pytest.approx(9.15e-9, rel=1e-9)
 
 
 def test_first_shot_codes_from_a_table(tmp_path):
-    plan = first_shot.plan(250e-12)
-    table(tmp_path / "shots.txt", plan, [29, 30, 30, 30])
-    codes, _ = sweep.read_codes(tmp_path / "shots.txt", plan, VDD)
+    first, shots = sweep.plan(250e-12, [0.0, 125e-12])
+    table(tmp_path / "shots.txt", first + shots, [29, 30, 30, 30, 0, 1])
+    codes, results = sweep.read_codes(tmp_path / "shots.txt", first, VDD)
     assert measure.first_shot_figures(codes)["code_difference"] == 1
+    assert results == 4
+    assert sweep.read_codes(tmp_path / "shots.txt", shots, VDD) == ([0, 1], 2)
 
 
-def test_first_shot_not_run_by_signoff(monkeypatch):
-    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
-    assert first_shot.main() == 1
+def test_results_count_a_second_done(tmp_path):
+    plan = shots(2)
+    table(tmp_path / "shots.txt", plan, [3, 4])
+    text = (tmp_path / "shots.txt").read_text().splitlines()
+    # a second DONE pulse 60 ns into the first shot
+    extra = []
+    for line in text:
+        words = line.split()
+        time = float(words[0])
+        if plan[0][0] + 60e-9 <= time < plan[0][0] + 70e-9:
+            words[1] = f"{VDD:.6e}"
+        extra.append(" ".join(words))
+    (tmp_path / "shots.txt").write_text("\n".join(extra) + "\n")
+    assert sweep.read_codes(tmp_path / "shots.txt", plan, VDD) == ([3, 4], 3)
