@@ -8,7 +8,7 @@ module model_tb;
   localparam realtime RESET_RELEASE = 20_000.0;
   localparam realtime WAKE_START    = 30_000.0;
   localparam realtime PULSE_WIDTH   = 4_000.0;
-  localparam realtime SHOT_PERIOD   = 100_000.0;
+  localparam realtime SHOT_PERIOD   = 80_000.0;
   localparam realtime DONE_DELAY    = 5_000.0;
   localparam int      MAX_SHOTS     = 4096;
 

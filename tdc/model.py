@@ -11,6 +11,7 @@ ROOT = deck.ROOT
 MODEL_SOURCES = [ROOT / "benches/model_tb.sv", ROOT / "model/ulltick_model.sv", ROOT / "rtl/tdc_ctrl.sv"]
 EDGE = sweep.EDGE
 START_AT = sweep.FIRST_SHOT + sweep.SHOT_PHASE
+SHOTS_AT = START_AT + 5e-9      # START 2.3 ns after a CLK rise, as in the sweep
 ARM_AT = 540e-9                 # where tdc_ctrl raises ARM in the macro
 STOP_AT = 5e-9
 COARSE_STEP = 50e-12            # D crossings 0 to 1.55 ns after STOP, coarse run
@@ -297,7 +298,7 @@ def main(argv=None):
             intervals = measure.sweep_plan(lsb, offset, shot_step=1 / args.fine)
         else:
             intervals = measure.sweep_plan(lsb, offset)[:: args.thin]
-        shots = [(START_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
+        shots = [(SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
         model_codes = run_model(folder, folder / "parameters.txt", shots)
         with open(folder / "model_codes.csv", "w") as stream:
             stream.write("interval_ps,model\n")

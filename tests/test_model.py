@@ -125,7 +125,7 @@ def ideal(lsb, aperture=0.0, clock=0.0):
 
 def convert(tmp_path, parameters, intervals):
     model.write_parameters(tmp_path / "parameters.txt", parameters)
-    shots = [(model.START_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
+    shots = [(model.SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
     return model.run_model(tmp_path, tmp_path / "parameters.txt", shots)
 
 
