@@ -16,6 +16,7 @@ ARM_AT = 540e-9                 # where tdc_ctrl raises ARM in the macro
 STOP_AT = 5e-9
 COARSE_STEP = 50e-12            # D crossings 0 to 1.55 ns after STOP, coarse run
 FINE_MARGIN = 5e-12
+TREE_TMAX = 2e-12               # same captured bits as 1 ps, and clock times within 0.05 ps
 
 # ngspice forces trtol to 1 in the macro's own run, because of its XSPICE devices. The block
 # decks set it too, or their tap times step differently and land some 25 ps late.
@@ -108,7 +109,7 @@ cwhit hit 0 5f
 {STEPPING}
 .control
 save v(hit) {' '.join(f'v(xsampler.clock3_{m})' for m in range(8))} {' '.join(f'v(q{k})' for k in range(TAPS))}
-tran 1p {end:.6e}
+tran 1p {end:.6e} 0 {TREE_TMAX:.0e}
 meas tran hit_at when v(hit)={vdd / 2} rise=1 from={STOP_AT:.6e}
 {chr(10).join(leaves)}
 {chr(10).join(states)}
