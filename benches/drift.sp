@@ -1,6 +1,9 @@
 Ulltick LSB drift over temperature, bias core driving the delay line
 
 .option method=gear
+* KLU gives the same tap times as the default solver in about 30 % less CPU time. Device bypass
+* moved the LSB by 0.2 ps at -20 C, and a step cap of 50 or 100 ps by 1 to 3 ps, so neither is used.
+.options klu
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
