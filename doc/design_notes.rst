@@ -329,11 +329,25 @@ Benches
   gave the same codes as 0.2 ns on a ten-shot run at tt in 30% less CPU time, because the
   line edges are resolved by the truncation-error control anyway.
 
-- **First shot on a transition.** The ``first_shot`` bench places its interval in the middle of
-  code 30 of an ideal converter. On the attempt 4 core at tt the shots a quarter LSB either side
-  read 30 and 31, so the interval sat on the corner's own transition and the bench refused it. The
-  neighbours now tell which side the transition lies, and the bench runs once more half an LSB
-  away (``tdc.measure.mid_code_shift``).
+- **First shot on a transition.** The first shot after READY is placed in the middle of code 30
+  of an ideal converter. On the attempt 4 core at tt the shots a quarter LSB either side read 30
+  and 31, so the interval sat on the corner's own transition and the comparison was refused. The
+  neighbours now tell which side the transition lies, and the four first shots run once more,
+  alone, half an LSB away (``tdc.measure.mid_code_shift``).
+- **A second wake-up for the first shot.** The first-shot row had a bench of its own, which ran
+  the single-edge probe and a whole-macro wake-up again for four shots, 2.9 to 4.8 CPU minutes a
+  corner in the CI run of abcc2a4. The sweep now starts with those four shots (first shot 2.3 ns
+  after the CLK edge that raises READY, its two neighbours, the repeat) and runs its own shots
+  after them, so the row reads ``sweep.first_shot_code_difference``. Only a corner whose first
+  interval sits on a transition pays for a short second run.
+- **Shot period.** With START 2.3 ns after a CLK rise, the control raises ARM again 68.4 ns after
+  START for the longest interval at ss_cold (HIT caught on the second CLK rise, two synchroniser
+  cycles, ENCODE, DONE, two DRAIN cycles), and DONE comes at 48.2 ns. The shot period is 80 ns,
+  which leaves 11 ns before the next STOP, and a whole number of CLK cycles keeps every START on
+  the same phase. These times come from a ten-shot ngspice run at ss_cold with the sweep's first
+  shots and its longest and shortest intervals, outside CI (extracted core, schematic line and
+  sampler). Most of a shot's CPU time goes to the START edge and to the line's reset after ARM
+  falls, so the shorter period saves only about 3 % of the sweep's iterations.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
