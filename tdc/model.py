@@ -269,6 +269,15 @@ def block_runs(env, folder):
     return parameters, step, cpu
 
 
+def transistor_intervals(intervals, lsb):
+    """The intervals from one LSB below zero interval up to 33 LSB.
+
+    Shots further out convert like the last ones kept (STOP ahead of START, or overflow), so they
+    add transistor time and no comparison.
+    """
+    return [interval for interval in intervals if -lsb <= interval <= (measure.FULL_SCALE + 2) * lsb]
+
+
 def model_offset(parameters, lsb):
     """Offset of the code-1 transition, in LSB, that the model's parameters imply."""
     first = parameters["entry_delay"] + parameters["stage_delay"][0] + parameters["aperture"] - parameters["clock_delay"][0]
@@ -298,7 +307,7 @@ def main(argv=None):
         if args.fine:
             intervals = measure.sweep_plan(lsb, offset, shot_step=1 / args.fine)
         else:
-            intervals = measure.sweep_plan(lsb, offset)[:: args.thin]
+            intervals = transistor_intervals(measure.sweep_plan(lsb, offset)[:: args.thin], lsb)
         shots = [(SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
         model_codes = run_model(folder, folder / "parameters.txt", shots)
         with open(folder / "model_codes.csv", "w") as stream:

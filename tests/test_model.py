@@ -175,3 +175,23 @@ def test_fine_figures_need_every_transition():
     intervals = [n * LSB / 4 for n in range(40)]
     with pytest.raises(measure.MeasureError):
         model.fine_figures(intervals, [min(math.floor(x / LSB), 31) for x in intervals])
+
+
+# TRANSISTOR SHOTS
+
+@pytest.mark.parametrize("offset, first, last", [(-0.3, -0.3, 31.7), (0.2, 0.0, 32.0)])
+def test_transistor_shots_leave_out_only_the_far_ends(offset, first, last):
+    plan = measure.sweep_plan(LSB, offset)[::4]
+    kept = model.transistor_intervals(plan, LSB)
+    assert len(plan) == 19
+    assert len(kept) == 17
+    assert kept == plan[1:-1]
+    assert kept[0] / LSB == pytest.approx(first)
+    assert kept[-1] / LSB == pytest.approx(last)
+
+
+def test_transistor_shots_follow_the_lsb():
+    plan = [n * 1e-9 for n in range(-1, 12)]
+    assert model.transistor_intervals(plan, 250e-12) == plan[1:10]
+    assert model.transistor_intervals(plan, 500e-12) == plan[1:]
+    assert model.transistor_intervals(plan, 1.2e-9) == plan
