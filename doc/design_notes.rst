@@ -345,9 +345,15 @@ Benches
   cycles, ENCODE, DONE, two DRAIN cycles), and DONE comes at 48.2 ns. The shot period is 80 ns,
   which leaves 11 ns before the next STOP, and a whole number of CLK cycles keeps every START on
   the same phase. These times come from a ten-shot ngspice run at ss_cold with the sweep's first
-  shots and its longest and shortest intervals, outside CI (extracted core, schematic line and
-  sampler). Most of a shot's CPU time goes to the START edge and to the line's reset after ARM
-  falls, so the shorter period saves only about 3 % of the sweep's iterations.
+  shots and its longest and shortest intervals at a 90 ns period, outside CI (extracted core,
+  schematic line and sampler). Most of a shot's CPU time goes to the START edge and to the line's
+  reset after ARM falls, so on a fourteen-shot run at tt the 80 ns period took only 3 % fewer
+  Newton iterations than 100 ns, with the same codes.
+- **Looser transient settings in the shot runs.** On the fourteen-shot runs at tt and ss_cold a
+  5 ns step cap, and vntol=1e-5 with abstol=1e-11, gave the same codes but cut the iterations by
+  only 1 to 2 %. xtrtol=2 cut them by 15 to 21 % with the same codes there, but it moved the
+  probe's tap 31 by 60 ps and its LSB by 1.6 ps at tt, enough to shift code transitions near
+  full scale by a fifth of an LSB, so none of them is used.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
