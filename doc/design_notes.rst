@@ -354,6 +354,17 @@ Benches
   only 1 to 2 %. xtrtol=2 cut them by 15 to 21 % with the same codes there, but it moved the
   probe's tap 31 by 60 ps and its LSB by 1.6 ps at tt, enough to shift code transitions near
   full scale by a fifth of an LSB, so none of them is used.
+- **Step caps in the short decks.** The model's tree runs were capped at 1 ps over their whole
+  9 ns, most of it idle before STOP. A 2 ps cap gives the same captured bits and clock times
+  within 0.05 ps at tt in half the CPU time, while 5 and 10 ps each moved one flop across the
+  aperture (tree runs of the tt model bench, outside CI, extracted core, schematic sampler). The
+  drift deck keeps its 20 ps cap under gear, because 50 and 100 ps moved the LSB by 1 to 3 ps.
+  KLU alone leaves every LSB of the drift bench unchanged to 0.001 ps at tt, ss_cold and ff_hot
+  at 1.8 V and at ff_hot, 1.89 V (``signoff sim signoff/ulltick.toml drift``, extracted core),
+  and device bypass is left out, since it moved the LSB at -20 C by 0.19 ps.
+- **Transistor shots far outside the range.** The model bench's shot at -2 LSB and the one at
+  34 LSB convert exactly like their neighbours at 0 and 32 LSB (STOP ahead of START, overflow),
+  so the transistor run leaves them out and compares 17 shots.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
