@@ -363,7 +363,7 @@ Benches
   at 1.8 V and at ff_hot, 1.89 V (``signoff sim signoff/ulltick.toml drift``, extracted core),
   and device bypass is left out, since it moved the LSB at -20 C by 0.19 ps.
 - **Transistor shots far outside the range.** The model bench's shot at -2 LSB and the one at
-  34 LSB convert exactly like their neighbours at 0 and 32 LSB (STOP ahead of START, overflow),
+  34 LSB convert in the same way as their neighbours at 0 and 32 LSB (STOP ahead of START, overflow),
   so the transistor run leaves them out and compares 17 shots.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
