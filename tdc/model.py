@@ -11,10 +11,12 @@ ROOT = deck.ROOT
 MODEL_SOURCES = [ROOT / "benches/model_tb.sv", ROOT / "model/ulltick_model.sv", ROOT / "rtl/tdc_ctrl.sv"]
 EDGE = sweep.EDGE
 START_AT = sweep.FIRST_SHOT + sweep.SHOT_PHASE
+SHOTS_AT = START_AT + 5e-9      # START 2.3 ns after a CLK rise, as in the sweep
 ARM_AT = 540e-9                 # where tdc_ctrl raises ARM in the macro
 STOP_AT = 5e-9
 COARSE_STEP = 50e-12            # D crossings 0 to 1.55 ns after STOP, coarse run
 FINE_MARGIN = 5e-12
+TREE_TMAX = 2e-12               # same captured bits as 1 ps, and clock times within 0.05 ps
 
 # ngspice forces trtol to 1 in the macro's own run, because of its XSPICE devices. The block
 # decks set it too, or their tap times step differently and land some 25 ps late.
@@ -107,7 +109,7 @@ cwhit hit 0 5f
 {STEPPING}
 .control
 save v(hit) {' '.join(f'v(xsampler.clock3_{m})' for m in range(8))} {' '.join(f'v(q{k})' for k in range(TAPS))}
-tran 1p {end:.6e}
+tran 1p {end:.6e} 0 {TREE_TMAX:.0e}
 meas tran hit_at when v(hit)={vdd / 2} rise=1 from={STOP_AT:.6e}
 {chr(10).join(leaves)}
 {chr(10).join(states)}
@@ -284,6 +286,15 @@ def block_runs(env, folder):
     return parameters, step, cpu
 
 
+def transistor_intervals(intervals, lsb):
+    """The intervals from one LSB below zero interval up to 33 LSB.
+
+    Shots further out convert like the last ones kept (STOP ahead of START, or overflow), so they
+    add transistor time and no comparison.
+    """
+    return [interval for interval in intervals if -lsb <= interval <= (measure.FULL_SCALE + 2) * lsb]
+
+
 def model_offset(parameters, lsb):
     """Offset of the code-1 transition, in LSB, that the model's parameters imply."""
     first = parameters["entry_delay"] + parameters["stage_delay"][0] + parameters["aperture"] - parameters["clock_delay"][0]
@@ -313,8 +324,8 @@ def main(argv=None):
         if args.fine:
             intervals = measure.sweep_plan(lsb, offset, shot_step=1 / args.fine)
         else:
-            intervals = measure.sweep_plan(lsb, offset)[:: args.thin]
-        shots = [(START_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
+            intervals = transistor_intervals(measure.sweep_plan(lsb, offset)[:: args.thin], lsb)
+        shots = [(SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
         model_codes = run_model(folder, folder / "parameters.txt", shots)
         with open(folder / "model_codes.csv", "w") as stream:
             stream.write("interval_ps,model\n")

@@ -1,10 +1,11 @@
 import math
 import random
+import re
 from pathlib import Path
 
 import pytest
 
-from tdc import deck, measure, model
+from tdc import deck, measure, model, sweep
 
 LSB = 250e-12
 CASES = Path(__file__).parent / "cases"
@@ -201,7 +202,7 @@ def ideal(lsb, aperture=0.0, clock=0.0):
 
 def convert(tmp_path, parameters, intervals):
     model.write_parameters(tmp_path / "parameters.txt", parameters)
-    shots = [(model.START_AT + n * 100e-9, interval) for n, interval in enumerate(intervals)]
+    shots = [(model.SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
     return model.run_model(tmp_path, tmp_path / "parameters.txt", shots)
 
 
@@ -220,6 +221,12 @@ def test_model_aperture_and_tree_shift_codes_the_right_way(tmp_path):
 
 def test_model_stop_before_start_reads_zero_in_every_shot(tmp_path):
     assert convert(tmp_path, ideal(LSB), [-300e-12, -300e-12, 1.01e-9, -100e-12]) == [0, 0, 4, 0]
+
+
+def test_model_bench_windows_follow_the_shot_period():
+    text = (model.ROOT / "benches/model_tb.sv").read_text()
+    found = re.search(r"SHOT_PERIOD\s*=\s*([\d_.]+)", text)
+    assert float(found[1].replace("_", "")) * 1e-12 == pytest.approx(sweep.SHOT_PERIOD, rel=1e-9)
 
 
 def test_model_refuses_a_short_parameter_file(tmp_path):
@@ -245,3 +252,23 @@ def test_fine_figures_need_every_transition():
     intervals = [n * LSB / 4 for n in range(40)]
     with pytest.raises(measure.MeasureError):
         model.fine_figures(intervals, [min(math.floor(x / LSB), 31) for x in intervals])
+
+
+# TRANSISTOR SHOTS
+
+@pytest.mark.parametrize("offset, first, last", [(-0.3, -0.3, 31.7), (0.2, 0.0, 32.0)])
+def test_transistor_shots_leave_out_only_the_far_ends(offset, first, last):
+    plan = measure.sweep_plan(LSB, offset)[::4]
+    kept = model.transistor_intervals(plan, LSB)
+    assert len(plan) == 19
+    assert len(kept) == 17
+    assert kept == plan[1:-1]
+    assert kept[0] / LSB == pytest.approx(first)
+    assert kept[-1] / LSB == pytest.approx(last)
+
+
+def test_transistor_shots_follow_the_lsb():
+    plan = [n * 1e-9 for n in range(-1, 12)]
+    assert model.transistor_intervals(plan, 250e-12) == plan[1:10]
+    assert model.transistor_intervals(plan, 500e-12) == plan[1:]
+    assert model.transistor_intervals(plan, 1.2e-9) == plan
