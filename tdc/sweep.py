@@ -168,7 +168,9 @@ def main(argv=None):
         print(f"probe_code = {probe_code}")
         print(f"probe_offset_lsb = {offset:.3g}")
 
-        intervals = measure.sweep_plan(lsb, offset)[:: args.thin]
+        # One LSB past each end reaches code 0 and overflow at any offset; shots further out
+        # convert the same and only cost CPU time.
+        intervals = measure.sweep_plan(lsb, offset, low=-1.0, high=33.0)[:: args.thin]
         first, shots = plan(lsb, intervals)
         log, cpu = deck.run(folder, "shots", shots_deck(env, folder, first + shots))
         ready = measure.need(measure.read_values(log), "ready_at")

@@ -104,6 +104,14 @@ def test_sweep_plan_reaches_both_ends():
         assert plan[1] - plan[0] == pytest.approx(0.5 * LSB)
 
 
+def test_sweep_plan_with_narrow_ends():
+    for offset in (-0.4, 0.3):
+        plan = measure.sweep_plan(LSB, offset, low=-1.0, high=33.0)
+        assert plan[0] <= (-1 + min(0, offset)) * LSB + 1e-18
+        assert plan[-1] >= (33 + max(0, offset)) * LSB - 1e-18
+        assert len(plan) == int(round((34 + abs(offset)) / 0.5)) + 1
+
+
 # LINEARITY
 
 def located(lsb=LSB, offset=0.0, moved=None, lost=()):
