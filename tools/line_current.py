@@ -38,9 +38,8 @@ RC_CORNERS = ("typical", "high", "low")
 SUPPLIES = (1.71, 1.8, 1.89)
 LOCKED_RC = {"tt": "typical", "ss": "high", "ff": "low"}
 LAW_UNITS = 2  # xlaw_1 and xlaw_2 of line_bias
-SHARE_COPIES = 1  # xshare_out, a copy of xshare_d
-DRIVE_COPIES = 8  # xout_1 to xout_8, each a copy of xdrive
-PARTS = ("share", "replica", "trk", "neg")
+DRIVE_COPIES = 9  # xout_1 to xout_9, each a copy of xdrive
+PARTS = ("replica", "trk", "neg")
 STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
@@ -61,9 +60,12 @@ def header(fet, rc, mismatch=False):
     return "\n".join(lines)
 
 
-def deck(fet, rc, vdd, cells, mismatch=False):
+def deck(fet, rc, vdd, cells, seed=None):
     device = "@m.xlb.{}.msky130_fd_pr__{}[id]"
-    lines = [f"line current {fet} {rc} {vdd}", header(fet, rc, mismatch)]
+    lines = [f"line current {fet} {rc} {vdd}", header(fet, rc, seed is not None)]
+    if seed is not None:
+        # the draw follows the deck's seed option; rndseed in .spiceinit does not fix it
+        lines.append(f".options seed={seed}")
     lines += [f".include {STD_CELLS}"]
     lines += [f".include {cells}/{name}.spice" for name in ("bias_core", "ota5t", "line_bias", "delay_stage", "delay_line")]
     lines += [
@@ -81,7 +83,6 @@ def deck(fet, rc, vdd, cells, mismatch=False):
     for temp in TEMPERATURES:
         lines += [f"option temp={temp}", "op",
                   f"echo ROW {temp} $&i(vline) $&i(vtotal) "
-                  f"$&{device.format('xshare_d', 'pfet_01v8_lvt')} "
                   f"$&{device.format('xdrive', 'pfet_01v8_lvt')} "
                   f"$&{device.format('xlaw_1', 'nfet_01v8')} $&{device.format('xtrk_copy', 'pfet_01v8_lvt')} "
                   f"$&{device.format('xneg_copy', 'pfet_01v8_lvt')} "
@@ -96,7 +97,7 @@ def simulate(job, cells, workdir, reuse=False):
     tag = f"{fet}_{rc}_{vdd}" + ("" if seed is None else f"_seed{seed}")
     folder = os.path.join(workdir, tag)
     os.makedirs(folder, exist_ok=True)
-    text = deck(fet, rc, vdd, cells, seed is not None)
+    text = deck(fet, rc, vdd, cells, seed)
     log = os.path.join(folder, "line.log")
     if reuse and os.path.exists(log) and open(os.path.join(folder, "line.sp")).read() == text:
         result = subprocess.CompletedProcess("line.sp", 0, open(log).read(), "")
@@ -104,7 +105,7 @@ def simulate(job, cells, workdir, reuse=False):
         with open(os.path.join(folder, "line.sp"), "w") as handle:
             handle.write(text)
         with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\n" + ("" if seed is None else f"set rndseed={seed}\n"))
+            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
         result = subprocess.run(["ngspice", "-b", "line.sp"], cwd=folder, capture_output=True, text=True)
         with open(log, "w") as handle:
             handle.write(result.stdout)
@@ -112,8 +113,8 @@ def simulate(job, cells, workdir, reuse=False):
     for line in result.stdout.splitlines():
         if line.startswith("ROW "):
             words = [float(word) for word in line.split()[1:]]
-            temp, line_current, total, share, copy, law, trk, neg, starve_n, starve_p = words
-            rows[int(temp)] = {"line": abs(line_current), "itotal": abs(total), "share": SHARE_COPIES * abs(share),
+            temp, line_current, total, copy, law, trk, neg, starve_n, starve_p = words
+            rows[int(temp)] = {"line": abs(line_current), "itotal": abs(total),
                                "replica": DRIVE_COPIES * abs(copy), "law": LAW_UNITS * abs(law), "trk": abs(trk), "neg": abs(neg),
                                "starve": math.sqrt(abs(starve_n * starve_p))}
     if result.returncode != 0 or len(rows) != len(TEMPERATURES):
@@ -132,10 +133,8 @@ def law_ratio(row, weights):
 
 
 def line_current(row, weights):
-    """The line current with each part of the output sum scaled by its weight."""
-    drawn = row["share"] + row["replica"]
-    replica = row["replica"] * law_ratio(row, weights)
-    return row["line"] * (weights["share"] * row["share"] + weights["replica"] * replica) / drawn
+    """The line current with the output copies and the law's copies scaled by their weights."""
+    return row["line"] * weights["replica"] * law_ratio(row, weights)
 
 
 def lsb_curve(current, fits, fet, vdd):
@@ -165,10 +164,13 @@ def main():
     parser.add_argument("--cells", default=os.path.join(ROOT, "cells"), type=os.path.abspath)
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--grid", nargs="+", default=[os.path.join(ROOT, "doc", "tables", "line_delay_lvt_30ua.csv"),
-                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_law1.csv")])
+                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_law1.csv"),
+                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_line_bias.csv")])
     parser.add_argument("--calibrate", default=None, help="signoff drift run folder of attempt 4 (I_line = ITOTAL)")
-    parser.add_argument("--weights", nargs=4, type=float, default=[1.0, 1.0, 1.0, 1.0], metavar=PARTS)
-    parser.add_argument("--search", action="store_true", help="grid-search the two weights for the least worst drift")
+    parser.add_argument("--weights", nargs=3, type=float, default=[1.0, 1.0, 1.0], metavar=PARTS)
+    parser.add_argument("--search", action="store_true", help="grid-search the weights for the least worst drift")
+    parser.add_argument("--magnitude", type=float, default=None,
+                        help="with --search, hold the line current at tt, 1.8 V, 27 C to this many uA, which sets the typical LSB")
     parser.add_argument("--weight-error", type=float, default=0.02)
     parser.add_argument("--samples", type=int, default=0, help="mismatch draws at tt, 1.8 V")
     parser.add_argument("--seed", type=int, default=7001, help="first mismatch seed")
@@ -213,19 +215,29 @@ def main():
                                                        fits, f, v), correction.get((f, v))))
             return worst
 
+        def scaled(candidate):
+            """The candidate with the output copies scaled to the line current of --magnitude."""
+            if not args.magnitude:
+                return candidate
+            rows = runs[("tt", "typical", 1.8, None)][27]
+            factor = args.magnitude * 1e-6 / line_current(rows, candidate)
+            return {**candidate, "replica": candidate["replica"] * factor}
+
         def grid(centre, steps, count):
-            axes = [[centre[part] + steps[part] * n for n in range(-count, count + 1)] for part in PARTS]
+            axes = [sorted({centre[part] + steps[part] * n for n in range(-count, count + 1)}) for part in PARTS]
             for values in itertools.product(*axes):
                 candidate = dict(zip(PARTS, values))
                 if min(values) < 0:
                     continue
+                candidate = scaled(candidate)
                 try:
                     yield worst_of(candidate), candidate
                 except SystemExit:
                     continue
 
-        best = min(grid(weights, {"share": 0.25, "replica": 0.1, "trk": 0.25, "neg": 0.5}, 3), key=lambda item: item[0])
-        best = min(grid(best[1], {"share": 0.08, "replica": 0.03, "trk": 0.08, "neg": 0.15}, 2), key=lambda item: item[0])
+        free = 0.0 if args.magnitude else 1.0
+        best = min(grid(weights, {"replica": 0.1 * free, "trk": 0.25, "neg": 0.5}, 3), key=lambda item: item[0])
+        best = min(grid(best[1], {"replica": 0.03 * free, "trk": 0.08, "neg": 0.15}, 2), key=lambda item: item[0])
         weights = best[1]
         print("search: weights " + ", ".join(f"{part} {weights[part]:.3f}" for part in PARTS)
               + f" give {best[0]:.2f} %, {worst_of(weights, True):.2f} % with weights off")
