@@ -22,7 +22,8 @@ xin_8 ITOTAL ITOTAL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32
 * brings back through its own gate drive.
 xlaw_1 vlaw ITOTAL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlaw_2 vlaw ITOTAL VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xtrk_copy vlaw GATE_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.66 l=1 ad=0.77 as=0.77 pd=5.9 ps=5.9 $ 2.66/1 beside the 32/1 tracking pass, about ITRK/12
+xtrk_copy_1 vlaw GATE_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.77 l=1 ad=0.51 as=0.51 pd=4.12 ps=4.12 $ two of 1.77/1 beside the 32/1 tracking pass, about ITRK/9
+xtrk_copy_2 vlaw GATE_P VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1.77 l=1 ad=0.51 as=0.51 pd=4.12 ps=4.12
 xneg_copy vlaw GATE_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.55 l=1 ad=0.16 as=0.16 pd=1.68 ps=1.68 $ 0.55/1 beside the 8/1 VNEG pass
 
 xrx_1 VDD rx_1 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
@@ -33,7 +34,9 @@ xrx_5 rx_4 rx_5 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrx_6 rx_5 rx_6 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrx_7 rx_6 rx_7 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
 xrx_8 rx_7 rx_8 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
-xrx_9 rx_8 vlaw VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrx_9 rx_8 rx_9 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrx_10 rx_9 rx_10 VSS sky130_fd_pr__res_high_po_0p35 l=7.8
+xrx_11 rx_10 vlaw VSS sky130_fd_pr__res_high_po_0p35 l=3.9 $ half a unit sets the line current for the typical LSB
 
 * SWITCH REPLICA
 * Twenty of the line's lvt PMOS switches in series, gates on VSS, so the replica conducts as the

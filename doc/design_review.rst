@@ -350,3 +350,89 @@ first drift run.
      - minor
      - Accepted. The extracted core wakes in 266, 351 and 241 ns at tt, ss_cold and ff_hot.
      - row ``wake_up``, row ``first_shot``
+
+The fourth landing was run again from a fresh clone and read in full, and its revised plan was
+read by a fresh reviewer before the fifth attempt. Those findings are N1 to N11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - At the crossings of the resistor corner against the MOS corner the drift of attempt 4 is
+       2.29 to 3.04 % (ss MOS, low R and C) and 5.16 to 6.21 % (ff MOS, high R and C), and 2.08
+       to 2.85 % at tt with either resistor corner (extracted core).
+     - serious
+     - Attempt 5 sets the line current's magnitude by a replica of the line's lvt switches in a
+       block of its own (line_bias), so the resistor corner leaves it, and keeps the temperature
+       law a ratio of R-defined currents. Every crossing still missed stands in
+       ``signoff/pending``.
+     - ``make crossings``, four crossings at three supplies (README)
+   * - N2
+     - On 30 fixed-seed mismatch samples at tt, 1.8 V the drift of attempt 4 reads 0.69 to
+       2.32 %, 3 of 30 above 2 %, mean plus three sigma 2.85 %.
+     - serious
+     - The line current's mismatch is predicted from an operating-point Monte Carlo of the whole
+       bias path, rail generator included (``tools/line_current.py --samples``), and measured on
+       the drift bench.
+     - ``make drift-mismatch`` (README)
+   * - N3
+     - 1085fad took 302 CPU minutes on one machine and 178 on another, and CI may land on 2 cores.
+     - serious
+     - The first-shot figure comes from the sweep's own run, the shot period is 80 ns, the sweep
+       stops one LSB past each end, the drift deck uses KLU and the model bench runs fewer and
+       cheaper transistor shots. The two-thirds target is not reached (README).
+     - the README's CPU table, both trees from one machine
+   * - N4
+     - The wake-up's time goes to a dead reference, the start-up injection and the VNEG pass
+       gate's slew.
+     - minor
+     - Not changed here. The line current now wakes through line_bias, whose own loop has a
+       self-timed boost.
+     - row ``wake_up``
+   * - N5
+     - ``make sim`` failed in a fresh clone, and .ci/run's pip install failed where python3 is
+       the system's.
+     - serious
+     - The Makefile builds a virtual environment under ``build/venv`` and puts it first on PATH,
+       ``make sim`` builds the control and the layout first, and .ci/run installs python3-venv.
+     - ``make sim`` and .ci/run's install in a fresh clone with the system's PATH and an empty
+       HOME (README)
+   * - N6
+     - The model bench's wake estimate read 512 ns at ss_cold against the wake bench's 336 ns.
+     - minor
+     - A plain average of a trapezoidal current that rings until ARM shortens the steps. The
+       model bench now averages charge on the simulator's own time points and reads 337.4 ns.
+     - ``tests/test_model.py``, the model bench's printed parameters
+   * - N7
+     - Stronger switches cannot cut the stage's current sensitivity threefold, because each
+       switch is the load of the stage before it.
+     - serious
+     - No switch change. The magnitude follows the switches instead (N1).
+     - ``tools/line_current.py``, ``make crossings``
+   * - N8
+     - Sizing the tracking path alone cannot meet the mismatch goal and costs wake time.
+     - serious
+     - Open. The bias core's devices are as drawn. line_bias adds its own copies and OTA offset,
+       which the Monte Carlo includes.
+     - ``make drift-mismatch``
+   * - N9
+     - For a coarse counter the ring laps every 33 stage delays, one of them unsampled.
+     - minor
+     - Not built. The coarse counter is later work.
+     - open
+   * - N10
+     - A lap counter in the clocked control cannot count half-laps.
+     - minor
+     - Not built.
+     - open
+   * - N11
+     - The crossings and the mismatch drift would add 88 to 132 CPU minutes to CI.
+     - serious
+     - Both stay make targets outside CI, with their results in the README.
+     - the README's table of runs

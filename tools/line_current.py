@@ -39,6 +39,7 @@ SUPPLIES = (1.71, 1.8, 1.89)
 LOCKED_RC = {"tt": "typical", "ss": "high", "ff": "low"}
 LAW_UNITS = 2  # xlaw_1 and xlaw_2 of line_bias
 DRIVE_COPIES = 9  # xout_1 to xout_9, each a copy of xdrive
+TRK_COPIES = 2  # xtrk_copy_1 and xtrk_copy_2
 PARTS = ("replica", "trk", "neg")
 STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
@@ -84,7 +85,7 @@ def deck(fet, rc, vdd, cells, seed=None):
         lines += [f"option temp={temp}", "op",
                   f"echo ROW {temp} $&i(vline) $&i(vtotal) "
                   f"$&{device.format('xdrive', 'pfet_01v8_lvt')} "
-                  f"$&{device.format('xlaw_1', 'nfet_01v8')} $&{device.format('xtrk_copy', 'pfet_01v8_lvt')} "
+                  f"$&{device.format('xlaw_1', 'nfet_01v8')} $&{device.format('xtrk_copy_1', 'pfet_01v8_lvt')} "
                   f"$&{device.format('xneg_copy', 'pfet_01v8_lvt')} "
                   f"$&i(vstarve_n) $&i(vstarve_p)",
                   "destroy all"]
@@ -115,7 +116,7 @@ def simulate(job, cells, workdir, reuse=False):
             words = [float(word) for word in line.split()[1:]]
             temp, line_current, total, copy, law, trk, neg, starve_n, starve_p = words
             rows[int(temp)] = {"line": abs(line_current), "itotal": abs(total),
-                               "replica": DRIVE_COPIES * abs(copy), "law": LAW_UNITS * abs(law), "trk": abs(trk), "neg": abs(neg),
+                               "replica": DRIVE_COPIES * abs(copy), "law": LAW_UNITS * abs(law), "trk": TRK_COPIES * abs(trk), "neg": abs(neg),
                                "starve": math.sqrt(abs(starve_n * starve_p))}
     if result.returncode != 0 or len(rows) != len(TEMPERATURES):
         sys.stderr.write(result.stdout[-3000:] + result.stderr[-3000:])
@@ -165,8 +166,10 @@ def main():
     parser.add_argument("--workdir", default=None)
     parser.add_argument("--grid", nargs="+", default=[os.path.join(ROOT, "doc", "tables", "line_delay_lvt_30ua.csv"),
                                                       os.path.join(ROOT, "doc", "tables", "line_delay_lvt_law1.csv"),
-                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_line_bias.csv")])
+                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_line_bias.csv"),
+                                                      os.path.join(ROOT, "doc", "tables", "line_delay_lvt_line_bias_ss.csv")])
     parser.add_argument("--calibrate", default=None, help="signoff drift run folder of attempt 4 (I_line = ITOTAL)")
+    parser.add_argument("--calibrate-drawn", default=None, help="signoff drift run folder of line_bias as drawn, in place of --calibrate")
     parser.add_argument("--weights", nargs=3, type=float, default=[1.0, 1.0, 1.0], metavar=PARTS)
     parser.add_argument("--search", action="store_true", help="grid-search the weights for the least worst drift")
     parser.add_argument("--magnitude", type=float, default=None,
@@ -189,14 +192,17 @@ def main():
     fits = read_grid(args.grid)
     weights = dict(zip(PARTS, args.weights))
 
-    # CALIBRATION ON ATTEMPT 4
+    # CALIBRATION
+    # On a drift run of attempt 4 (the line on ITOTAL), or of line_bias as drawn (the line on I_line)
     correction = {}
-    if args.calibrate:
-        measured = measured_curves(args.calibrate)
+    if args.calibrate or args.calibrate_drawn:
+        measured = measured_curves(args.calibrate or args.calibrate_drawn)
+        drawn = dict.fromkeys(PARTS, 1.0)
         for fet in FET_CORNERS:
             for vdd in SUPPLIES:
                 rows = runs[(fet, LOCKED_RC[fet], vdd, None)]
-                curve = lsb_curve({t: rows[t]["itotal"] * 1e6 for t in TEMPERATURES}, fits, fet, vdd)
+                current = {t: (rows[t]["itotal"] if args.calibrate else line_current(rows[t], drawn)) * 1e6 for t in TEMPERATURES}
+                curve = lsb_curve(current, fits, fet, vdd)
                 correction[(fet, vdd)] = {t: measured[(fet, vdd)][t] / curve[t] for t in TEMPERATURES}
 
     # WEIGHT SEARCH
