@@ -159,6 +159,72 @@ change of the LSB from its 27 C value.
   translinear branch held its active level, and the follower carried 4 uA from the parked output
   gate. Both stack nodes are now parked at VDD in power-down.
 
+Attempt 5 moves the line current's magnitude from the resistors to the transistors. Attempt 4
+fits the locked corners, which pair ss with high R and C and ff with low, but every branch of its
+law is a ratio of R-defined currents, so a resistor corner moves the line current by -11.5 and
++15.9 % and leaves the law's coefficient where it was. The lvt stage's needed coefficient follows
+its current relative to its switches' strength, so the crossings drift 2.1 to 6.2 %.
+
+- **The mechanism.** line_bias sits between the bias core and the line. ITOTAL/4 less copies of
+  ITRK and INEG drops across RX below VDD. Every current there is a ratio of res_high_po currents
+  and RX is res_high_po, so the drop keeps the law's temperature shape and loses the resistor
+  corner. An OTA holds that drop across twenty of the line's lvt PMOS switches in series, gates on
+  VSS, in deep triode, and nine copies of the replica current drive the line. The magnitude then
+  follows the switches' conductance over process and supply. The sum reaches the line through
+  this block, a departure from the specification's wording, where the sum biases the line. The
+  delta-Vgs reference, the stacks, the converters and the cascode sum are unchanged.
+- **Prediction.** ``tools/line_current.py`` takes operating points of the bias core, line_bias and
+  the line's rail generator at MOS corner x R and C corner x supply (27 points) from -20 to 85 C,
+  and the LSB from the line's tap-delay grids, calibrated on a drift run (attempt 4's, or the
+  cell's own). The grids were extended to the new currents
+  (``doc/tables/line_delay_lvt_line_bias.csv`` and ``line_delay_lvt_line_bias_ss.csv``). At
+  those currents the stage needs +1473 to +1713 ppm/K at every process and supply
+  (``doc/tables/required_current_lvt_line_bias.csv``), against +1364 to +2947 at a fixed 30 uA.
+- **First cut, law voltage from ITOTAL alone (failed by prediction).** The replica's own gate
+  drive adds the supply dependence that ITOTAL already has: the line current rose from 26.0 to
+  37.0 uA between 1.71 and 1.89 V at tt, and the prediction was 4.80 % worst. Subtracting an ITRK
+  copy from the law current takes most of the supply dependence out, and an INEG copy raises the
+  coefficient. With a free magnitude the search put the worst of the 27 points at 0.93 % (1.30 %
+  with each weight 2 % off) at 24.7 uA.
+- **Magnitude held by the typical LSB (failed, measured).** At about 26 uA the drift bench read
+  301.7 ps at tt, 1.8 V with 0.09 % drift, past the 287.5 ps of the typical LSB row. The line
+  current must stay near attempt 4's 32 uA, so the search now holds it (``--magnitude``) and tunes
+  only the law's copies. That costs about 0.6 % of predicted drift.
+- **The tools ran without the benches' simulator mode (failed).** The benches run ngspice with
+  ``ngbehavior=hsa``, the required-current and branch scripts without it. The mode changes the
+  multi-finger pass devices against their single-finger copies, and line_bias's current came out
+  14 % higher in the benches (34.25 against 30.0 uA at tt). ``tools/line_current.py`` now sets
+  the benches' mode. The line has no multi-finger devices, so its delay grids are taken as they
+  were, which was not checked.
+- **OTA output range (failed, operating point).** ota5t cannot pull its output below its tail
+  node, about 1 V, and an NMOS pass device needs 0.6 to 0.7 V: the first loop sat 94 mV off. The
+  OTA drives an lvt PMOS instead, whose current the pass device mirrors, with the inputs swapped.
+- **Phase margin and wake-up (failed, then fixed).** The replica node's resistance and the
+  OTA pair's gate-drain capacitance, multiplied by the OTA's gain, put a pole near 8 MHz, and
+  0.2 pF gave 22 degrees at ff_hot. 2 pF gave 67 degrees, but the OTA's 2.4 uA tail then slewed
+  GATE_M from VDD for 150 ns, and the line current settled at 532 ns at ss_cold. A self-timed
+  boost that lets go at ITOTAL/16 fired twice and stayed partly on at ss with low R (review B1).
+  line_bias now has an OTA of its own with a long, narrow pair in strong inversion, so a 0.4 pF
+  capacitor gives 67.7 to 75.2 degrees, and the boost lets go at about ITOTAL/32. Wake-up of the
+  line current is 282, 399 and 207 ns at tt, ss_cold and ff_hot, and 353 and 389 ns at ff and tt
+  with high R and C at 1.71 V, -20 C (``wake``, extracted core).
+- **Current budget.** The first cuts drew 230.8 uA at tt against the 200 uA row. The replica runs
+  at about 3 uA with nine output copies, the ITOTAL share of the output was dropped, and the
+  block adds about 49 uA: 194.2 uA at tt (``supply``, extracted core).
+- **Drawn, measured, retuned.** With RX of nine units and one 2.66/1 tracking copy the drift bench
+  read 0.36 to 0.87 % at ss_cold but 2.07 and 2.49 % at ff_hot, 1.8 and 1.89 V, and 1.90 % at tt,
+  1.89 V: the current still rose too fast with the supply. Calibrated on that run, the search
+  moved the tracking copy up a third (two of 1.77/1). Measured then: 0.49 to 1.26 % at eight of
+  the nine combinations, with 284.6 ps at tt, 1.8 V, and half a unit of RX brought the current
+  back to about 30 uA.
+- **Prediction of the cell as built.** Calibrated on attempt 4's drift run only, so before the
+  cell's own drift runs, ``doc/tables/line_current_prediction.csv`` gives the 27 points with each
+  weight 2 % off. The operating-point Monte Carlo at tt, 1.8 V, rail generator included, gave 0.30
+  to 3.00 %, mean 1.46 %, sigma 0.81 %, 8 of 30 above 2 % (seeds 7001 to 7030, the cell with ten
+  RX units). The law's copies are small (a 0.55/1 INEG copy and two 1.77/1 tracking copies
+  beside pass devices of 8/1 and 32/1), and their errors reach the line through a subtraction that
+  amplifies them 1.7 times. Larger copies need more law current than the 200 uA row leaves.
+
 Delay line and sampler
 ----------------------
 

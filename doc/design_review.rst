@@ -44,8 +44,8 @@ A finding whose cover is still open says so, and its row stands in ``signoff/pen
      - A sweep fixed at 0 to 8.6 ns missed code 31 for an allowed 280 ps LSB, and code 0 with a
        negative offset, and its shot period left no time to re-arm.
      - serious
-     - A single-edge run gives the corner's LSB and offset first. The sweep then runs from -2 to
-       +34 LSB about zero interval, widened by the offset, in half-LSB steps, 100 ns per shot.
+     - A single-edge run gives the corner's LSB and offset first. The sweep then runs from -1 to
+       +33 LSB about zero interval, widened by the offset, in half-LSB steps, 80 ns per shot.
      - rows ``function_typical``, ``function_corners``, ``code_error``; tests of
        ``tdc.measure.sweep_plan``
    * - R5
@@ -292,7 +292,7 @@ One more reviewer read the revised plan. Their findings are M1 to M13.
      - Measured first: XNM pulls VBP to 0.7 to 0.9 V within 20 ns, and VBP then follows ITOTAL.
        A self-timed boost copy on VBP shortens the 1 % settling by 9 to 18 ns. A project row
        compares the first full-scale shot after READY with the same interval three shots later.
-     - row ``first_shot`` at every corner
+     - row ``first_shot`` at every corner, read from the sweep's first shots
    * - M12
      - CI had 39 CPU minutes of room, and nine drift runs and the extracted blocks add to it.
      - serious
@@ -436,3 +436,60 @@ read by a fresh reviewer before the fifth attempt. Those findings are N1 to N11.
      - serious
      - Both stay make targets outside CI, with their results in the README.
      - the README's table of runs
+
+line_bias, the block of the fifth attempt, had an independent review before its last sizing,
+given the specification, the plan, the required-current tables, the branch figures and the
+prediction of an earlier cut of the cell (eight drive copies, a wake trip at ITOTAL/16, the OTA
+of the bias core). It ran its own operating points and transients on copies of the schematic.
+Its findings are B1 to B6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - The wake boost's trip was ITOTAL/16, while the drive current's ratio to ITOTAL spreads
+       about two to one over the grid. At ss, low R, 1.71 V, 85 C the boost stayed partly on after
+       wake in 11 of 16 mismatch samples and raised the line current by up to 8 %.
+     - serious
+     - The trip is about ITOTAL/32. At ss, low R, 1.71 V and ff, high R, 1.71 V the drive current
+       is 2.3 to 3.7 times the trip current from -20 to 85 C, and the boost gate rests below
+       0.2 uV (operating points of the cell as built).
+     - the operating points in the design notes; ``make crossings``
+   * - B2
+     - With the early release, the wake at the ff, high R crossing was estimated at 487 to
+       519 ns extracted.
+     - serious
+     - A strong-inversion OTA of the block's own with a 0.4 pF capacitor in place of 2 pF, so the
+       loop slews and settles about three times faster after the boost lets go.
+     - row ``wake_up``; the wake bench at the crossings (``make crossings``)
+   * - B3
+     - The prediction's mismatch draws ignored the seed, because ``rndseed`` in .spiceinit does not
+       fix the kit's mismatch draw.
+     - serious
+     - Each draw's deck sets ``.options seed``.
+     - ``tools/line_current.py --samples``
+   * - B4
+     - The predicted mismatch missed its goal, and the grid figure was for searched weights, not
+       the cell as drawn.
+     - serious
+     - The cell was resized to the chosen weights and predicted as drawn. Its mismatch goal is
+       still missed (design notes).
+     - ``make drift-mismatch``
+   * - B5
+     - The law's copies are not pure ratios of R-defined currents: the INEG copy carries 5.3 to
+       9.1 % of INEG across the grid.
+     - minor
+     - Accepted. The operating points of the prediction carry each copy's current as simulated.
+     - ``tools/line_current.py``
+   * - B6
+     - The INEG copy had 7 mV of saturation margin at tt, low R, 1.71 V, -20 C.
+     - minor
+     - RX grew from seven to ten and a half units, so the law drop is larger. The margin is 69 mV at
+       ss, low R, 1.71 V, -20 C.
+     - the operating points in the design notes

@@ -4,7 +4,7 @@ Ulltick is a 5-bit fine time-to-digital converter hard macro on SKY130 for a dut
 time-of-flight ranging chip. A START edge runs down a line of 32 current-starved delay stages, and
 a STOP edge samples the 32 taps into sky130_fd_sc_hd flip-flops. The LSB is 250 ps and the range
 8 ns. The LSB holds over temperature without trim, because every stage is biased from the sum of a
-positive-TC and a negative-TC current. Between laser shots the macro sits in power-down, and it
+positive-TC and a negative-TC current, whose magnitude a replica of the stages' own switches sets. Between laser shots the macro sits in power-down, and it
 wakes, settles and converts within 530 ns of PD falling.
 
 ```
@@ -17,13 +17,16 @@ wakes, settles and converts within 530 ns of PD falling.
   │ translinear loop ─> ISQ = 2·I1²/INEG       │    │ timeout           │
   │ ITRK + 0.875 INEG + 3 ISQ − 2 I1 ─> ITOTAL │    │                   │
   └────────────────────┬───────────────────────┘    └──┬───────┬────┬───┘
-                       v ITOTAL                     ARM │  CODE[4:0], DONE, READY, OVF
-                                                        v
+                       v ITOTAL, ITRK and INEG gates ARM │  CODE[4:0], DONE, READY, OVF
+  ┌──────────────── line_bias ─────────────────┐        │
+  │ RX·(ITOTAL/4 − ITRK copy − INEG copy)       │        │
+  │ held across 20 lvt switch replicas ─> I_line│        │
+  └────────────────────┬───────────────────────┘        │
+                       v I_line                          v
  START ─(50 Ω)─> [launch flop] ─> delay_line: dummy, 32 stages, dummy ─> taps T[0:31]
                                                           │
  STOP ──(50 Ω)─> [stop flop] ─> STOP tree ─> sampler: 32 × dfxtp_1 ─> tdc_ctrl
 ```
-
 ## Results
 
 Every figure below is from the CI run of commit abcc2a4 (`.ci/run` in a clean clone,
@@ -213,6 +216,34 @@ The delta-Vgs step across R1 is 97.6 mV in the cell, not Vt·ln 8 (53.8 mV), bec
 a long subthreshold tail. R1, R4 and RT are strings of one 7.8 um res_high_po unit, drawn in one
 interdigitated array.
 
+## Line current
+
+ITOTAL reaches the line through line_bias (`cells/line_bias.spice`), which sets the magnitude of
+the line current from the transistors and keeps its temperature law from the resistors. The
+specification has the sum bias the line directly. This block is a departure from that wording,
+and the delta-Vgs reference, the stacks, the converters and the cascode sum are as before.
+
+An ITOTAL copy less copies of ITRK and INEG runs through RX, a res_high_po string from VDD. Each
+of those currents is a ratio of res_high_po currents, so the drop across RX keeps the law's
+temperature shape and does not move with the resistor corner. An OTA of the block's own holds
+that drop across twenty of the line's lvt PMOS switches (0.84/0.35) in series, gates on VSS, in
+deep triode. The replica's current is the drop times the switches' conductance, which follows the
+MOS corner and the supply as the stage's needed current does. Nine copies of the drive device
+carry it to the line's rail generator. A self-timed boost pulls the OTA output down after PD
+falls, until the drive current passes about ITOTAL/32.
+
+| Figure | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|
+| Line current (uA) | 29.8 | 19.1 | 48.0 | `wake`, extracted core, schematic line_bias |
+| Wake-up of the line current (ns) | 282 | 399 | 207 | the same |
+| Phase margin of the line_bias loop (degrees) | 74.2 | 75.2 | 67.7 | `loop` |
+| Active current of the macro (uA) | 194.2 | | | `supply` |
+
+These are from `signoff sim signoff/ulltick.toml wake supply loop startup` on the tree of
+60383e8, outside CI. The block is schematic with estimated wire loads, and its layout stands in
+`signoff/pending`. The design notes give the attempt with its predicted and measured figures,
+and the design review (B1 to B6) the review before its last sizing.
+
 ## Layout
 
 `make layout` runs `layout/bias_core.py`, a gdstk script that reads the bias core's netlist,
@@ -323,13 +354,13 @@ in `signoff/pending` (Results).
 
 | Folder | Contents |
 |---|---|
-| `cells/` | hand-written SPICE: bias_core, ota5t, delay_stage, delay_line, sampler and the top level ulltick |
+| `cells/` | hand-written SPICE: bias_core, ota5t, line_bias, delay_stage, delay_line, sampler and the top level ulltick |
 | `rtl/` | tdc_ctrl and the d_cosim wrapper |
 | `model/` | real-number model of the macro |
 | `benches/` | ngspice decks of the signoff benches, the `bias_tc` and `jitter` block benches, and the SystemVerilog benches of the model and the logic |
 | `flow/` | OpenROAD flow script, configuration and constraints of tdc_ctrl |
 | `tdc/` | measurement code: sweep, model and logic commands, figures from bench logs and flow reports, code transfer |
-| `tools/` | gm/ID, stage delay, sizing and datasheet plot scripts |
+| `tools/` | gm/ID, stage delay, required current, line current prediction, sizing and datasheet plot scripts, and the crossing and drift mismatch configurations |
 | `tests/` | pytest tests of the measurement code, the RTL testbench, test cases and planted faults |
 | `doc/` | datasheet, design review, design notes, generated tables and plots |
 | `signoff/` | the configuration, the locked limits and the pending list |

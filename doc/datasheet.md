@@ -96,7 +96,7 @@ from the CI run of abcc2a4 (extracted bias core, schematic line and sampler).
 | CODE and OVF | registered on the edge that raises DONE, held until the next result or PD |
 | ARM low after DONE rises | 2 cycles |
 | STOP to re-armed | at most 7 cycles (70 ns) |
-| Shot period in the sweep bench | 100 ns, every shot converted at every corner |
+| Shot period in the sweep bench | 80 ns, every shot converted at every corner |
 
 A synchroniser flip-flop that resolves late adds one cycle to the times that start at START or
 STOP.
