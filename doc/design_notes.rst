@@ -218,12 +218,23 @@ its current relative to its switches' strength, so the crossings drift 2.1 to 6.
   the nine combinations, with 284.6 ps at tt, 1.8 V, and half a unit of RX brought the current
   back to about 30 uA.
 - **Prediction of the cell as built.** Calibrated on attempt 4's drift run only, so before the
-  cell's own drift runs, ``doc/tables/line_current_prediction.csv`` gives the 27 points with each
-  weight 2 % off. The operating-point Monte Carlo at tt, 1.8 V, rail generator included, gave 0.30
-  to 3.00 %, mean 1.46 %, sigma 0.81 %, 8 of 30 above 2 % (seeds 7001 to 7030, the cell with ten
-  RX units). The law's copies are small (a 0.55/1 INEG copy and two 1.77/1 tracking copies
+  cell's own drift runs, ``doc/tables/line_current_prediction.csv`` gives the 27 points: worst
+  2.51 % (ff, high R, 1.71 V), 3.21 % with each weight 2 % off. The operating-point Monte Carlo at
+  tt, 1.8 V, rail generator included, gave 0.48 to 4.62 %, mean 1.62 %, sigma 1.01 %, 9 of 30 above
+  2 % (seeds 7001 to 7030). Both miss the goals (1.5 % at every point, no sample above 2 %).
+- **Measured (CI run of 60383e8 and make targets on the same tree, extracted core).** 0.68, 0.68,
+  1.10 % at tt, 0.80, 0.47, 0.38 % at ss_cold and 0.76, 1.07, 1.46 % at ff_hot (1.71, 1.8,
+  1.89 V), with 279.7 ps of endpoint-fit LSB at tt. At the crossings 0.55 to 0.98 % (ss, low R and
+  C), 1.32 to 2.16 % (ff, high R and C), 0.72 to 1.22 % (tt, high) and 0.39 to 1.49 % (tt, low),
+  against 2.08 to 6.21 % for attempt 4. On 30 mismatch samples (seeds 30001 to 30030) 0.46 to
+  2.81 %, mean 1.59 %, sigma 0.65 %, 8 of 30 above 2 %, worse than attempt 4's 3 of 30.
+- **What is left.** The law's copies are small (a 0.55/1 INEG copy and two 1.77/1 tracking copies
   beside pass devices of 8/1 and 32/1), and their errors reach the line through a subtraction that
-  amplifies them 1.7 times. Larger copies need more law current than the 200 uA row leaves.
+  amplifies them 1.7 times. Larger copies need law current that the 200 uA row does not leave:
+  the block adds about 49 uA, and the macro draws 194.2 uA at tt and 215.9 uA at tt with low R and
+  C. The way on is a smaller ITOTAL out of the bias core, which frees current for copies of
+  matched size. Attempt 5 stays in, because it holds the crossings where attempt 4 missed by up to
+  three times the limit.
 
 Delay line and sampler
 ----------------------

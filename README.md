@@ -29,30 +29,31 @@ wakes, settles and converts within 530 ns of PD falling.
 ```
 ## Results
 
-Every figure below is from the CI run of commit abcc2a4 (`.ci/run` in a clean clone,
-2026-12-25), which ended in `SIGNOFF PASS` for both configurations. The bias core is simulated
-extracted (C only, from `make layout`), and the line and the sampler are simulated on their
+Every figure below is from the CI run of commit 60383e8 (`.ci/run` in a clean clone with an empty
+HOME, 2026-12-25), which ended in `SIGNOFF PASS` for both configurations. The bias core is
+simulated extracted (C only, from `make layout`), and line_bias, the line and the sampler on their
 schematics with estimated wire loads. model_agreement compares the model with transistors,
 logic_bench and logic_reset run the model and the RTL in Icarus, and the flow rows come from the
-routed tdc_ctrl.
+routed tdc_ctrl. The wake row reads the line current, the output of line_bias.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (missing codes) | 0 | 0 | 0 | 0 | met |
-| code_error (LSB) | ≤ 1 | 0.58 | 0.50 | 0.50 | met |
+| code_error (LSB) | ≤ 1 | 0.70 | 0.66 | 0.42 | met |
 | monotonic (steps) | 0 | 0 | 0 | 0 | met |
-| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 268.2 | | | met |
-| lsb_drift (%), 1.71 V | ≤ 2 | 0.93 | 0.79 | 0.97 | met |
-| lsb_drift (%), 1.8 V | ≤ 2 | 0.97 | 0.82 | 1.03 | met |
-| lsb_drift (%), 1.89 V | ≤ 2 | 1.17 | 0.82 | 1.28 | met |
-| wake_up (ns) | ≤ 500 | 212 | 336 | 195 | met |
-| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.206 | met |
-| active_current (uA) | ≤ 200 | 145.6 | | | met |
+| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 279.7 | | | met |
+| lsb_drift (%), 1.71 V | ≤ 2 | 0.68 | 0.80 | 0.76 | met |
+| lsb_drift (%), 1.8 V | ≤ 2 | 0.68 | 0.47 | 1.07 | met |
+| lsb_drift (%), 1.89 V | ≤ 2 | 1.10 | 0.38 | 1.46 | met |
+| wake_up (ns) | ≤ 500 | 282 | 399 | 207 | met |
+| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.413 | met |
+| active_current (uA) | ≤ 200 | 194.2 | | | met |
 | mismatch_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.066 | | | met |
-| pm_pos, tracking converter (degrees) | ≥ 60 | 73.7 | 81.8 | 68.7 | met |
-| pm_neg (degrees) | ≥ 60 | 83.1 | 94.4 | 74.3 | met |
+| pm_pos, tracking converter (degrees) | ≥ 60 | 73.5 | 81.6 | 68.5 | met |
+| pm_neg (degrees) | ≥ 60 | 82.7 | 94.0 | 73.9 | met |
+| pm_line, line_bias converter (degrees, the project's own row) | ≥ 60 | 74.2 | 75.2 | 67.7 | met |
 | startup (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | met |
-| model_agreement (LSB, largest code difference over 19 shots) | ≤ 1 | 1 | 0 | 1 | met |
+| model_agreement (LSB, largest code difference over 17 shots) | ≤ 1 | 1 | 1 | 1 | met |
 | logic_bench (failed checks of 1925) | 0 | 0 | | | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow (ns) | ≥ 0 | 0.413, 0.168 | | | met |
@@ -60,44 +61,46 @@ routed tdc_ctrl.
 | flow_route (violations) | 0 | 0 | | | met |
 | rtl_cases (failed checks, the project's own row) | 0 | 0 | | | met |
 | first_shot (code difference, the project's own row) | 0 | 0 | 0 | 0 | met |
-| lsb_drift_stretch (%) | ≤ 0.5 | 1.17 | 0.82 | 1.28 | missed (stretch) |
-| wake_up_stretch (ns) | ≤ 150 | 212 | 336 | 195 | missed (stretch) |
+| lsb_drift_stretch (%) | ≤ 0.5 | 1.10 | 0.80 | 1.46 | missed (stretch) |
+| wake_up_stretch (ns) | ≤ 150 | 282 | 399 | 207 | missed (stretch) |
 
 The bias core's own configuration passed DRC (KLayout and Magic), LVS (netgen), extraction and its
 wake row in the same run. The four planted faults were caught: startup_removed (wake_up fails),
 r4_one_unit (one R4 unit in place of eleven, active_current fails), filter_zero_fill (the bubble
 filter reads 0 below T0, logic_bench fails) and layout_pair_source (one delta-Vgs unit drawn
-without source contacts, LVS fails in the bias core's own run). first_shot compares the first
-full-scale shot after READY (code 30 at every corner) with the same interval three shots later.
+without source contacts, LVS fails in the bias core's own run). first_shot is read from the
+sweep's own first shots: the code 30 interval 1.7 to 1.8 ns after READY, its neighbours at
++-0.25 LSB, and the same interval three shots later.
 
-The endpoint-fit LSB is 342.4 ps at ss_cold and 215.7 ps at ff_hot. The specification binds the
-LSB at typical only. The drift rows run the bias core into the line at five temperatures at each
-process corner and supply. The LSB in the same CI run, in ps:
+The endpoint-fit LSB is 365.7 ps at ss_cold and 221.2 ps at ff_hot. The specification binds the
+LSB at typical only. The drift rows run the bias core and line_bias into the line at five
+temperatures at each process corner and supply. The LSB in the same CI run, in ps:
 
 | Corner, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|
-| tt, 1.71 V | 290.9 | 289.3 | 288.2 | 288.4 | 289.7 |
-| tt, 1.8 V | 269.5 | 268.0 | 266.9 | 267.2 | 268.6 |
-| tt, 1.89 V | 253.6 | 251.9 | 250.7 | 250.7 | 251.9 |
-| ss, 1.71 V | 339.7 | 338.5 | 337.0 | 336.5 | 337.1 |
-| ss, 1.8 V | 314.0 | 312.6 | 311.4 | 311.3 | 312.3 |
-| ss, 1.89 V | 294.0 | 292.6 | 291.6 | 291.6 | 292.7 |
-| ff, 1.71 V | 247.2 | 246.1 | 245.7 | 246.5 | 248.1 |
-| ff, 1.8 V | 229.1 | 227.8 | 227.2 | 228.0 | 229.6 |
-| ff, 1.89 V | 216.0 | 214.3 | 213.3 | 213.6 | 214.9 |
+| tt, 1.71 V | 309.8 | 308.9 | 307.7 | 307.1 | 307.6 |
+| tt, 1.8 V | 278.5 | 278.2 | 277.9 | 278.3 | 279.8 |
+| tt, 1.89 V | 254.8 | 254.7 | 254.8 | 255.8 | 257.6 |
+| ss, 1.71 V | 368.9 | 368.2 | 366.1 | 364.2 | 363.2 |
+| ss, 1.8 V | 332.3 | 331.7 | 330.7 | 330.1 | 330.5 |
+| ss, 1.89 V | 304.2 | 303.8 | 303.3 | 303.4 | 304.5 |
+| ff, 1.71 V | 264.8 | 263.8 | 262.8 | 262.8 | 263.7 |
+| ff, 1.8 V | 237.7 | 237.2 | 237.1 | 237.9 | 239.6 |
+| ff, 1.89 V | 217.2 | 216.9 | 217.2 | 218.3 | 220.3 |
 
-The drift row is met at all nine combinations, with attempt 4 of the bias law (the lvt stage and
-the law of the bias core section). Every curve keeps a small upward bend of 0.8 to 1.3 % at
--20 C. The LSB falls 13 % from 1.71 to 1.89 V at each process, because ITOTAL rises with the
-supply. The drift row holds neither mismatch nor the resistor corners at tt: at tt with resistors
-and capacitors high and low (`make crossings`, extracted core, outside CI) the drift is 2.54,
-2.63, 2.85 % and 2.08, 2.41, 2.45 % at 1.71, 1.8 and 1.89 V, and that case stands in
-`signoff/pending`. The design notes record the four attempts with their figures, and the design
-review (A3) gives a mismatch estimate of the law.
+The drift row is met at all nine combinations with attempt 5 (line_bias, below). At the crossings
+of the resistor corner against the transistors, 11 of 12 points meet 2 % and the worst is 2.16 %,
+against 6.21 % for attempt 4 (table below). Under mismatch attempt 5 is worse than attempt 4: on
+30 fixed-seed samples at tt, 1.8 V (`make drift-mismatch`, seeds 30001 to 30030, tree of
+60383e8, extracted core) the drift reads 0.46 to 2.81 %, mean 1.59 %, sigma 0.65 %, mean plus
+three sigma 3.55 %, and 8 of 30 samples exceed 2 %, where attempt 4 read 0.69 to 2.32 %, mean
+1.38 %, sigma 0.49 % and 3 of 30 on another seed. Both misses stand in `signoff/pending`. The LSB
+still falls 17 % from 1.71 to 1.89 V at tt, because the line current follows the switches'
+drive.
 
 ![Code transfer at tt](doc/code_transfer_tt.png)
 
-The plot was generated by `python3 -m tdc.transfer` from the tt sweep of the CI run of abcc2a4.
+The plot was generated by `python3 -m tdc.transfer` from the tt sweep of the CI run of abcc2a4 (attempt 4) and is not redrawn for 60383e8.
 The datasheet (`doc/datasheet.md`) has the curves at every corner, the LSB over the supply, the
 model's parameters and the bias branches.
 
@@ -302,6 +305,12 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 60383e8 | extracted core, schematic line_bias, model, RTL | 33.7 minutes, 153.6 CPU minutes (9122 s user, 92 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.3, 24.9, 23.9 and model 7.22, 7.82, 7.08 CPU minutes (tt, ss_cold, ff_hot). It shared the machine with `make crossings` and `make drift-mismatch` (load 9 to 13) |
+| whole CI of 1085fad on this machine | `.ci/run` in a clean clone of 1085fad, empty HOME, the same session | extracted core, model, RTL | 71.7 minutes, 211.3 CPU minutes (12554 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 29.9, 27.9, 28.0, model 12.1, 11.3, 11.5 and first_shot 3.24, 5.19, 3.10 CPU minutes. It shared the machine with the design runs of attempt 5 (load up to 17) |
+| crossings, attempt 5 | `make crossings JOBS=3`, outside CI, tree of 60383e8 | extracted core, schematic line_bias | the crossing tables below; 11 of 12 drift points met |
+| drift mismatch, attempt 5 | `make drift-mismatch JOBS=3`, outside CI, tree of 60383e8, seeds 30001 to 30030 | extracted core, schematic line_bias and line | 0.46 to 2.81 %, mean 1.59 %, sigma 0.65 %, mean plus three sigma 3.55 %, 8 of 30 above 2 %, every sample gave a figure |
+| line current prediction | `python3 tools/line_current.py --calibrate RUN --samples 30 --table doc/tables/line_current_prediction.csv`, outside CI, tree of 60383e8, RUN the drift folder of the CI run of 1085fad | schematic core and line_bias, operating points | worst 2.51 % over the 27 points (3.21 % with each weight 2 % off); operating-point Monte Carlo 0.48 to 4.62 %, mean 1.62 %, sigma 1.01 %, 9 of 30 above 2 % |
+| required current at the line_bias currents | `python3 tools/required_current.py --current-at ...`, outside CI, trees of 78240af and 60383e8 | schematic line, bench current | `doc/tables/required_current_lvt_line_bias.csv`, `required_current_lvt_line_bias_ss.csv` and their delay grids |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit abcc2a4 | extracted core, model, RTL | 30.9 minutes, 178.3 CPU minutes (10615 s user, 85 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.1, 25.8, 24.3, model 9.82, 10.2, 9.66 and first_shot 2.87, 2.94, 4.76 CPU minutes (tt, ss_cold, ff_hot). Its first 8 minutes shared the machine with the nine runs of `make bias-tc`. On 2 cores this is about 90 minutes of wall time |
 | `make sim` in a fresh clone | clean clone of a6120ae with no build folder, PATH of the system's folders only, empty HOME; `.ci/run`'s install steps, `make test` and `make layout` passed there before | extracted core | environment, control and layout built first, exit 0, the sweep's tt figures of the CI run of abcc2a4 (268.2 ps, code error 0.58 LSB, no missing codes), 26.3 CPU minutes |
 | model bench with the charge mean | `signoff sim ... model`, outside CI, trees of a6120ae (ss_cold) and 64292c6 (tt, ff_hot) | extracted core, model | wake 212.2, 337.4, 221.7 ns, code_diff_lsb 1, 0, 1; 10.1, 10.1, 10.5 CPU minutes |
@@ -330,6 +339,27 @@ synchroniser or is read as held data two cycles after HIT.
 | first shot after READY | `signoff sim signoff/ulltick.toml first_shot`, outside CI, on the tree of 64e5ef4 and with the VBP wake boost | extracted core | code_difference 0 at tt, ss_cold and ff_hot both times (code 30 for the first shot and three shots later); 2.4 to 2.8 CPU minutes a corner |
 | start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
 
+CI's CPU time against 1085fad, both measured on this machine in this session (user plus system).
+The per-bench figures are single runs of `signoff sim ... -j 1` side by side on a loaded machine
+(about 10 % apart from run to run), except the sweep and model of the two CI runs.
+
+| Bench | 1085fad tt | ss_cold | ff_hot | 60383e8 tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|
+| sweep (CI runs) | 29.9 | 27.9 | 28.0 | 24.3 | 24.9 | 23.9 |
+| first_shot | 2.97 | 3.01 | 5.08 | in the sweep | | |
+| model (CI runs) | 12.1 | 11.3 | 11.5 | 7.22 | 7.82 | 7.08 |
+| drift, one supply | 4.30 | 4.42 | 4.25 | 2.95 | 3.19 | 2.88 |
+| whole CI | 211.3 | | | 153.6 | | |
+
+The tree takes 73 % of 1085fad's CPU time, short of the two-thirds target. The first-shot figure
+comes from the sweep's own first shots, the shot period is 80 ns, the sweep stops one LSB past
+each end, the drift deck uses KLU, and the model bench runs 17 transistor shots with a 2 ps step
+cap. A shot's cost is almost all the START edge and the line's reset, so the shorter period saved
+little, and no simulator setting that was tried (step caps, tolerances, xtrtol) cut the sweep
+further without moving a tap by more than a picosecond. line_bias adds about 2 % to every
+whole-macro run. Scaled by the two machines of the fourth landing (302 against 178 CPU minutes), this CI would take about 110 minutes on 2 cores of the slower machine, close to the 120-minute limit.
+The drift per-bench figures of 60383e8 are from the tree of 755f176, which has the same drift deck.
+
 The crossing runs shared the machine with part of the whole CI run, whose CPU minutes count its own processes only.
 
 The solver options leave the codes of the 10-shot runs unchanged at tt and ss_cold. At ff_hot two
@@ -338,17 +368,34 @@ shots changed code, because the probe's LSB moved by about 0.02 ps and shifted e
 with the new options, gave the same ten codes. The probe alone took 186 s at tt with the old
 settings and 53 s with the new.
 
-The crossings run each block's shortest benches at the corners that the specification's ranges
-allow beyond the three of the lock (`make crossings`, outside CI, tree of eea45d1, extracted core).
-Every figure below meets its row. The drift at tt with the resistor corners does not, and stands
-in `signoff/pending` (Results).
+The crossings run each block's shortest benches, and the drift, at the corners that the
+specification's ranges allow beyond the three of the lock (`make crossings`, outside CI, tree of
+60383e8, extracted core, schematic line_bias). The wake figure is the line current's, and the
+active current at tt with low R and C misses the 200 uA of the active row, which binds at typical
+only. It stands in `signoff/pending`.
 
-| Crossing | wake (ns) | pm_pos, pm_neg (deg) | start error (%) | pd current (uA) | active current (uA) |
+| Crossing | wake (ns) | pm_pos, pm_neg, pm_line (deg) | start error (%) | pd current (uA) | active current (uA) |
 |---|---|---|---|---|---|
-| ss, -20 C, 1.71 V, res and cap low | 249.0 | 73.0, 88.1 | 3e-6 | 0.009 | 144.3 |
-| ff, 85 C, 1.71 V, res and cap low | 161.1 | 69.8, 74.4 | 4e-6 | 0.183 | 189.2 |
-| tt, res and cap high | 244.2 | 76.9, 87.4 | 7e-6 | 0.011 | 128.8 |
-| tt, res and cap low | 182.9 | 69.7, 78.0 | 6e-6 | 0.011 | 168.8 |
+| ss, -20 C, 1.71 V, res and cap low | 336.0 | 72.7, 87.8, 70.4 | 3e-6 | 0.020 | 173.8 |
+| ff, 85 C, 1.71 V, res and cap low | 211.1 | 69.6, 74.0, 67.2 | 4e-6 | 0.373 | 250.7 |
+| tt, res and cap high | 311.0 | 76.7, 87.0, 76.0 | 7e-6 | 0.024 | 178.8 |
+| tt, res and cap low | 242.6 | 69.5, 77.6, 72.2 | 6e-6 | 0.024 | 215.9 |
+
+The drift at the four crossings and three supplies, attempt 5 against attempt 4 (both extracted
+core; attempt 4 from the review of the fourth landing and the crossing run of f9f64cd), in %:
+
+| MOS corner | R and C | Attempt 5 at 1.71, 1.8, 1.89 V | LSB at 27 C, 1.8 V (ps) | Attempt 4 at 1.71, 1.8, 1.89 V |
+|---|---|---|---|---|
+| ss | low | 0.55, 0.55, 0.98 | 328.1 | 2.29, 2.77, 3.04 |
+| ff | high | 2.16, 1.61, 1.32 | 237.7 | 5.16, 5.66, 6.21 |
+| tt | high | 1.22, 0.72, 0.77 | 278.7 | 2.54, 2.63, 2.85 |
+| tt | low | 0.39, 1.09, 1.49 | 277.0 | 2.08, 2.41, 2.45 |
+
+Eleven of the twelve points meet 2 %. The ff point at 1.71 V misses by 0.16 % and stands in
+`signoff/pending`. The 27 C LSB at tt moves by 0.6 % between the resistor corners, and the line current by 1.1 %
+(29.7 and 30.0 uA against 29.8 uA in the wake bench), where attempt 4's current moved -11.5 and
++15.9 %. The wake of the line current at ff and at tt with high R and C, 1.71 V,
+-20 C is 353 and 389 ns (`signoff sim tools/crossings.toml wake --at vdd=1.71 --at temp=-20`).
 
 ## Layout of the repository
 

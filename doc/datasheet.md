@@ -6,10 +6,19 @@ edge runs down a line of 32 current-starved delay stages with lvt PMOS switches,
 samples the 32 taps into sky130_fd_sc_hd__dfxtp_1 flip-flops. The conversion control counts the
 ones of the bubble-filtered thermometer code.
 
-Every stage is biased from ITOTAL = ITRK + 0.875 INEG + 3 ISQ - 2 I1, which holds the LSB over
-temperature without trim. ITRK is a VDD-referenced tracking current, INEG a negative-TC current
+Every stage is biased from ITOTAL = ITRK + 0.875 INEG + 3 ISQ - 2 I1 through line_bias, which
+holds the LSB over temperature without trim. line_bias keeps ITOTAL's temperature law and takes
+the current's magnitude from a replica of the line's lvt switches, so the resistor corner does
+not move it. ITRK is a VDD-referenced tracking current, INEG a negative-TC current
 from the VNEG stack, ISQ = 2 I1²/INEG a translinear branch and I1 the reference current. Between
 shots the macro sits in power-down and draws leakage only.
+
+This sheet's tables and curves below are from the CI run of abcc2a4 (attempt 4, the line on
+ITOTAL directly) unless a table names another run. The rows of the present macro (attempt 5,
+line_bias between the bias core and the line) are in the README's Results, from the CI run of
+60383e8: LSB 279.7 ps at tt, drift 0.38 to 1.46 % at the nine locked combinations, wake-up of the
+line current 282, 399 and 207 ns, active current 194.2 uA, power-down 0.413 uA, and code error
+0.70, 0.66 and 0.42 LSB at tt, ss_cold and ff_hot. The curves have not been redrawn for attempt 5.
 
 ```
            PD ──────────────┬──────────────────────────────┐
