@@ -114,8 +114,8 @@ Cwibias IBIAS VSS 20f
 .subckt line_ota VDD VSS INP INN OUT BIAS PDB $ INP drives the mirror diode side
 
 * INPUT PAIR
-* Long and narrow, so the pair runs in strong inversion. Its gm is then a third of a weak-inversion
-* pair's at the same tail, which lets a small compensation capacitor slew fast at wake-up, and its
+* Long and narrow, so the pair runs in strong inversion. Its gm is then a fraction of a
+* weak-inversion pair's at the same tail, which lets a small compensation capacitor slew fast at wake-up, and its
 * gate-drain capacitance loads the replica node little.
 xpair_p mirror INP tail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpair_n OUT INN tail VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
