@@ -305,6 +305,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit bab86f4 (docs, pending, tests and comments changed since 60383e8) | extracted core, schematic line_bias, model, RTL | 32.2 minutes, 173.1 CPU minutes (10276 s user, 107 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, the same figures as 60383e8, exit 0. It ran on a machine with nothing else of ours running |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 60383e8 | extracted core, schematic line_bias, model, RTL | 33.7 minutes, 153.6 CPU minutes (9122 s user, 92 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.3, 24.9, 23.9 and model 7.22, 7.82, 7.08 CPU minutes (tt, ss_cold, ff_hot). It shared the machine with `make crossings` and `make drift-mismatch` (load 9 to 13) |
 | whole CI of 1085fad on this machine | `.ci/run` in a clean clone of 1085fad, empty HOME, the same session | extracted core, model, RTL | 71.7 minutes, 211.3 CPU minutes (12554 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 29.9, 27.9, 28.0, model 12.1, 11.3, 11.5 and first_shot 3.24, 5.19, 3.10 CPU minutes. It shared the machine with the design runs of attempt 5 (load up to 17) |
 | crossings, attempt 5 | `make crossings JOBS=3`, outside CI, tree of 60383e8 | extracted core, schematic line_bias | the crossing tables below; 11 of 12 drift points met |
@@ -349,9 +350,9 @@ The per-bench figures are single runs of `signoff sim ... -j 1` side by side on 
 | first_shot | 2.97 | 3.01 | 5.08 | in the sweep | | |
 | model (CI runs) | 12.1 | 11.3 | 11.5 | 7.22 | 7.82 | 7.08 |
 | drift, one supply | 4.30 | 4.42 | 4.25 | 2.95 | 3.19 | 2.88 |
-| whole CI | 211.3 | | | 153.6 | | |
+| whole CI | 211.3 | | | 153.6 and 173.1 | | |
 
-The tree takes 73 % of 1085fad's CPU time, short of the two-thirds target. The first-shot figure
+The tree takes 73 and 82 % of 1085fad's CPU time in its two CI runs, short of the two-thirds target. Whole runs on this machine differ by about 10 % from one to the next. The first-shot figure
 comes from the sweep's own first shots, the shot period is 80 ns, the sweep stops one LSB past
 each end, the drift deck uses KLU, and the model bench runs 17 transistor shots with a 2 ps step
 cap. A shot's cost is almost all the START edge and the line's reset, so the shorter period saved
