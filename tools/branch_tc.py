@@ -42,12 +42,12 @@ BRANCHES = ["i1", "ineg", "itrk", "isq"]
 SHIFTED = ["nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "pfet_01v8_hvt"]
 
 
-def header(process, res=None, vth_shift=0.0):
+def header(process, res=None, vth_shift=0.0, mismatch=False):
     fet, res_corner, cap = CORNERS[process]
     if res:
         res_corner, cap = res, res  # the kit pairs the resistor and capacitor corners
     lines = [
-        ".param MC_MM_SWITCH=0", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
+        f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
         ".param process_mc_factor=1", ".param mismatch_factor=1",
         f".include {COMBINED}/continuous/parameters_fet_{fet}.spice",
         f".include {COMBINED}/continuous/parameters_res_{PARAMETER_SET[res_corner]}.spice",

@@ -4,15 +4,15 @@
 The grid is MOS corner (tt, ss, ff) x resistor and capacitor corner (typical, high, low) x supply
 (1.71, 1.8, 1.89 V). At each point the schematic bias core drives line_bias, whose output runs into
 the line's rail generator, at -20 to 85 C (operating points only). The current that the line draws
-(I_line), ITOTAL and the two parts of the output sum are read at each temperature.
+(I_line), ITOTAL, the drive current and the law's copies are read at each temperature.
 
 The drift comes from the line's own tap-delay grids (tools/required_current.py --grid-out): at each
 MOS corner, supply and temperature a quadratic in ln I fits ln(delay), and the LSB at the point's
 current is taken against its 27 C value. --calibrate scales every curve by the measured/predicted
 ratio of a signoff drift run of attempt 4 (I_line = ITOTAL), because the line runs faster on a
-capacitive bias output than on the grid's ideal source. The output sum is split into its two parts
-(the ITOTAL share and the replica copies), each scaled by a weight against the cell as drawn, and
-every weight is also moved by +-2 %.
+capacitive bias output than on the grid's ideal source; --calibrate-drawn does the same on a run of
+line_bias as drawn. The output copies and the law's ITRK and INEG copies are each scaled by a weight
+against the cell as drawn, and every weight is also moved by +-2 %.
 
 --samples N runs N fixed-seed mismatch draws of the whole bias path at tt, 1.8 V, the rail
 generator included: the line's stage current is read from a starving NMOS and PMOS on its rails.
@@ -30,7 +30,7 @@ import tempfile
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from branch_tc import COMBINED, PARAMETER_SET, TEMPERATURES, measured_curves, read_grid  # noqa: E402
+from branch_tc import TEMPERATURES, header, measured_curves, read_grid  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FET_CORNERS = ("tt", "ss", "ff")
@@ -44,26 +44,9 @@ PARTS = ("replica", "trk", "neg")
 STD_CELLS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
 
 
-def header(fet, rc, mismatch=False):
-    lines = [
-        f".param MC_MM_SWITCH={int(mismatch)}", ".param MC_PR_SWITCH=0", ".param corner_factor=1",
-        ".param process_mc_factor=1", ".param mismatch_factor=1",
-        f".include {COMBINED}/continuous/parameters_fet_{fet}.spice",
-        f".include {COMBINED}/continuous/parameters_res_{PARAMETER_SET[rc]}.spice",
-        f".include {COMBINED}/continuous/parameters_cap_{PARAMETER_SET[rc]}.spice",
-    ] + [f".include {COMBINED}/continuous/models_{kind}.spice"
-         for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")] + [
-        f".include {COMBINED}/corners/{fet}.spice",
-        f".include {COMBINED}/corners/{fet}/specialized_cells.spice",
-        f".include {COMBINED}/rescap/res_{rc}__cap_{rc}.spice",
-        f".include {COMBINED}/rescap/res_{rc}__cap_{rc}__lin.spice",
-    ]
-    return "\n".join(lines)
-
-
 def deck(fet, rc, vdd, cells, seed=None):
     device = "@m.xlb.{}.msky130_fd_pr__{}[id]"
-    lines = [f"line current {fet} {rc} {vdd}", header(fet, rc, seed is not None)]
+    lines = [f"line current {fet} {rc} {vdd}", header(fet, rc, mismatch=seed is not None)]
     if seed is not None:
         # the draw follows the deck's seed option; rndseed in .spiceinit does not fix it
         lines.append(f".options seed={seed}")
