@@ -1,7 +1,6 @@
 Ulltick bias core: start-up of the reference on a supply ramp from 0 V
 
 .option method=gear
-.options klu
 
 * The source starts as a flat PWL at the corner supply for the operating point, and is then
 * altered into the ramp from 0 V.

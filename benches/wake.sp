@@ -2,7 +2,6 @@ Ulltick bias core: wake-up from power-down with the delay line as load
 
 * Gear integration, because trapezoidal ringing on the ammeter current looks like a slow creep
 .option method=gear
-.options klu
 
 vdd vdd 0 {vdd}
 vpd pd_drive 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)

@@ -228,13 +228,35 @@ its current relative to its switches' strength, so the crossings drift 2.1 to 6.
   C), 1.32 to 2.16 % (ff, high R and C), 0.72 to 1.22 % (tt, high) and 0.39 to 1.49 % (tt, low),
   against 2.08 to 6.21 % for attempt 4. On 30 mismatch samples (seeds 30001 to 30030) 0.46 to
   2.81 %, mean 1.59 %, sigma 0.65 %, 8 of 30 above 2 %, worse than attempt 4's 3 of 30.
+- **Mismatch budget (measured, operating points).** Over the 30 mismatch samples of
+  ``make drift-mismatch`` (tree of 60383e8, extracted core) the 27 C LSB spreads 10.3 ps
+  (sigma, 3.7 %) and sets the drift: its correlation with the LSB's change from
+  -20 to 85 C is -0.92, about -0.22 % of that change per ps. The spread is the line current's
+  magnitude. ``tools/line_mismatch.py`` steps each gate of line_bias and of the rail generator by
+  1 mV at tt, 1.8 V, 27 C and weighs the stage current's response with the kit's Vt matching
+  constant over the device's area (``python3 tools/line_mismatch.py --samples 30``, outside CI,
+  schematic core, as in ``tools/line_current.py``). The root-sum-square is 5.07 %, against 5.66 % from 30 operating
+  points with only those blocks drawn and 2.92 % with only the bias core drawn (seeds 30001 to
+  30030). Three groups share the top: the tracking copies (2.38 %), the drive mirror xdrive_d and
+  xpass (2.35 %) and the OTA's lvt load (2.30 %). The INEG copy, the drive device, the law units
+  and the rail generator's XND follow at 1.1 to 1.4 %. The lvt PMOS matches about three times
+  worse than the NMOS for the same area, which is why 4/1 and 4/4 lvt devices rank so high.
+- **Larger devices for the budget (failed, loop).** The law copies at L = 2 carried 6 to 32 % less
+  current than at L = 1 and moved the line current by 21 to 40 %, and an 8/8 drive against 4/4
+  outputs moved it by 12 to 18 %, unevenly over temperature. A 16/3 mirror with a 4/4 OTA load
+  shifts the line current by only 0.6 and 1.5 % and cuts the budget to 4.06 %, but each brings a
+  second pole at 20 to 30 MHz against a 6 MHz crossover, and the loop bench read 47.2 to 56.8
+  degrees (56.0 and 58.3 degrees at ff_hot for each change alone). These are operating points of
+  ``tools/line_current.py`` and ``signoff sim signoff/ulltick.toml loop`` on copies of the cell,
+  outside CI. The cell keeps its sizes.
 - **What is left.** The law's copies are small (a 0.55/1 INEG copy and two 1.77/1 tracking copies
   beside pass devices of 8/1 and 32/1), and their errors reach the line through a subtraction that
   amplifies them 1.7 times. Larger copies need law current that the 200 uA row does not leave:
   the block adds about 49 uA, and the macro draws 194.2 uA at tt and 215.9 uA at tt with low R and
   C. The way on is a smaller ITOTAL out of the bias core, which frees current for copies of
-  matched size. Attempt 5 stays in, because it holds the crossings where attempt 4 missed by up to
-  three times the limit.
+  matched size, together with a mirror and OTA load of larger area and a compensation that keeps
+  60 degrees with their poles. Attempt 5 stays in, because it holds the crossings where attempt 4
+  missed by up to three times the limit.
 
 Delay line and sampler
 ----------------------
@@ -463,9 +485,33 @@ Benches
   KLU alone leaves every LSB of the drift bench unchanged to 0.001 ps at tt, ss_cold and ff_hot
   at 1.8 V and at ff_hot, 1.89 V (``signoff sim signoff/ulltick.toml drift``, extracted core),
   and device bypass is left out, since it moved the LSB at -20 C by 0.19 ps.
+- **Idle lead in the drift deck.** Each temperature's run put START 30 ns in under the 20 ps cap,
+  so two fifths of it was idle. The operating point is the settled bias (IBIAS, GATE_M and VBP
+  move by less than 1 uV before START), so START now comes at 5 ns and the run ends at 20 ns. The
+  nine sets of LSBs match the CI run of bab86f4 to 0.001 ps, in about half the CPU time. A 50 ps
+  cap would save another 40 %, but it moved the drift figure by up to 0.28 points (1.35 against
+  1.07 % at ff_hot, 1.8 V), and 100 ps by up to 1.9 points, so the cap stays at 20 ps
+  (``signoff sim signoff/ulltick.toml drift``, extracted core, outside CI).
+- **KLU in the other short decks.** With KLU the mismatch bench gives the same DNL on all 20
+  samples in 27 % less CPU time. The wake and start-up benches gave the same figures to 0.001 ns
+  and 1e-8 % in about the same CPU time, so they keep the default solver. The supply bench with
+  KLU and a 10 ns step cap reads the same active current and a power-down current within 0.6 % at
+  tt and 0.05 % at ff_hot, in a fifth of the CPU time, and the supply current of both runs
+  overlaps from the transient entry to the end of each window.
+- **KLU in the model's tree runs (rejected).** At tt the fine tree run put the aperture at
+  76.8 ps against 69.0 ps with the default solver. Four flops near the aperture captured the
+  other way, while no clock time moved by more than 0.03 ps. The tree runs keep the default
+  solver.
 - **Transistor shots far outside the range.** The model bench's shot at -2 LSB and the one at
   34 LSB convert in the same way as their neighbours at 0 and 32 LSB (STOP ahead of START, overflow),
-  so the transistor run leaves them out and compares 17 shots.
+  so the transistor run leaves them out.
+- **Fewer transistor shots in the model bench.** The transistor run took every fourth sweep
+  interval, 17 shots 2 LSB apart, at 6.7 to 6.8 CPU minutes a corner. Every sixth, 11 shots 3 LSB
+  apart from about 1 to 31 LSB, takes 5.3 to 5.6 CPU minutes, and the largest code difference is
+  1 at tt, ss_cold and ff_hot as before (``signoff sim signoff/ulltick.toml model``, extracted
+  core, outside CI). At ff_hot the model reads one code below the transistors on every shot, as it
+  did on most of the 17. The row now compares fewer intervals, which the sweep's own 70 shots do
+  not make up for, because the sweep runs no model.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP

@@ -303,7 +303,7 @@ def model_offset(parameters, lsb):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tdc.model")
-    parser.add_argument("--thin", type=int, default=4, help="transistor shots: every Nth shot of the sweep")
+    parser.add_argument("--thin", type=int, default=6, help="transistor shots: every Nth shot of the sweep")
     parser.add_argument("--fine", type=int, default=0,
                         help="model only, over intervals 1/N LSB apart, for DNL and INL (no transistor run)")
     args = parser.parse_args(argv)
