@@ -14,10 +14,10 @@ xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
 xlinebias vdd 0 pd itotal gpos gneg ibias gline gline line_bias
 
 * LINE
-* The operating point is the settled bias, so START comes 5 ns in. A 30 ns lead gave the same
+* The operating point is the settled bias, so START comes 1.5 ns in. A 30 ns lead gave the same
 * LSB at every temperature to within 0.001 ps.
-varm arm 0 pwl(0 0 2n 0 2.1n {vdd})
-vstart start_drive 0 pwl(0 0 5n 0 5.1n {vdd})
+varm arm 0 pwl(0 0 0.5n 0 0.6n {vdd})
+vstart start_drive 0 pwl(0 0 1.5n 0 1.6n {vdd})
 rstart start_drive start 50
 xline vdd 0 pd arm start ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
@@ -64,7 +64,7 @@ save xline.line_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17
 * The LSB and its drift are worked out from these by tdc.post.
 foreach celsius -20 0 27 55 85
   option temp=$celsius
-  tran 0.5n 20n 0 20p
+  tran 0.5n 16.5n 0 20p
   echo "temp_c = $celsius"
   meas tran arrival0 when v(xline.line_in)=v(half) rise=1
   meas tran arrival1 when v(t0)=v(half) rise=1

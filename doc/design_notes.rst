@@ -487,9 +487,10 @@ Benches
   and device bypass is left out, since it moved the LSB at -20 C by 0.19 ps.
 - **Idle lead in the drift deck.** Each temperature's run put START 30 ns in under the 20 ps cap,
   so two fifths of it was idle. The operating point is the settled bias (IBIAS, GATE_M and VBP
-  move by less than 1 uV before START), so START now comes at 5 ns and the run ends at 20 ns. The
-  nine sets of LSBs match the CI run of bab86f4 to 0.001 ps, in about half the CPU time. A 50 ps
-  cap would save another 40 %, but it moved the drift figure by up to 0.28 points (1.35 against
+  move by less than 1 uV before START), so START now comes at 1.5 ns and the run ends at 16.5 ns.
+  The nine sets of LSBs match the CI run of bab86f4 to 0.001 ps, and each drift run takes 5.3 to
+  5.6 CPU minutes a corner (three supplies) against 8.6 to 9.6 with the 30 ns lead. A 50 ps cap
+  would save another 40 %, but it moved the drift figure by up to 0.28 points (1.35 against
   1.07 % at ff_hot, 1.8 V), and 100 ps by up to 1.9 points, so the cap stays at 20 ps
   (``signoff sim signoff/ulltick.toml drift``, extracted core, outside CI).
 - **KLU in the other short decks.** With KLU the mismatch bench gives the same DNL on all 20
@@ -502,16 +503,38 @@ Benches
   76.8 ps against 69.0 ps with the default solver. Four flops near the aperture captured the
   other way, while no clock time moved by more than 0.03 ps. The tree runs keep the default
   solver.
-- **Transistor shots far outside the range.** The model bench's shot at -2 LSB and the one at
-  34 LSB convert in the same way as their neighbours at 0 and 32 LSB (STOP ahead of START, overflow),
-  so the transistor run leaves them out.
-- **Fewer transistor shots in the model bench.** The transistor run took every fourth sweep
-  interval, 17 shots 2 LSB apart, at 6.7 to 6.8 CPU minutes a corner. Every sixth, 11 shots 3 LSB
-  apart from about 1 to 31 LSB, takes 5.3 to 5.6 CPU minutes, and the largest code difference is
-  1 at tt, ss_cold and ff_hot as before (``signoff sim signoff/ulltick.toml model``, extracted
-  core, outside CI). At ff_hot the model reads one code below the transistors on every shot, as it
-  did on most of the 17. The row now compares fewer intervals, which the sweep's own 70 shots do
-  not make up for, because the sweep runs no model.
+- **Fewer transistor shots in the model bench.** The transistor run took every fourth interval
+  of the sweep's plan, 17 shots 2 LSB apart. It now takes every eighth of the plan from one LSB
+  below zero interval to 33 LSB, 9 shots 4 LSB apart from STOP one LSB ahead of START to about
+  31 LSB, and the largest code difference is 1 at tt, ss_cold and ff_hot as before. The row
+  compares fewer intervals, a loss of coverage that the sweep does not make up for, because the
+  sweep runs no model.
+- **Idle lead in the tree runs.** The model's tree runs raised ARM at 1 ns and STOP at 5 ns under
+  their 2 ps cap, so more than half of each run was idle. ARM now rises at 0.5 ns and STOP at
+  2 ns. The aperture reads 69.06, 135.5 and 44.48 ps at tt, ss_cold and ff_hot against 69.01,
+  135.4 and 44.46 ps. With 9 shots and these tree runs the model bench takes 4.5 to 4.8 CPU
+  minutes a corner (``signoff sim signoff/ulltick.toml model``, extracted core, outside CI, on a
+  machine running the two sweeps that checked the sweep's ends).
+- **Sweep ends.** The sweep ran one LSB past each end. Half an LSB still holds a shot with STOP
+  ahead of START and one past overflow, because the probe's offset came within 0.25 LSB of the
+  sweep's fit at every corner of the CI runs, so the sweep now stops there and saves two shots a
+  corner. Its grid is unchanged, so every shot it keeps has the interval it had before, 80 ns
+  earlier in the run. Three of 67 shots at tt and three of 68 at ss_cold still read a code one
+  apart from the CI run of c4febc3 (``signoff sim signoff/ulltick.toml sweep``, extracted core,
+  outside CI). Each lay within a few ps of a transition, where the sampler's decision depends on
+  the step history, as the tree runs' KLU trial showed. At tt one of them moved transition 31 by
+  one bracket, so the endpoint LSB read 275.0 against 279.7 ps and the code error 0.80 against
+  0.70 LSB, and at ss_cold the code error read 0.75 against 0.66 LSB. With transitions bracketed
+  half an LSB apart, the endpoint LSB can move by 1.7 % in this way, and the code error by a
+  quarter LSB, without any change to the circuit.
+- **CPU of the whole CI.** In the first side-by-side pair of CI runs (commit c4febc3 against
+  1085fad, both in fresh clones at once on this machine) the new tree took 145.5 CPU minutes
+  against 201.5, 72 %. The sweep took 82.8 against 83.2 CPU minutes: its 80 ns period, its
+  trimmed ends and the first shots taken from its own run only paid for line_bias and for the four
+  first shots. At a 0.5 LSB step the sweep needs about 70 shots, because each code transition
+  must be bracketed by shots half an LSB apart for the code error row to keep its resolution, and
+  a shot costs about 22 CPU seconds, almost all of it the START edge, the line's reset and the
+  clock edges. The rest of the cut had to come from the other benches.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP

@@ -13,7 +13,8 @@ EDGE = sweep.EDGE
 START_AT = sweep.FIRST_SHOT + sweep.SHOT_PHASE
 SHOTS_AT = START_AT + 5e-9      # START 2.3 ns after a CLK rise, as in the sweep
 ARM_AT = 540e-9                 # where tdc_ctrl raises ARM in the macro
-STOP_AT = 5e-9
+TREE_ARM_AT = 0.5e-9
+STOP_AT = 2e-9                  # the tree runs' 2 ps step cap makes every idle ns before STOP costly
 COARSE_STEP = 50e-12            # D crossings 0 to 1.55 ns after STOP, coarse run
 FINE_MARGIN = 5e-12
 TREE_TMAX = 2e-12               # same captured bits as 1 ps, and clock times within 0.05 ps
@@ -88,7 +89,7 @@ def tree_deck(env, name, crossings, ramp):
         drives.append(f"vd{k} d{k} 0 pwl(0 0 {begin:.6e} 0 {begin + ramp:.6e} {vdd})\nrd{k} d{k} t{k} 50")
     body = f"""
 vvdd vdd 0 {vdd}
-varm_source arm_source 0 pwl(0 0 1n 0 {1e-9 + EDGE:.6e} {vdd})
+varm_source arm_source 0 pwl(0 0 {TREE_ARM_AT:.6e} 0 {TREE_ARM_AT + EDGE:.6e} {vdd})
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
 cwarm arm 0 20f
@@ -286,13 +287,9 @@ def block_runs(env, folder):
     return parameters, step, cpu
 
 
-def transistor_intervals(intervals, lsb):
-    """The intervals from one LSB below zero interval up to 33 LSB.
-
-    Shots further out convert like the last ones kept (STOP ahead of START, or overflow), so they
-    add transistor time and no comparison.
-    """
-    return [interval for interval in intervals if -lsb <= interval <= (measure.FULL_SCALE + 2) * lsb]
+def transistor_plan(lsb, offset, every):
+    """Every Nth interval of the sweep's plan, from STOP one LSB ahead of START to about 31 LSB."""
+    return measure.sweep_plan(lsb, offset, low=-1.0, high=33.0)[::every]
 
 
 def model_offset(parameters, lsb):
@@ -303,7 +300,7 @@ def model_offset(parameters, lsb):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tdc.model")
-    parser.add_argument("--thin", type=int, default=6, help="transistor shots: every Nth shot of the sweep")
+    parser.add_argument("--thin", type=int, default=8, help="transistor shots: every Nth shot of the sweep")
     parser.add_argument("--fine", type=int, default=0,
                         help="model only, over intervals 1/N LSB apart, for DNL and INL (no transistor run)")
     args = parser.parse_args(argv)
@@ -324,7 +321,7 @@ def main(argv=None):
         if args.fine:
             intervals = measure.sweep_plan(lsb, offset, shot_step=1 / args.fine)
         else:
-            intervals = transistor_intervals(measure.sweep_plan(lsb, offset)[:: args.thin], lsb)
+            intervals = transistor_plan(lsb, offset, args.thin)
         shots = [(SHOTS_AT + n * sweep.SHOT_PERIOD, interval) for n, interval in enumerate(intervals)]
         model_codes = run_model(folder, folder / "parameters.txt", shots)
         with open(folder / "model_codes.csv", "w") as stream:

@@ -168,9 +168,10 @@ def main(argv=None):
         print(f"probe_code = {probe_code}")
         print(f"probe_offset_lsb = {offset:.3g}")
 
-        # One LSB past each end reaches code 0 and overflow at any offset; shots further out
-        # convert the same and only cost CPU time.
-        intervals = measure.sweep_plan(lsb, offset, low=-1.0, high=33.0)[:: args.thin]
+        # Half an LSB past each end keeps a shot with STOP ahead of START and one past overflow,
+        # since the probe's offset has come within 0.25 LSB of the sweep's own fit. Shots further
+        # out convert the same and only cost CPU time.
+        intervals = measure.sweep_plan(lsb, offset, low=-0.5, high=32.5)[:: args.thin]
         first, shots = plan(lsb, intervals)
         log, cpu = deck.run(folder, "shots", shots_deck(env, folder, first + shots))
         ready = measure.need(measure.read_values(log), "ready_at")

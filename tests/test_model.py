@@ -256,19 +256,14 @@ def test_fine_figures_need_every_transition():
 
 # TRANSISTOR SHOTS
 
-@pytest.mark.parametrize("offset, first, last", [(-0.3, -0.3, 31.7), (0.2, 0.0, 32.0)])
-def test_transistor_shots_leave_out_only_the_far_ends(offset, first, last):
-    plan = measure.sweep_plan(LSB, offset)[::4]
-    kept = model.transistor_intervals(plan, LSB)
-    assert len(plan) == 19
-    assert len(kept) == 17
-    assert kept == plan[1:-1]
-    assert kept[0] / LSB == pytest.approx(first)
-    assert kept[-1] / LSB == pytest.approx(last)
+@pytest.mark.parametrize("offset, first, last", [(-0.3, -1.3, 30.7), (0.2, -1.0, 31.0)])
+def test_transistor_shots_run_from_stop_ahead_to_full_scale(offset, first, last):
+    plan = model.transistor_plan(LSB, offset, 8)
+    assert len(plan) == 9
+    assert plan[0] / LSB == pytest.approx(first)
+    assert plan[-1] / LSB == pytest.approx(last)
+    assert plan[1] - plan[0] == pytest.approx(4 * LSB)
 
 
 def test_transistor_shots_follow_the_lsb():
-    plan = [n * 1e-9 for n in range(-1, 12)]
-    assert model.transistor_intervals(plan, 250e-12) == plan[1:10]
-    assert model.transistor_intervals(plan, 500e-12) == plan[1:]
-    assert model.transistor_intervals(plan, 1.2e-9) == plan
+    assert model.transistor_plan(2 * LSB, 0.0, 8) == pytest.approx([2 * x for x in model.transistor_plan(LSB, 0.0, 8)])

@@ -305,6 +305,11 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI, first side-by-side pair | `.ci/run` in fresh clones of c4febc3 and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | c4febc3: 46 minutes, 145.5 CPU minutes (8600 s user, 131 s system), `SIGNOFF PASS` for both configurations, exit 0; sweep 27.0, 28.7, 27.1 and model 6.54, 6.88, 6.53 CPU minutes (11 shots). 1085fad: 48 minutes, 201.5 CPU minutes (11977 s user, 112 s system), `SIGNOFF PASS` for both, exit 0; sweep 27.2, 29.5, 26.5, model 10.8, 11.4, 10.1 and first_shot 2.97, 3.07, 4.90 CPU minutes. Ratio 72 % |
+| benches side by side | `signoff sim -j 1 signoff/ulltick.toml BENCH --corner C` for each bench and corner, both trees interleaved on 8 processes, outside CI | extracted core | the CPU table below. The supply runs at ff_hot exit 1, because `--corner` also runs the active current row there, which only holds at tt |
+| mismatch budget of the line current | `python3 tools/line_mismatch.py --samples 30 --seed 30001`, outside CI, tree of 6c4a24e | schematic core, line_bias and rail generator, operating points | root-sum-square 5.07 % over line_bias and the rail generator, against 5.66 % from the muted Monte Carlo, and 2.92 % from the bias core alone (design notes) |
+| drift step caps | `signoff sim signoff/ulltick.toml drift` at tt, ss_cold and ff_hot with the cap at 50 and 100 ps, outside CI, tree of 6c4a24e | extracted core | drift moved by up to 0.28 and 1.9 points against the 20 ps cap; not used |
+| drift, model and sweep checks of the CPU cuts | `signoff sim` of drift and model at tt, ss_cold and ff_hot and of the sweep at tt and ss_cold, outside CI, tree of the final commit before its CI run | extracted core, model | drift LSBs equal to the CI run of c4febc3 to 0.001 ps; model apertures within 0.05 ps and code_diff_lsb 1, 1, 1 with 9 shots; sweep at tt 275.0 ps, code error 0.80 LSB, no missing codes, first shot 0, and at ss_cold code error 0.75 LSB, with 3 of 67 and 3 of 68 shots one code apart from the CI run at the same intervals (design notes, sweep ends) |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit bab86f4 (docs, pending, tests and comments changed since 60383e8) | extracted core, schematic line_bias, model, RTL | 32.2 minutes, 173.1 CPU minutes (10276 s user, 107 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, the same figures as 60383e8, exit 0. It ran on a machine with nothing else of ours running |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 60383e8 | extracted core, schematic line_bias, model, RTL | 33.7 minutes, 153.6 CPU minutes (9122 s user, 92 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.3, 24.9, 23.9 and model 7.22, 7.82, 7.08 CPU minutes (tt, ss_cold, ff_hot). It shared the machine with `make crossings` and `make drift-mismatch` (load 9 to 13) |
 | whole CI of 1085fad on this machine | `.ci/run` in a clean clone of 1085fad, empty HOME, the same session | extracted core, model, RTL | 71.7 minutes, 211.3 CPU minutes (12554 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 29.9, 27.9, 28.0, model 12.1, 11.3, 11.5 and first_shot 3.24, 5.19, 3.10 CPU minutes. It shared the machine with the design runs of attempt 5 (load up to 17) |
