@@ -494,7 +494,8 @@ Benches
   1.07 % at ff_hot, 1.8 V), and 100 ps by up to 1.9 points, so the cap stays at 20 ps
   (``signoff sim signoff/ulltick.toml drift``, extracted core, outside CI).
 - **KLU in the other short decks.** With KLU the mismatch bench gives the same DNL on all 20
-  samples in 27 % less CPU time. The wake and start-up benches gave the same figures to 0.001 ns
+  samples in 27 % less CPU time. Its START now comes at 1 ns and its run ends at 12.5 ns, which
+  moves the worst DNL by 4e-6 LSB. The wake and start-up benches gave the same figures to 0.001 ns
   and 1e-8 % in about the same CPU time, so they keep the default solver. The supply bench with
   KLU and a 10 ns step cap reads the same active current and a power-down current within 0.6 % at
   tt and 0.05 % at ff_hot, in a fifth of the CPU time, and the supply current of both runs
