@@ -535,7 +535,9 @@ Benches
   first shots. At a 0.5 LSB step the sweep needs about 70 shots, because each code transition
   must be bracketed by shots half an LSB apart for the code error row to keep its resolution, and
   a shot costs about 22 CPU seconds, almost all of it the START edge, the line's reset and the
-  clock edges. The rest of the cut had to come from the other benches.
+  clock edges. The rest of the cut had to come from the other benches. With the model, drift,
+  mismatch and sweep-end cuts above, the second pair (5ca6ffe against 1085fad) took 146.9
+  against 221.6 CPU minutes, 66.3 %, inside two thirds by less than the spread between runs.
 - **Latches at mid-rail from the operating point.** With gear integration the supply bench read
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP

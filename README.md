@@ -29,8 +29,9 @@ wakes, settles and converts within 530 ns of PD falling.
 ```
 ## Results
 
-Every figure below is from the CI run of commit 60383e8 (`.ci/run` in a clean clone with an empty
-HOME, 2026-12-25), which ended in `SIGNOFF PASS` for both configurations. The bias core is
+Every figure below is from the CI run of commit 5ca6ffe (`.ci/run` in a clean clone with an empty
+HOME, 2026-12-25, started together with a run of 1085fad to compare their CPU time), which ended
+in `SIGNOFF PASS` for both configurations. The bias core is
 simulated extracted (C only, from `make layout`), and line_bias, the line and the sampler on their
 schematics with estimated wire loads. model_agreement compares the model with transistors,
 logic_bench and logic_reset run the model and the RTL in Icarus, and the flow rows come from the
@@ -39,9 +40,9 @@ routed tdc_ctrl. The wake row reads the line current, the output of line_bias.
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (missing codes) | 0 | 0 | 0 | 0 | met |
-| code_error (LSB) | ≤ 1 | 0.70 | 0.66 | 0.42 | met |
+| code_error (LSB) | ≤ 1 | 0.80 | 0.75 | 0.42 | met |
 | monotonic (steps) | 0 | 0 | 0 | 0 | met |
-| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 279.7 | | | met |
+| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 275.0 | | | met |
 | lsb_drift (%), 1.71 V | ≤ 2 | 0.68 | 0.80 | 0.76 | met |
 | lsb_drift (%), 1.8 V | ≤ 2 | 0.68 | 0.47 | 1.07 | met |
 | lsb_drift (%), 1.89 V | ≤ 2 | 1.10 | 0.38 | 1.46 | met |
@@ -53,7 +54,7 @@ routed tdc_ctrl. The wake row reads the line current, the output of line_bias.
 | pm_neg (degrees) | ≥ 60 | 82.7 | 94.0 | 73.9 | met |
 | pm_line, line_bias converter (degrees, the project's own row) | ≥ 60 | 74.2 | 75.2 | 67.7 | met |
 | startup (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | met |
-| model_agreement (LSB, largest code difference over 17 shots) | ≤ 1 | 1 | 1 | 1 | met |
+| model_agreement (LSB, largest code difference over 9 shots) | ≤ 1 | 1 | 1 | 1 | met |
 | logic_bench (failed checks of 1925) | 0 | 0 | | | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow (ns) | ≥ 0 | 0.413, 0.168 | | | met |
@@ -71,6 +72,11 @@ filter reads 0 below T0, logic_bench fails) and layout_pair_source (one delta-Vg
 without source contacts, LVS fails in the bias core's own run). first_shot is read from the
 sweep's own first shots: the code 30 interval 1.7 to 1.8 ns after READY, its neighbours at
 +-0.25 LSB, and the same interval three shots later.
+
+The code error at tt and ss_cold and the LSB at tt read 0.70, 0.66 LSB and 279.7 ps in the run of
+60383e8. The circuit is the same. The sweep now stops half an LSB past each end, each shot sits
+80 ns earlier in the run, and three shots a corner that lie within a few ps of a transition read
+the other code, which moved transition 31 at tt by one bracket (design notes, sweep ends).
 
 The endpoint-fit LSB is 365.7 ps at ss_cold and 221.2 ps at ff_hot. The specification binds the
 LSB at typical only. The drift rows run the bias core and line_bias into the line at five
@@ -280,8 +286,9 @@ runs through signoff's header and netlist: one START edge through the extracted 
 line (with the sampler as load) gives I_settled, t_wake, t_launch, t_entry and the 32 tap delays,
 and two STOP edges through the sampler alone, with ramps on the tap inputs at set times about
 each flop's clock, give t_hit, the clock arrivals and the aperture (to about 2 ps). The model then
-converts every fourth shot of the sweep's plan in Icarus, the whole macro converts the same shots
-on transistors, and the bench prints the largest code difference. The plan puts every shot on an
+converts 9 intervals 4 LSB apart in Icarus, from STOP one LSB ahead of START to about 31 LSB,
+the whole macro converts the same shots on transistors, and the bench prints the largest code
+difference. The plan puts every shot on an
 ideal transition of the corner's own offset, so the two may differ by one code where they place
 that transition a few ps apart.
 
@@ -305,11 +312,12 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI, second side-by-side pair | `.ci/run` in fresh clones of 5ca6ffe and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | 5ca6ffe: 54 minutes, 146.9 CPU minutes (8693 s user, 124 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 27.7, 30.0, 28.1 (67 and 68 shots) and model 6.68, 6.83, 6.46 CPU minutes (9 shots). 1085fad: 57 minutes, 221.6 CPU minutes (13172 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 28.6, 30.6, 28.9, model 11.3, 11.9, 11.0 and first_shot 3.25, 3.36, 5.23 CPU minutes. Ratio 66.3 % |
 | whole CI, first side-by-side pair | `.ci/run` in fresh clones of c4febc3 and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | c4febc3: 46 minutes, 145.5 CPU minutes (8600 s user, 131 s system), `SIGNOFF PASS` for both configurations, exit 0; sweep 27.0, 28.7, 27.1 and model 6.54, 6.88, 6.53 CPU minutes (11 shots). 1085fad: 48 minutes, 201.5 CPU minutes (11977 s user, 112 s system), `SIGNOFF PASS` for both, exit 0; sweep 27.2, 29.5, 26.5, model 10.8, 11.4, 10.1 and first_shot 2.97, 3.07, 4.90 CPU minutes. Ratio 72 % |
 | benches side by side | `signoff sim -j 1 signoff/ulltick.toml BENCH --corner C` for each bench and corner, both trees interleaved on 8 processes, outside CI | extracted core | the CPU table below. The supply runs at ff_hot exit 1, because `--corner` also runs the active current row there, which only holds at tt |
 | mismatch budget of the line current | `python3 tools/line_mismatch.py --samples 30 --seed 30001`, outside CI, tree of 6c4a24e | schematic core, line_bias and rail generator, operating points | root-sum-square 5.07 % over line_bias and the rail generator, against 5.66 % from the muted Monte Carlo, and 2.92 % from the bias core alone (design notes) |
 | drift step caps | `signoff sim signoff/ulltick.toml drift` at tt, ss_cold and ff_hot with the cap at 50 and 100 ps, outside CI, tree of 6c4a24e | extracted core | drift moved by up to 0.28 and 1.9 points against the 20 ps cap; not used |
-| drift, model and sweep checks of the CPU cuts | `signoff sim` of drift and model at tt, ss_cold and ff_hot and of the sweep at tt and ss_cold, outside CI, tree of the final commit before its CI run | extracted core, model | drift LSBs equal to the CI run of c4febc3 to 0.001 ps; model apertures within 0.05 ps and code_diff_lsb 1, 1, 1 with 9 shots; sweep at tt 275.0 ps, code error 0.80 LSB, no missing codes, first shot 0, and at ss_cold code error 0.75 LSB, with 3 of 67 and 3 of 68 shots one code apart from the CI run at the same intervals (design notes, sweep ends) |
+| drift, model, sweep and mismatch checks of the CPU cuts | `signoff sim` of drift and model at tt, ss_cold and ff_hot and of the sweep at tt and ss_cold on the tree of 6b929a4, and of mismatch at tt on the tree of 5ca6ffe, outside CI | extracted core, model | drift LSBs equal to the CI run of c4febc3 to 0.001 ps; model apertures within 0.05 ps and code_diff_lsb 1, 1, 1 with 9 shots; sweep at tt 275.0 ps, code error 0.80 LSB, no missing codes, first shot 0, and at ss_cold code error 0.75 LSB, with 3 of 67 and 3 of 68 shots one code apart from the CI run at the same intervals (design notes, sweep ends); mismatch DNL 0.0663 LSB at worst, within 4e-6 LSB of the CI run |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit bab86f4 (docs, pending, tests and comments changed since 60383e8) | extracted core, schematic line_bias, model, RTL | 32.2 minutes, 173.1 CPU minutes (10276 s user, 107 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, the same figures as 60383e8, exit 0. It ran on a machine with nothing else of ours running |
 | whole CI | `.ci/run` in a clean clone on 8 cores, empty HOME, commit 60383e8 | extracted core, schematic line_bias, model, RTL | 33.7 minutes, 153.6 CPU minutes (9122 s user, 92 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 24.3, 24.9, 23.9 and model 7.22, 7.82, 7.08 CPU minutes (tt, ss_cold, ff_hot). It shared the machine with `make crossings` and `make drift-mismatch` (load 9 to 13) |
 | whole CI of 1085fad on this machine | `.ci/run` in a clean clone of 1085fad, empty HOME, the same session | extracted core, model, RTL | 71.7 minutes, 211.3 CPU minutes (12554 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 29.9, 27.9, 28.0, model 12.1, 11.3, 11.5 and first_shot 3.24, 5.19, 3.10 CPU minutes. It shared the machine with the design runs of attempt 5 (load up to 17) |
@@ -345,26 +353,47 @@ synchroniser or is read as held data two cycles after HIT.
 | first shot after READY | `signoff sim signoff/ulltick.toml first_shot`, outside CI, on the tree of 64e5ef4 and with the VBP wake boost | extracted core | code_difference 0 at tt, ss_cold and ff_hot both times (code 30 for the first shot and three shots later); 2.4 to 2.8 CPU minutes a corner |
 | start-up fault | `signoff run signoff/ulltick.toml --only faults`, outside CI, commit e3f4f83 (first bias law), and the CI run of 27f22b7 | extracted core | caught: wake_up fails |
 
-CI's CPU time against 1085fad, both measured on this machine in this session (user plus system).
-The per-bench figures are single runs of `signoff sim ... -j 1` side by side on a loaded machine
-(about 10 % apart from run to run), except the sweep and model of the two CI runs.
+CI's CPU time (user plus system) against 1085fad, both on this machine in this session. The
+whole-CI and the sweep, model and first_shot figures come from the second pair of CI runs, which
+started both trees together in fresh clones, so both saw the same load. The other rows are single
+`signoff sim -j 1` runs of each bench and corner, both trees interleaved on the same machine
+(the new drift and mismatch figures are from the check runs of the final tree, on a machine about
+as busy).
 
-| Bench | 1085fad tt | ss_cold | ff_hot | 60383e8 tt | ss_cold | ff_hot |
+| Bench | 1085fad tt | ss_cold | ff_hot | 5ca6ffe tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|
-| sweep (CI runs) | 29.9 | 27.9 | 28.0 | 24.3 | 24.9 | 23.9 |
-| first_shot | 2.97 | 3.01 | 5.08 | in the sweep | | |
-| model (CI runs) | 12.1 | 11.3 | 11.5 | 7.22 | 7.82 | 7.08 |
-| drift, one supply | 4.30 | 4.42 | 4.25 | 2.95 | 3.19 | 2.88 |
-| whole CI | 211.3 | | | 153.6 and 173.1 | | |
+| sweep (CI runs) | 28.6 | 30.6 | 28.9 | 27.7 | 30.0 | 28.1 |
+| first_shot (CI run) | 3.25 | 3.36 | 5.23 | in the sweep | | |
+| model (CI runs) | 11.3 | 11.9 | 11.0 | 6.68 | 6.83 | 6.46 |
+| drift, three supplies | 12.47 | 12.53 | 12.63 | 5.43 | 5.31 | 5.59 |
+| mismatch, 20 samples | 9.95 | | | 5.64 | | |
+| supply | 2.90 | | 3.00 | 0.64 | | 0.61 |
+| wake | 0.36 | 0.38 | 0.31 | 0.34 | 0.45 | 0.42 |
+| startup | 0.48 | 0.43 | 0.49 | 0.43 | 0.54 | 0.52 |
+| loop (pm_line added) | 0.10 | 0.12 | 0.11 | 0.18 | 0.21 | 0.12 |
+| whole CI (second pair) | 221.6 | | | 146.9 | | |
+| whole CI (first pair, c4febc3) | 201.5 | | | 145.5 | | |
 
-The tree takes 73 and 82 % of 1085fad's CPU time in its two CI runs, short of the two-thirds target. Whole runs on this machine differ by about 10 % from one to the next. The first-shot figure
-comes from the sweep's own first shots, the shot period is 80 ns, the sweep stops one LSB past
-each end, the drift deck uses KLU, and the model bench runs 17 transistor shots with a 2 ps step
-cap. A shot's cost is almost all the START edge and the line's reset, so the shorter period saved
-little, and no simulator setting that was tried (step caps, tolerances, xtrtol) cut the sweep
-further without moving a tap by more than a picosecond. line_bias adds about 2 % to every
-whole-macro run. Scaled by the two machines of the fourth landing (302 against 178 CPU minutes), this CI would take about 110 minutes on 2 cores of the slower machine, close to the 120-minute limit.
-The drift per-bench figures of 60383e8 are from the tree of 755f176, which has the same drift deck.
+The final tree takes 66.3 % of 1085fad's CPU time in the second pair, inside the two-thirds
+target by a small margin. The first pair, one commit earlier and without the last cuts to the
+model, drift, mismatch and sweep ends, took 72 %, and whole runs on this machine differ by about
+10 % from one session to the next, so the margin is within run-to-run spread. The cuts, largest
+first:
+
+- the drift deck starts the line 1.5 ns into each temperature's run and uses KLU;
+- the model bench runs 9 transistor shots and shorter tree runs (design notes);
+- the first-shot figure comes from the sweep's own first shots (one whole-macro run a corner less);
+- the mismatch and supply benches use KLU, the supply bench a 10 ns step cap, and the mismatch
+  bench a shorter run;
+- the sweep stops half an LSB past each end and runs at an 80 ns shot period.
+
+The sweep did not get cheaper. It takes about 70 shots at its 0.5 LSB step, each costing about 22
+CPU seconds in the START edge, the line's reset and the clock edges, and line_bias and the four
+first shots use up what the shorter period and ends saved. It is now 59 % of CI. No simulator
+setting that was tried (step caps, tolerances, xtrtol) cut it further without moving a tap by
+more than a picosecond. Scaled by the two machines of the fourth landing (302 against 178 CPU
+minutes), the 146.9 CPU minutes of this loaded run would take about 125 minutes of wall time on
+2 cores of the slower machine.
 
 The crossing runs shared the machine with part of the whole CI run, whose CPU minutes count its own processes only.
 
