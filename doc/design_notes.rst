@@ -522,8 +522,9 @@ Benches
   corner. Its grid is unchanged, so every shot it keeps has the interval it had before, 80 ns
   earlier in the run. Three of 67 shots at tt and three of 68 at ss_cold still read a code one
   apart from the CI run of c4febc3 (``signoff sim signoff/ulltick.toml sweep``, extracted core,
-  outside CI). Each lay within a few ps of a transition, where the sampler's decision depends on
-  the step history, as the tree runs' KLU trial showed. At tt one of them moved transition 31 by
+  outside CI). Each sits at a transition, with the neighbouring shots reading the two codes on
+  either side. We take the cause to be the run's step history near the sampler's decision, as in
+  the tree runs' KLU trial, but did not prove it. At tt one of them moved transition 31 by
   one bracket, so the endpoint LSB read 275.0 against 279.7 ps and the code error 0.80 against
   0.70 LSB, and at ss_cold the code error read 0.75 against 0.66 LSB. With transitions bracketed
   half an LSB apart, the endpoint LSB can move by 1.7 % in this way, and the code error by a

@@ -75,8 +75,8 @@ sweep's own first shots: the code 30 interval 1.7 to 1.8 ns after READY, its nei
 
 The code error at tt and ss_cold and the LSB at tt read 0.70, 0.66 LSB and 279.7 ps in the run of
 60383e8. The circuit is the same. The sweep now stops half an LSB past each end, each shot sits
-80 ns earlier in the run, and three shots a corner that lie within a few ps of a transition read
-the other code, which moved transition 31 at tt by one bracket (design notes, sweep ends).
+80 ns earlier in the run, and three shots a corner that sit at a transition read the other code,
+which moved transition 31 at tt by one bracket (design notes, sweep ends).
 
 The endpoint-fit LSB is 365.7 ps at ss_cold and 221.2 ps at ff_hot. The specification binds the
 LSB at typical only. The drift rows run the bias core and line_bias into the line at five
