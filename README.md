@@ -375,8 +375,8 @@ as busy).
 | whole CI (first pair, c4febc3) | 201.5 | | | 145.5 | | |
 
 The final tree takes 66.3 % of 1085fad's CPU time in the second pair, inside the two-thirds
-target by a small margin. The first pair, one commit earlier and without the last cuts to the
-model, drift, mismatch and sweep ends, took 72 %, and whole runs on this machine differ by about
+target by a small margin. The first pair, on c4febc3 before the last cuts to the model, drift,
+mismatch and sweep ends, took 72 %, and whole runs on this machine differ by about
 10 % from one session to the next, so the margin is within run-to-run spread. The cuts, largest
 first:
 
