@@ -76,6 +76,18 @@ def deck(fet, rc, vdd, cells, seed=None):
     return "\n".join(lines)
 
 
+def run_ngspice(folder, name, text):
+    """Write the deck and the benches' .spiceinit into folder, run ngspice there, and keep its output as the log."""
+    with open(os.path.join(folder, f"{name}.sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(result.stdout)
+    return result
+
+
 def simulate(job, cells, workdir, reuse=False):
     fet, rc, vdd, seed = job
     tag = f"{fet}_{rc}_{vdd}" + ("" if seed is None else f"_seed{seed}")
@@ -86,13 +98,7 @@ def simulate(job, cells, workdir, reuse=False):
     if reuse and os.path.exists(log) and open(os.path.join(folder, "line.sp")).read() == text:
         result = subprocess.CompletedProcess("line.sp", 0, open(log).read(), "")
     else:
-        with open(os.path.join(folder, "line.sp"), "w") as handle:
-            handle.write(text)
-        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-            handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-        result = subprocess.run(["ngspice", "-b", "line.sp"], cwd=folder, capture_output=True, text=True)
-        with open(log, "w") as handle:
-            handle.write(result.stdout)
+        result = run_ngspice(folder, "line", text)
     rows = {}
     for line in result.stdout.splitlines():
         if line.startswith("ROW "):

@@ -15,13 +15,12 @@ import os
 import re
 import shutil
 import statistics
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from branch_tc import COMBINED  # noqa: E402
-from line_current import ROOT, deck  # noqa: E402
+from line_current import ROOT, deck, run_ngspice  # noqa: E402
 
 RAIL_DEVICES = ("XND", "XNM", "XPD")
 STEP = 1e-3
@@ -75,13 +74,7 @@ def probe_cells(cells, folder):
 
 
 def run(folder, text):
-    with open(os.path.join(folder, "deck.sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "deck.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
+    result = run_ngspice(folder, "deck", text)
     if result.returncode != 0:
         raise SystemExit(f"ngspice failed in {folder}")
     return result.stdout
