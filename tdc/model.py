@@ -80,7 +80,7 @@ wrdata itotal.txt i(vsense)
 """
 
 
-def tree_deck(env, name, crossings, ramp):
+def tree_deck(env, name, crossings, ramp, settle=4e-9):
     """The sampler alone: one STOP edge, and each tap D crossing mid-rail at its given time."""
     vdd = float(env["vdd"])
     drives = []
@@ -99,7 +99,7 @@ xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
 cwhit hit 0 5f
 {chr(10).join(f"cwq{k} q{k} 0 5f" for k in range(TAPS))}
 """
-    end = STOP_AT + 4e-9
+    end = STOP_AT + settle
     leaves = [f"meas tran clock{m} when v(xsampler.clock3_{m})={vdd / 2} rise=1 from={STOP_AT:.6e}" for m in range(8)]
     states = [f"meas tran q{k}_end find v(q{k}) at={end:.6e}" for k in range(TAPS)]
     return f"""ulltick model: one STOP edge through the tree, {name}

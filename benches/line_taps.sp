@@ -1,4 +1,4 @@
-Ulltick delay line mismatch
+Ulltick delay line tap delays
 
 * SUPPLY AND BIAS
 VDD VDD 0 {vdd}
