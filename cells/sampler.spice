@@ -4,18 +4,14 @@
 
 * STOP FLOP
 XSTOP STOP ARM ARM VSS VSS VDD VDD HIT sky130_fd_sc_hd__dfrtp_1
-Cwhit HIT VSS 2f $ wire estimate
 
 * STOP TREE
 * Three levels of clkbuf_4 (fanout 2, 4, 4). The tree delay stands against the input dummy stage
 * plus the tap setup time, which sets the zero-interval transition at one LSB.
 XTREE1 HIT VSS VSS VDD VDD CLOCK1 sky130_fd_sc_hd__clkbuf_4
-Cwclock1 CLOCK1 VSS 4f $ wire estimate
 
 XTREE2_0 CLOCK1 VSS VSS VDD VDD CLOCK2_0 sky130_fd_sc_hd__clkbuf_4
 XTREE2_1 CLOCK1 VSS VSS VDD VDD CLOCK2_1 sky130_fd_sc_hd__clkbuf_4
-Cwclock2_0 CLOCK2_0 VSS 6f $ wire estimate
-Cwclock2_1 CLOCK2_1 VSS 6f $ wire estimate
 
 XTREE3_0 CLOCK2_0 VSS VSS VDD VDD CLOCK3_0 sky130_fd_sc_hd__clkbuf_4
 XTREE3_1 CLOCK2_0 VSS VSS VDD VDD CLOCK3_1 sky130_fd_sc_hd__clkbuf_4
@@ -25,15 +21,6 @@ XTREE3_4 CLOCK2_1 VSS VSS VDD VDD CLOCK3_4 sky130_fd_sc_hd__clkbuf_4
 XTREE3_5 CLOCK2_1 VSS VSS VDD VDD CLOCK3_5 sky130_fd_sc_hd__clkbuf_4
 XTREE3_6 CLOCK2_1 VSS VSS VDD VDD CLOCK3_6 sky130_fd_sc_hd__clkbuf_4
 XTREE3_7 CLOCK2_1 VSS VSS VDD VDD CLOCK3_7 sky130_fd_sc_hd__clkbuf_4
-
-Cwclock3_0 CLOCK3_0 VSS 4f $ wire estimate
-Cwclock3_1 CLOCK3_1 VSS 4f $ wire estimate
-Cwclock3_2 CLOCK3_2 VSS 4f $ wire estimate
-Cwclock3_3 CLOCK3_3 VSS 4f $ wire estimate
-Cwclock3_4 CLOCK3_4 VSS 4f $ wire estimate
-Cwclock3_5 CLOCK3_5 VSS 4f $ wire estimate
-Cwclock3_6 CLOCK3_6 VSS 4f $ wire estimate
-Cwclock3_7 CLOCK3_7 VSS 4f $ wire estimate
 
 * TAP FLIP-FLOPS
 XTAP0 CLOCK3_0 T0 VSS VSS VDD VDD Q0 sky130_fd_sc_hd__dfxtp_1
