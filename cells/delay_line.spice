@@ -38,18 +38,13 @@ XBOOSTN BOOST SENSE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0
 XNB_SW VBP BOOST NB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switch, well below the copy's resistance at 180 uA
 XNB NB IBIAS FOOT_M VSS sky130_fd_pr__nfet_01v8 w=9.48 l=1 ad=2.7492 as=2.7492 pd=19.54 ps=19.54 $ 6 times XNM, 180 uA while the boost is on
 
-Cwvbn IBIAS VSS 20f $ wire estimate
-Cwvbp VBP VSS 20f $ wire estimate
-
 * LAUNCH FLOP
 XLAUNCH START ARM ARM VSS VSS VDD VDD LAUNCHED sky130_fd_sc_hd__dfrtp_1
-Cwlaunched LAUNCHED VSS 2f $ wire estimate
 
 * DUMMY STAGE AT THE INPUT
 * LINE_IN carries a dummy flop D input so stage 1 sees the same load as every other tap.
 XDUMMY_IN LAUNCHED LINE_IN IBIAS VBP VDD VSS PD delay_stage
 XLOAD_IN VSS LINE_IN VSS VSS VDD VDD LOAD_IN_Q sky130_fd_sc_hd__dfxtp_1 $ clock held low
-Cwline_in LINE_IN VSS 2f $ wire estimate
 
 * STAGES 1 TO 32
 X1 LINE_IN T0 IBIAS VBP VDD VSS PD delay_stage
@@ -85,42 +80,7 @@ X30 T28 T29 IBIAS VBP VDD VSS PD delay_stage
 X31 T29 T30 IBIAS VBP VDD VSS PD delay_stage
 X32 T30 T31 IBIAS VBP VDD VSS PD delay_stage
 
-* TAP WIRES
-Cw0 T0 VSS 2f $ wire estimate
-Cw1 T1 VSS 2f $ wire estimate
-Cw2 T2 VSS 2f $ wire estimate
-Cw3 T3 VSS 2f $ wire estimate
-Cw4 T4 VSS 2f $ wire estimate
-Cw5 T5 VSS 2f $ wire estimate
-Cw6 T6 VSS 2f $ wire estimate
-Cw7 T7 VSS 2f $ wire estimate
-Cw8 T8 VSS 2f $ wire estimate
-Cw9 T9 VSS 2f $ wire estimate
-Cw10 T10 VSS 2f $ wire estimate
-Cw11 T11 VSS 2f $ wire estimate
-Cw12 T12 VSS 2f $ wire estimate
-Cw13 T13 VSS 2f $ wire estimate
-Cw14 T14 VSS 2f $ wire estimate
-Cw15 T15 VSS 2f $ wire estimate
-Cw16 T16 VSS 2f $ wire estimate
-Cw17 T17 VSS 2f $ wire estimate
-Cw18 T18 VSS 2f $ wire estimate
-Cw19 T19 VSS 2f $ wire estimate
-Cw20 T20 VSS 2f $ wire estimate
-Cw21 T21 VSS 2f $ wire estimate
-Cw22 T22 VSS 2f $ wire estimate
-Cw23 T23 VSS 2f $ wire estimate
-Cw24 T24 VSS 2f $ wire estimate
-Cw25 T25 VSS 2f $ wire estimate
-Cw26 T26 VSS 2f $ wire estimate
-Cw27 T27 VSS 2f $ wire estimate
-Cw28 T28 VSS 2f $ wire estimate
-Cw29 T29 VSS 2f $ wire estimate
-Cw30 T30 VSS 2f $ wire estimate
-Cw31 T31 VSS 2f $ wire estimate
-
 * DUMMY STAGE AT THE OUTPUT
 XDUMMY_OUT T31 LINE_END IBIAS VBP VDD VSS PD delay_stage
-Cwline_end LINE_END VSS 2f $ wire estimate
 
 .ends delay_line

@@ -14,6 +14,4 @@ XN2 OUT MID SN2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd
 XN2S SN2 VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ starve, as XN1S
 XO2PD OUT PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the tap low in power-down, as XM1PD
 
-Cwmid MID VSS 0.3f $ wire estimate
-
 .ends delay_stage
