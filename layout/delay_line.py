@@ -136,21 +136,21 @@ def draw_inverter(c, x):
     n_source, n_drain, n_gate = xn.draw(c, x + 2.28, ROW_C)
     ns_source, ns_drain, ns_gate = xns.draw(c, x + 0.99, ROW_D)
 
-    # starving PMOS: sources up to VDD, gate to VBP, drain down to the switch
+    # starving PMOS
     for source in (ps_source, ps_source2):
         drop(c, xps, ROW_A, source, VDD_Y, via=False)
     drop(c, xps, ROW_A, ps_gate, VBP_Y, gate=True)
     top = contact_span(xps, ROW_A, ps_drain)[1]
     vline(c, MET1, ps_drain.x, p_source.y, top, ps_drain.width)
 
-    # starving NMOS: source to both VSS straps, gate to VBN, drain up to the switch
+    # starving NMOS
     drop(c, xns, ROW_D, ns_source, VSS_Y, via=False)
     drop(c, xns, ROW_D, ns_source, VSS2_Y)
     drop(c, xns, ROW_D, ns_gate, VBN_Y, gate=True)
     top = contact_span(xn, ROW_C, n_source)[1]
     vline(c, MET1, ns_drain.x, ns_drain.y, top, ns_drain.width)
 
-    # switches and power-down device
+    # switches and power-down hold
     drop(c, xpd, ROW_C, pd_source, VSS2_Y)
     drop(c, xpd, ROW_C, pd_gate, PD_Y, gate=True)
     drop(c, xpd, ROW_C, pd_drain, LOCAL_Y)
@@ -160,7 +160,8 @@ def draw_inverter(c, x):
     drop(c, xp, ROW_B, p_drain, LOCAL_Y)
     via1(c, p_drain.x, SIGNAL_Y)
 
-    # input and output on one track, apart in the middle; the output also runs on its collector
+    # The input and the output share one track, which stops short of the middle, so stages join
+    # by abutment. The output's drains meet on a collector track below it.
     hline(c, MET2, x, n_gate.x + 0.16, SIGNAL_Y)
     hline(c, MET2, p_drain.x - 0.16, x + HALF, SIGNAL_Y)
     hline(c, MET2, pd_drain.x - 0.16, n_drain.x + 0.16, LOCAL_Y)
@@ -210,7 +211,7 @@ def generator_devices():
 
 
 def draw_generator(c, x1):
-    """Draws the rail generator with its right edge at x1; returns its left edge."""
+    """Draws the rail generator with its right edge at x1; returns its left edge and its trunks."""
     n_row, p_row = generator_devices()
     width = max(sum(m.width for _, m in row) for row in (n_row, p_row))
     x0 = snap(x1 - width)
@@ -226,7 +227,7 @@ def draw_generator(c, x1):
                     drop(c, mos, y, terminal, LINE_Y + tracks[net], gate)
             x += mos.width
 
-    # channel tracks, run right to the trunks where a net leaves the channel
+    # channel tracks and the trunks that join the two channels
     trunk_x = {net: x1 + 0.8 + TRUNK_PITCH * k for k, net in enumerate(TRUNKS)}
     for tracks in (N_TRACKS, P_TRACKS):
         for net, y in tracks.items():
@@ -239,7 +240,7 @@ def draw_generator(c, x1):
         for y in levels:
             via1(c, x, y)
 
-    # line straps run left to the generator
+    # line straps
     hline(c, MET2, trunk_x["VBP"] - 0.2, 0, LINE_Y + VBP_Y)
     hline(c, MET2, trunk_x["PD"] - 0.2, 0, LINE_Y + PD_Y)
     hline(c, MET2, trunk_x["IBIAS"] - 0.2, 0, LINE_Y + VBN_Y)
@@ -312,7 +313,7 @@ def build(out):
     label(top, c, "VDD", MET1, vdd_x - 0.5, LINE_Y + 2.0, vdd_x + 0.5, LINE_Y + 3.0)
     label(top, c, "VSS", MET2, vss_x - 0.5, CELL_Y + 0.6, vss_x + 0.5, CELL_Y + 1.6)
 
-    # PORT ROW: launch flop, and the input dummy's load flop, both with well taps
+    # PORT ROW
     cells = kit_cells(library, [FLOP, LAUNCH_FLOP, WELL_TAP])
     flop_w, launch_w, tap_w = 7.36, 9.2, 0.46
     for name, x in ((WELL_TAP, LAUNCH_X - tap_w), (LAUNCH_FLOP, LAUNCH_X), (WELL_TAP, LAUNCH_X + launch_w),
@@ -322,12 +323,12 @@ def build(out):
     hline(c, MET1, vss_x - 0.5, rail_end, CELL_Y, STRAP_H)
     hline(c, MET1, vdd_x - 0.5, rail_end, CELL_Y + CELL_H, STRAP_H)
 
-    # XLOAD_IN: clock held low
+    # XLOAD_IN, clock held low
     clock_x = LOAD_X + 0.265
     c.square(MCON, clock_x, CELL_Y + 1.1, 0.17)
     c.rect(MET1, clock_x - 0.115, CELL_Y, clock_x + 0.115, CELL_Y + 1.245)
 
-    # XLAUNCH: START on the clock, ARM on D and RESET_B, LAUNCHED up to the input dummy
+    # XLAUNCH
     start_x = LAUNCH_X + 0.265
     c.square(MCON, start_x, CELL_Y + 1.3, 0.17)
     c.rect(MET1, start_x - 0.13, CELL_Y + 1.1, start_x + 0.13, CELL_Y + 1.5)
