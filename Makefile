@@ -30,12 +30,14 @@ build/tdc_ctrl.vvp: $(RTL)
 	mkdir -p build
 	iverilog -g2012 -s tdc_ctrl_cosim -o $@ $(RTL)
 
-# BIAS CORE LAYOUT
+# LAYOUT
+DRAWN := bias_core delay_line sampler
+
 layout: venv
-	python3 layout/bias_core.py --out build/gds/bias_core.gds
+	for cell in $(DRAWN); do python3 layout/$$cell.py --out build/gds/$$cell.gds || exit 1; done
 
 layout-png: layout
-	klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
+	for cell in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
 
 # TESTS AND SIGN-OFF
 test: rtl venv

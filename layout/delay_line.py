@@ -293,6 +293,9 @@ def build(out):
         vline(c, MET2, x, 0, tap_bottom, 0.3)
         if net.startswith("T"):
             label(top, c, net, MET2, x - 0.15, 0, x + 0.15, 0.5)
+        elif net == "LINE_IN":
+            # named, not a port, so the tap-delay bench can probe it in a copy with a layout fault
+            top.add(gdstk.Label(net, (x, snap(tap_bottom / 2)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
     # RAIL GENERATOR
     gen_x0, trunk_x = draw_generator(c, -2.4 - TRUNK_PITCH * len(TRUNKS))

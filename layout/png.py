@@ -1,12 +1,7 @@
-"""PNG of the bias core layout for the docs.
-
-    klayout -zz -r layout/bias_core_png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
-"""
-
 import pya
 
-gds = globals().get("gds", "build/gds/bias_core.gds")
-png = globals().get("png", "doc/bias_core_layout.png")
+gds = globals()["gds"]
+png = globals()["png"]
 
 # layer, colour; drawn in this order
 LAYERS = [((64, 20), 0x9999ff), ((65, 20), 0x33cc33), ((65, 44), 0x339933), ((66, 20), 0xff3333),

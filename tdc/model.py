@@ -80,7 +80,7 @@ wrdata itotal.txt i(vsense)
 """
 
 
-def tree_deck(env, name, crossings, ramp, settle=4e-9):
+def tree_deck(env, name, crossings, ramp, settle=4e-9, stop_at=STOP_AT, tmax=TREE_TMAX):
     """The sampler alone: one STOP edge, and each tap D crossing mid-rail at its given time."""
     vdd = float(env["vdd"])
     drives = []
@@ -93,14 +93,14 @@ varm_source arm_source 0 pwl(0 0 {TREE_ARM_AT:.6e} 0 {TREE_ARM_AT + EDGE:.6e} {v
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
 cwarm arm 0 20f
-{sweep.pulses("stop", vdd, [STOP_AT])}
+{sweep.pulses("stop", vdd, [stop_at])}
 {chr(10).join(drives)}
 xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
 cwhit hit 0 5f
 {chr(10).join(f"cwq{k} q{k} 0 5f" for k in range(TAPS))}
 """
-    end = STOP_AT + settle
-    leaves = [f"meas tran clock{m} when v(xsampler.clock3_{m})={vdd / 2} rise=1 from={STOP_AT:.6e}" for m in range(8)]
+    end = stop_at + settle
+    leaves = [f"meas tran clock{m} when v(xsampler.clock3_{m})={vdd / 2} rise=1 from={stop_at:.6e}" for m in range(8)]
     states = [f"meas tran q{k}_end find v(q{k}) at={end:.6e}" for k in range(TAPS)]
     return f"""ulltick model: one STOP edge through the tree, {name}
 .include {env['header']}
@@ -110,8 +110,8 @@ cwhit hit 0 5f
 {STEPPING}
 .control
 save v(hit) {' '.join(f'v(xsampler.clock3_{m})' for m in range(8))} {' '.join(f'v(q{k})' for k in range(TAPS))}
-tran 1p {end:.6e} 0 {TREE_TMAX:.0e}
-meas tran hit_at when v(hit)={vdd / 2} rise=1 from={STOP_AT:.6e}
+tran 1p {end + 10e-12:.6e} 0 {tmax:.0e}
+meas tran hit_at when v(hit)={vdd / 2} rise=1 from={stop_at:.6e}
 {chr(10).join(leaves)}
 {chr(10).join(states)}
 .endc

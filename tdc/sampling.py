@@ -5,13 +5,14 @@ from pathlib import Path
 from tdc import deck, measure, model
 
 TAPS = model.TAPS
-STOP_AT = model.STOP_AT
+STOP_AT = 1e-9                  # ARM settles by 0.8 ns
 STOP_CROSSING = STOP_AT + model.EDGE / 2
 COARSE_STEP = 30e-12
 COARSE_FIRST = -150e-12          # D ahead of STOP; the tree puts the decisions 0.5 to 1 ns after STOP
 SETTLE = 2.5e-9                 # STOP to reading Q, past the slowest clock-to-Q
 MARGIN = 10e-12                 # each side of the coarse window, for flops that differ from the rest
 ROUNDS = 7                      # 0.39 ps from the 50 ps coarse window
+TMAX = model.TREE_TMAX
 TAP_RAMP = 220e-12              # 0 to 100 % of a tap's rising edge at tt, from the line's run
 
 
@@ -63,7 +64,7 @@ def spread(thresholds):
 def captured_bits(env, folder, name, offsets):
     """Bits that the 32 flops hold after one STOP edge, each D crossing mid-rail at its offset ahead of STOP."""
     crossings = [STOP_CROSSING - offset for offset in offsets]
-    log, cpu = deck.run(folder, name, model.tree_deck(env, name, crossings, TAP_RAMP, SETTLE))
+    log, cpu = deck.run(folder, name, model.tree_deck(env, name, crossings, TAP_RAMP, SETTLE, STOP_AT, TMAX))
     _, bits = model.tree_parameters(measure.read_values(log), STOP_AT, float(env["vdd"]))
     return bits, cpu
 
