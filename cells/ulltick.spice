@@ -12,42 +12,47 @@ xsampler VDD VSS arm STOP
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31
 + sampler
 
-* CONTROL INPUT LOADS
-* The same load on launched and hit keeps the START and STOP paths matched.
-Cwlaunched launched VSS 5f $ wire estimate, synchroniser input
-Cwhit hit VSS 5f $ wire estimate, synchroniser input
-Cwq0 q0 VSS 5f $ wire estimate, capture flop input
-Cwq1 q1 VSS 5f $ wire estimate, capture flop input
-Cwq2 q2 VSS 5f $ wire estimate, capture flop input
-Cwq3 q3 VSS 5f $ wire estimate, capture flop input
-Cwq4 q4 VSS 5f $ wire estimate, capture flop input
-Cwq5 q5 VSS 5f $ wire estimate, capture flop input
-Cwq6 q6 VSS 5f $ wire estimate, capture flop input
-Cwq7 q7 VSS 5f $ wire estimate, capture flop input
-Cwq8 q8 VSS 5f $ wire estimate, capture flop input
-Cwq9 q9 VSS 5f $ wire estimate, capture flop input
-Cwq10 q10 VSS 5f $ wire estimate, capture flop input
-Cwq11 q11 VSS 5f $ wire estimate, capture flop input
-Cwq12 q12 VSS 5f $ wire estimate, capture flop input
-Cwq13 q13 VSS 5f $ wire estimate, capture flop input
-Cwq14 q14 VSS 5f $ wire estimate, capture flop input
-Cwq15 q15 VSS 5f $ wire estimate, capture flop input
-Cwq16 q16 VSS 5f $ wire estimate, capture flop input
-Cwq17 q17 VSS 5f $ wire estimate, capture flop input
-Cwq18 q18 VSS 5f $ wire estimate, capture flop input
-Cwq19 q19 VSS 5f $ wire estimate, capture flop input
-Cwq20 q20 VSS 5f $ wire estimate, capture flop input
-Cwq21 q21 VSS 5f $ wire estimate, capture flop input
-Cwq22 q22 VSS 5f $ wire estimate, capture flop input
-Cwq23 q23 VSS 5f $ wire estimate, capture flop input
-Cwq24 q24 VSS 5f $ wire estimate, capture flop input
-Cwq25 q25 VSS 5f $ wire estimate, capture flop input
-Cwq26 q26 VSS 5f $ wire estimate, capture flop input
-Cwq27 q27 VSS 5f $ wire estimate, capture flop input
-Cwq28 q28 VSS 5f $ wire estimate, capture flop input
-Cwq29 q29 VSS 5f $ wire estimate, capture flop input
-Cwq30 q30 VSS 5f $ wire estimate, capture flop input
-Cwq31 q31 VSS 5f $ wire estimate, capture flop input
+* WIRES BETWEEN THE BLOCKS
+* The line sits on the sampler, each tap port on its flip-flop's D column, so the taps cross
+* no wire between the blocks. tdc_ctrl (107.5 um square) sits under the sampler's left part,
+* its top edge from x = 7 to 114 um of the sampler's frame, between the launch flop at the
+* line's input end and the stop flop under the sampler's middle. Each wire is met2 or met3 at
+* 0.1 fF/um, and a synchroniser or capture flop input adds 1.7 fF.
+Cwlaunched launched VSS 14.7f $ 130 um, launch flop to the synchroniser
+Cwhit hit VSS 12.7f $ 110 um, stop flop to the synchroniser
+Cwarm arm VSS 26f $ 120 um to the launch flop and 140 um to the stop flop
+Cwq0 q0 VSS 3.2f $ 15 um
+Cwq1 q1 VSS 3.2f $ 15 um
+Cwq2 q2 VSS 3.2f $ 15 um
+Cwq3 q3 VSS 3.2f $ 15 um
+Cwq4 q4 VSS 3.2f $ 15 um
+Cwq5 q5 VSS 3.2f $ 15 um
+Cwq6 q6 VSS 3.2f $ 15 um
+Cwq7 q7 VSS 3.2f $ 15 um
+Cwq8 q8 VSS 3.2f $ 15 um
+Cwq9 q9 VSS 3.2f $ 15 um
+Cwq10 q10 VSS 3.2f $ 15 um
+Cwq11 q11 VSS 3.2f $ 15 um
+Cwq12 q12 VSS 3.5f $ 18 um
+Cwq13 q13 VSS 4.5f $ 28 um
+Cwq14 q14 VSS 5.4f $ 37 um
+Cwq15 q15 VSS 6.3f $ 46 um
+Cwq16 q16 VSS 7.2f $ 55 um
+Cwq17 q17 VSS 8.1f $ 64 um
+Cwq18 q18 VSS 9.1f $ 74 um
+Cwq19 q19 VSS 10.0f $ 83 um
+Cwq20 q20 VSS 10.9f $ 92 um
+Cwq21 q21 VSS 11.8f $ 101 um
+Cwq22 q22 VSS 12.7f $ 110 um
+Cwq23 q23 VSS 13.7f $ 120 um
+Cwq24 q24 VSS 14.6f $ 129 um
+Cwq25 q25 VSS 15.5f $ 138 um
+Cwq26 q26 VSS 16.4f $ 147 um
+Cwq27 q27 VSS 17.3f $ 156 um
+Cwq28 q28 VSS 18.3f $ 166 um
+Cwq29 q29 VSS 19.2f $ 175 um
+Cwq30 q30 VSS 20.1f $ 184 um
+Cwq31 q31 VSS 21.0f $ 193 um
 
 * CONVERSION CONTROL
 * The vector order follows the ports of tdc_ctrl_cosim, MSB first.
@@ -81,6 +86,5 @@ xbuf_code4 code4_logic VSS VSS VDD VDD CODE4 sky130_fd_sc_hd__buf_2
 xbuf_done done_logic VSS VSS VDD VDD DONE sky130_fd_sc_hd__buf_2
 xbuf_ready ready_logic VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 xbuf_ovf ovf_logic VSS VSS VDD VDD OVF sky130_fd_sc_hd__buf_2
-Cwarm arm VSS 20f $ wire estimate, ARM to the launch and stop flops
 
 .ends ulltick

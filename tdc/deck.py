@@ -53,6 +53,30 @@ def top_level(folder, netlist_text):
     return text + "\n" + kit_subcircuits(text, defined) + "\n"
 
 
+def wire_loads(path=ROOT / "cells" / "ulltick.spice"):
+    """{net: capacitor value} of the wires between the blocks, as cells/ulltick.spice gives them."""
+    loads = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith("Cw"):
+            continue
+        words = line.split("$")[0].split()
+        if len(words) != 4 or words[2] != "VSS" or not re.fullmatch(r"\d+(\.\d+)?f", words[3]):
+            raise SimulationError(f"{path}: a wire load that cannot be read: {line}")
+        loads[words[1].lower()] = words[3]
+    if not loads:
+        raise SimulationError(f"{path} gives no wire loads")
+    return loads
+
+
+def load_lines(nets, path=ROOT / "cells" / "ulltick.spice"):
+    """Capacitors to ground that give a block bench the macro's loads on these nets."""
+    loads = wire_loads(path)
+    missing = [net for net in nets if net not in loads]
+    if missing:
+        raise SimulationError(f"{path} has no wire load on {', '.join(missing)}")
+    return "\n".join(f"cw{net} {net} 0 {loads[net]}" for net in nets)
+
+
 def run(folder, name, text):
     """Run a deck with ngspice on one thread; return its log and the CPU seconds it took."""
     folder = Path(folder)

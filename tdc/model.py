@@ -46,7 +46,7 @@ rpd pd_source pd 50
 varm_source arm_source 0 pwl(0 0 {ARM_AT:.6e} 0 {ARM_AT + EDGE:.6e} {vdd})
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
-cwarm arm 0 20f
+{deck.load_lines(["arm"])}
 {sweep.pulses("start", vdd, [START_AT])}vstop stop 0 0
 
 xbias vdd 0 pd itotal gpos gpos gneg gneg bias_core
@@ -54,9 +54,7 @@ xlinebias vdd 0 pd itotal gpos gneg line_out gline gline line_bias
 vsense line_out ibias 0
 xline vdd 0 pd arm start ibias launched {taps()} delay_line
 xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
-cwlaunched launched 0 5f
-cwhit hit 0 5f
-{chr(10).join(f"cwq{k} q{k} 0 5f" for k in range(TAPS))}
+{deck.load_lines(["launched", "hit"] + [f"q{k}" for k in range(TAPS)])}
 """
     measures = [f"meas tran tap{k} when v(t{k})={vdd / 2} rise=1 from={START_AT:.6e}" for k in range(TAPS)]
     return f"""ulltick model: one START edge through the line
@@ -92,12 +90,11 @@ vvdd vdd 0 {vdd}
 varm_source arm_source 0 pwl(0 0 {TREE_ARM_AT:.6e} 0 {TREE_ARM_AT + EDGE:.6e} {vdd})
 rarm arm_source arm_drive 50
 xarm arm_drive 0 0 vdd vdd arm sky130_fd_sc_hd__buf_2
-cwarm arm 0 20f
+{deck.load_lines(["arm"])}
 {sweep.pulses("stop", vdd, [stop_at])}
 {chr(10).join(drives)}
 xsampler vdd 0 arm stop {taps()} hit {taps("q")} sampler
-cwhit hit 0 5f
-{chr(10).join(f"cwq{k} q{k} 0 5f" for k in range(TAPS))}
+{deck.load_lines(["hit"] + [f"q{k}" for k in range(TAPS)])}
 """
     end = stop_at + settle
     leaves = [f"meas tran clock{m} when v(xsampler.clock3_{m})={vdd / 2} rise=1 from={stop_at:.6e}" for m in range(8)]
