@@ -7,12 +7,12 @@ from tdc import deck, measure, model
 TAPS = model.TAPS
 STOP_AT = 1e-9                  # ARM settles by 0.8 ns
 STOP_CROSSING = STOP_AT + model.EDGE / 2
-COARSE_STEP = 30e-12
-COARSE_FIRST = -150e-12          # D ahead of STOP; the tree puts the decisions 0.5 to 1 ns after STOP
-SETTLE = 2.5e-9                 # STOP to reading Q, past the slowest clock-to-Q
+COARSE_STEP = 45e-12
+COARSE_FIRST = -300e-12         # D ahead of STOP; the extracted tree puts the decisions 0.6 to 1.5 ns after STOP
+SETTLE = 2.5e-9                 # STOP to reading Q: the slowest decision, 1.5 ns at ss_cold, and its clock-to-Q
 MARGIN = 10e-12                 # each side of the coarse window, for flops that differ from the rest
-ROUNDS = 7                      # 0.39 ps from the 50 ps coarse window
-TMAX = model.TREE_TMAX
+ROUNDS = 7                      # 0.51 ps from the 65 ps coarse window
+TMAX = 5e-12                    # the decisions of 2 ps to within one bisection step, in half the time
 TAP_RAMP = 220e-12              # 0 to 100 % of a tap's rising edge at tt, from the line's run
 
 

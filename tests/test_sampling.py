@@ -26,8 +26,11 @@ def test_coarse_window_spans_the_decisions_with_margin():
     offsets = [sampling.COARSE_FIRST - k * sampling.COARSE_STEP for k in range(TAPS)]
     bits = flops([-500e-12] * TAPS)(offsets)
     late, early = sampling.coarse_window(offsets, bits)
-    assert late == pytest.approx(-510e-12 - sampling.MARGIN)
-    assert early == pytest.approx(-480e-12 + sampling.MARGIN)
+    below = max(offset for offset in offsets if offset < -500e-12)
+    above = min(offset for offset in offsets if offset > -500e-12)
+    assert above - below == pytest.approx(sampling.COARSE_STEP)
+    assert late == pytest.approx(below - sampling.MARGIN)
+    assert early == pytest.approx(above + sampling.MARGIN)
 
 
 def test_coarse_window_does_not_depend_on_flop_order():
