@@ -4,8 +4,9 @@ from pathlib import Path
 
 import gdstk
 
-from devices import (LI1, LICON, MCON, MET1, MET1_LABEL, MET1_PIN, MET2, MET3, NSDM, NWELL, PSDM,
-                     TAP, VIA2, Canvas, Mos, snap, via1)
+from devices import (BAR_GAP, BAR_H, DIFF, ENDCAP, LI1, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
+                     MET3, NPC, NSDM, NWELL, PAD_H, PAD_W, POLY, PSDM, SD, TAP, VIA2, Canvas, Mos, licon_column,
+                     snap, via1)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
@@ -15,51 +16,84 @@ WELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 
+# STAGE DEVICES (W, L in um)
+# Every dimension of the stage follows from this table, so the devices can be scaled together.
+SIZES = {
+    "starve_p": (6.0, 1.0),     # pfet_01v8, two fingers
+    "switch_p": (0.84, 0.35),   # pfet_01v8_lvt
+    "switch_n": (0.84, 0.15),   # nfet_01v8
+    "starve_n": (2.0, 1.0),     # nfet_01v8
+    "hold": (0.42, 0.15),       # nfet_01v8, power-down hold on MID and OUT
+}
+
 PITCH = 9.2                 # one stage, one sampler flip-flop slot
-HALF = PITCH / 2            # one starved inverter
 STAGES = 34                 # input dummy, stages 1 to 32, output dummy
 TAP_NAMES = ["LINE_IN"] + [f"T{k}" for k in range(32)] + ["LINE_END"]
 
-# ROW HEIGHTS IN THE STAGE (um above the stage's origin)
-VSS_Y = 0.4                 # p-tap strip and met1 strap
-ROW_D = 1.2                 # starving NMOS
-VBN_Y = 4.1
-VSS2_Y = 4.6                # met2 VSS strap for the power-down devices
-ROW_C = 5.2                 # NMOS switches and power-down devices
-PD_Y = 6.9
-LOCAL_Y = 7.4               # each inverter's own output collector
-SIGNAL_Y = 7.9              # IN at the left edge, OUT at the right edge
-WELL_Y = 7.3
-ROW_B = 8.4                 # lvt PMOS switches
-ROW_A = 10.2                # starving PMOS
-VBP_Y = 14.1
-VDD_Y = 14.8                # n-tap strip and met1 strap
-WELL_TOP = 15.3
-
+# LAYOUT RULES USED BY THE STAGE (um)
+CONTACT = 0.17
+GATE_CLEAR = 0.14           # contact centre to gate edge
+POLY_CONTACT_CLEAR = 0.275  # poly contact centre to diffusion
+DIFF_SPACE = 0.27
+SWITCH_GAP = 0.6            # N to P switch diffusion, the gate contacts and signal links between
+STRAP_W = 0.14              # VBN, PD and VBP straps, and the tap wires
 TRACK_H = 0.26
 STRAP_H = 0.48
 CONTACT_PITCH = 0.46
-TAP_X = 8.6                 # tap wire within the slot
-TAP_W = 0.4                 # met3
+
+# ROWS OF THE STAGE (um above the stage's origin)
+VSS_Y = 0.4                 # p-tap strip and met1 strap
+VDD_Y = 14.8                # n-tap strip and met1 strap
+WELL_TOP = 15.3
+
+
+def stage_rows():
+    """Heights of the stage's rows, from the device sizes."""
+    wn, ln = SIZES["starve_n"]
+    w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
+    rows = {"starve_n": VSS_Y + 0.205 + DIFF_SPACE}
+    rows["vbn"] = rows["starve_n"] + SD + ln / 2
+    rows["switch_n"] = rows["starve_n"] + 2 * SD + ln + DIFF_SPACE
+    rows["pd"] = rows["switch_n"] - 0.3
+    rows["signal"] = rows["switch_n"] + w_switch + POLY_CONTACT_CLEAR     # p-diffusion needs 0.045 more
+    rows["switch_p"] = rows["switch_n"] + w_switch + SWITCH_GAP
+    # the starving PMOS's gate ends clear the switch gate's end by the poly spacing
+    rows["starve_p"] = rows["switch_p"] + w_switch + 2 * ENDCAP + 0.21
+    rows["bar"] = rows["starve_p"] + SIZES["starve_p"][0] / 2 + BAR_GAP + BAR_H / 2
+    rows["well"] = rows["switch_p"] - 0.18
+    return {name: snap(y) for name, y in rows.items()}
+
+
+ROWS = stage_rows()
+LINE_Y = 4.0                # the stages' origin
+
+# COLUMNS: each inverter is placed by its drain, which MID or OUT joins
+HOLD_L = SIZES["hold"][1]
+OUT_X = snap(PITCH - 0.71 - HOLD_L / 2)                     # the second inverter's hold device ends inside the slot
+MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + 1.53))   # MID's link is shorter than OUT's, which also has the tap wire
+TAP_DROP_Y = ROWS["switch_n"] + 0.2                         # via from OUT's NMOS drain to its tap wire
 
 # PORT ROW
+TAP_X = 8.6                 # tap port within the slot, under the sampler's flip-flop input
+JOG_Y = LINE_Y - 0.4        # tap wire's step from OUT_X to TAP_X
 CELL_Y = 0.24               # standard cell origin, so the ground rail starts at the bottom edge
 CELL_H = 2.72
-LINE_Y = 4.0                # the stages' origin
 FLOP_D = (1.51, 0.95)       # contact on the flip-flop's D (li1), clear of its inner met1
 LOAD_X = TAP_X - FLOP_D[0]  # XLOAD_IN under the input dummy, its D under the tap wire
 LAUNCH_X = -9.58            # XLAUNCH, Q under the LAUNCHED riser
 LAUNCH_Q = (8.98, 1.9)
 
 # RAIL GENERATOR CHANNELS (um above LINE_Y)
-# IBIAS and PD sit at the heights of the line's VBN and PD straps, so they run straight on into them.
-N_TRACKS = {"IBIAS": VBN_Y, "FOOT_N": 4.6, "FOOT_M": 5.1, "NB": 5.6, "PDB": 6.1, "PD": PD_Y,
+N_TRACKS = {"IBIAS": 4.1, "FOOT_N": 4.6, "FOOT_M": 5.1, "NB": 5.6, "PDB": 6.1, "PD": 6.9,
             "SENSE": 7.4, "BOOST": 7.9, "VBP": 8.4}
 P_TRACKS = {"VBP": 8.9, "IBIAS": 9.4, "PDB": 9.9, "PD": 10.4, "HEAD": 10.9, "SENSE": 11.4,
             "BOOST": 11.9}
+GEN_ROW_N = 1.2
 GEN_ROW_P = 12.3
 TRUNKS = ["PDB", "SENSE", "BOOST", "PD", "IBIAS", "VBP"]    # left to right
 TRUNK_PITCH = 0.6
+LINE_STRAPS = {"IBIAS": ROWS["vbn"], "PD": ROWS["pd"], "VBP": ROWS["bar"]}
+TAP_W = 0.4                 # met3 of the LAUNCHED riser
 
 
 # DRAWING HELPERS
@@ -82,6 +116,14 @@ def stack(c, x, y, mcon=False):
     via2(c, x, y)
     c.rect(MET2, x - 0.185, y - 0.16, x + 0.185, y + 0.16)
     via1(c, x, y)
+    if mcon:
+        c.square(MCON, x, y, 0.17)
+
+
+def via1_stack(c, x, y, mcon=False):
+    """met2 down to met1 at one point, and to li1 below when asked."""
+    via1(c, x, y)
+    c.rect(MET2, x - PAD_W / 2, y - PAD_H / 2, x + PAD_W / 2, y + PAD_H / 2)
     if mcon:
         c.square(MCON, x, y, 0.17)
 
@@ -121,63 +163,177 @@ def place(c, mos, x, y):
     return [(t.net, t, k == len(terminals) - 1) for k, t in enumerate(terminals)]
 
 
+# STAGE GEOMETRY
+def contact_column(c, x, y0, y1):
+    """Contacts on diffusion from y0 to y1 at x under li1; returns the li1's bottom and top."""
+    rows = licon_column(y0, y1)
+    for y in rows:
+        c.square(LICON, x, y, CONTACT)
+    bottom, top = min(rows) - 0.165, max(rows) + 0.165
+    c.rect(LI1, x - 0.085, bottom, x + 0.085, top)
+    return bottom, top
+
+
+def contact_row(c, y, x0, x1):
+    """Contacts on diffusion from x0 to x1 at y under li1."""
+    for x in licon_column(x0, x1):
+        c.square(LICON, x, y, CONTACT)
+    c.rect(LI1, x0, y - 0.085, x1, y + 0.085)
+
+
+def poly_contact(c, x, y, wide_x=True):
+    """Contact on a poly pad, with its NPC and li1; the pad and li1 are long in x or in y."""
+    long, short = 0.165, 0.135
+    px, py = (long, short) if wide_x else (short, long)
+    c.rect(POLY, x - px, y - py, x + px, y + py)
+    c.square(LICON, x, y, CONTACT)
+    c.square(NPC, x, y, 0.37)
+    lx, ly = (0.165, 0.085) if wide_x else (0.085, 0.165)
+    c.rect(LI1, x - lx, y - ly, x + lx, y + ly)
+
+
+def mcon_pad(c, x, y):
+    """li1 up to met1 at one point, the met1 long in y."""
+    c.square(MCON, x, y, CONTACT)
+    c.rect(MET1, x - 0.115, y - 0.145, x + 0.115, y + 0.145)
+
+
 # DELAY STAGE
-def draw_inverter(c, x):
-    """One current-starved inverter in a column HALF wide: input at the left edge, output at the right."""
-    xps = Mos("p", "pfet_01v8", 3, 1, 2, ("SP", "VBP", "VDD", "VDD"))
-    xp = Mos("p", "pfet_01v8_lvt", 0.84, 0.35, 1, ("OUT", "IN", "SP", "VDD"))
-    xpd = Mos("n", "nfet_01v8", 0.42, 0.15, 1, ("OUT", "PD", "VSS", "VSS"))
-    xn = Mos("n", "nfet_01v8", 0.84, 0.15, 1, ("OUT", "IN", "SN", "VSS"))
-    xns = Mos("n", "nfet_01v8", 2, 1, 1, ("SN", "VBN", "VSS", "VSS"))
+def draw_switches(c, x_drain):
+    """One inverter's switch pair and power-down hold, as a column at its drain's x.
 
-    ps_source, ps_drain, ps_source2, ps_gate = xps.draw(c, x + 0.15, ROW_A)
-    p_source, p_drain, p_gate = xp.draw(c, x + 1.44, ROW_B)
-    pd_source, pd_drain, pd_gate = xpd.draw(c, x + 0.15, ROW_C)
-    n_source, n_drain, n_gate = xn.draw(c, x + 2.28, ROW_C)
-    ns_source, ns_drain, ns_gate = xns.draw(c, x + 0.99, ROW_D)
+    The lvt PMOS sits above the NMOS on one poly line, whose contact is in the gap between them,
+    left of the drain strip. The hold device shares the NMOS drain. Returns the x of the NMOS
+    and PMOS sources."""
+    wsn, lsn = SIZES["switch_n"]
+    wsp, lsp = SIZES["switch_p"]
+    wh, lh = SIZES["hold"]
+    y_n, y_p, y_signal = ROWS["switch_n"], ROWS["switch_p"], ROWS["signal"]
+    gate_x1 = x_drain - GATE_CLEAR
+    source_n = gate_x1 - lsn - GATE_CLEAR
+    source_p = gate_x1 - lsp - GATE_CLEAR
 
-    # starving PMOS
-    for source in (ps_source, ps_source2):
-        drop(c, xps, ROW_A, source, VDD_Y, via=False)
-    drop(c, xps, ROW_A, ps_gate, VBP_Y, gate=True)
-    top = contact_span(xps, ROW_A, ps_drain)[1]
-    vline(c, MET1, ps_drain.x, p_source.y, top, ps_drain.width)
+    # diffusion, the hold device's narrower part at the bottom
+    hold_x0 = x_drain + 0.2
+    hold_source = hold_x0 + lh + GATE_CLEAR
+    drain_x1 = x_drain + 0.125
+    c.rect(DIFF, source_n - 0.145, y_n, drain_x1, y_n + wsn)
+    c.rect(DIFF, drain_x1, y_n, hold_source + 0.145, y_n + wh)
+    c.rect(DIFF, source_p - 0.145, y_p, x_drain + 0.145, y_p + wsp)
+    c.rect(LVTN, source_p - 0.325, y_p - 0.18, x_drain + 0.325, y_p + wsp + 0.18)
 
-    # starving NMOS
-    drop(c, xns, ROW_D, ns_source, VSS_Y, via=False)
-    drop(c, xns, ROW_D, ns_source, VSS2_Y)
-    drop(c, xns, ROW_D, ns_gate, VBN_Y, gate=True)
-    top = contact_span(xn, ROW_C, n_source)[1]
-    vline(c, MET1, ns_drain.x, ns_drain.y, top, ns_drain.width)
+    # common gate and its contact
+    contact_x = x_drain - 0.42
+    c.rect(POLY, gate_x1 - lsn, y_n - ENDCAP, gate_x1, y_signal)
+    c.rect(POLY, gate_x1 - lsp, y_signal, gate_x1, y_p + wsp + ENDCAP)
+    poly_contact(c, contact_x, y_signal)
 
-    # switches and power-down hold
-    drop(c, xpd, ROW_C, pd_source, VSS2_Y)
-    drop(c, xpd, ROW_C, pd_gate, PD_Y, gate=True)
-    drop(c, xpd, ROW_C, pd_drain, LOCAL_Y)
-    drop(c, xn, ROW_C, n_gate, SIGNAL_Y, gate=True)
-    drop(c, xn, ROW_C, n_drain, LOCAL_Y)
-    drop(c, xp, ROW_B, p_gate, SIGNAL_Y, gate=True)
-    drop(c, xp, ROW_B, p_drain, LOCAL_Y)
-    via1(c, p_drain.x, SIGNAL_Y)
+    # drain strip from the NMOS drain to the PMOS drain
+    bottom = contact_column(c, x_drain, y_n, y_n + wsn)[0]
+    top = contact_column(c, x_drain, y_p, y_p + wsp)[1]
+    c.rect(LI1, x_drain - 0.085, bottom, x_drain + 0.085, top)
 
-    # The input and the output share one track, which stops short of the middle, so stages join
-    # by abutment. The output's drains meet on a collector track below it.
-    hline(c, MET2, x, n_gate.x + 0.16, SIGNAL_Y)
-    hline(c, MET2, p_drain.x - 0.16, x + HALF, SIGNAL_Y)
-    hline(c, MET2, pd_drain.x - 0.16, n_drain.x + 0.16, LOCAL_Y)
+    # Source contacts on the outer halves only, away from the links in the gap
+    contact_column(c, source_n, y_n, y_n + wsn / 2)
+    contact_column(c, source_p, y_p + wsp / 2, y_p + wsp)
+
+    # hold device: gate contact below it, source to the VSS strip by li1 right of that contact
+    pd_x = hold_x0 + lh / 2
+    c.rect(POLY, hold_x0, ROWS["pd"], hold_x0 + lh, y_n + wh + ENDCAP)
+    poly_contact(c, pd_x, ROWS["pd"], wide_x=False)
+    mcon_pad(c, pd_x, ROWS["pd"])
+    source_bottom, source_top = contact_column(c, hold_source, y_n, y_n + wh)
+    vss_x = pd_x + 0.34
+    c.rect(LI1, hold_source - 0.085, source_bottom, vss_x + 0.085, source_top)
+    vline(c, LI1, vss_x, VSS_Y, source_top, 0.17)
+    return source_n, source_p
+
+
+def draw_starving_n(c, x_source):
+    """Starving NMOS under the switches, gate across the row: VSS row below, SN row on top."""
+    wn, ln = SIZES["starve_n"]
+    x1 = x_source + 0.13
+    x0 = x1 - wn
+    y0 = ROWS["starve_n"]
+    y1 = y0 + 2 * SD + ln
+    c.rect(DIFF, x0, y0, x1, y1)
+    c.rect(POLY, x0 - 0.41, y0 + SD, x1 + ENDCAP, y1 - SD)
+    contact_row(c, y0 + SD / 2, x0, x1)
+    contact_row(c, y1 - SD / 2, x0, x1)
+    c.rect(LI1, x0, VSS_Y, x1, y0 + SD / 2)
+    gate_x = x0 - POLY_CONTACT_CLEAR
+    poly_contact(c, gate_x, ROWS["vbn"], wide_x=False)
+    mcon_pad(c, gate_x, ROWS["vbn"])
+    # SN up to the NMOS switch source
+    vline(c, LI1, x_source, y1 - SD / 2, ROWS["switch_n"] + 0.2, 0.17)
+
+
+def draw_starving_p(c, x_center, x_source):
+    """Starving PMOS of two fingers above the switches, SP in the middle, VDD outside, gate bar on top."""
+    wp, lp = SIZES["starve_p"]
+    finger = wp / 2
+    y0 = ROWS["starve_p"]
+    y1 = y0 + finger
+    half = 2 * SD + lp + 0.145
+    c.rect(DIFF, x_center - half, y0, x_center + half, y1)
+    for side in (-1, 1):
+        gate = x_center + side * (0.145 + lp / 2)
+        c.rect(POLY, gate - lp / 2, y0 - ENDCAP, gate + lp / 2, y1 + BAR_GAP + BAR_H)
+        vdd_x = x_center + side * (0.29 + lp)
+        bottom = contact_column(c, vdd_x, y0, y1)[0]
+        for y in licon_column(bottom + 0.06, VDD_Y - 0.3, pitch=0.36, margin=0.0):
+            c.square(MCON, vdd_x, y, CONTACT)
+        c.rect(LI1, vdd_x - 0.085, bottom, vdd_x + 0.085, VDD_Y)
+        c.rect(MET1, vdd_x - 0.115, bottom, vdd_x + 0.115, VDD_Y)
+    c.rect(POLY, x_center - 0.145 - lp, y1 + BAR_GAP, x_center + 0.145 + lp, y1 + BAR_GAP + BAR_H)
+    poly_contact(c, x_center, ROWS["bar"], wide_x=False)
+    c.square(MCON, x_center, ROWS["bar"], CONTACT)
+    via1_stack(c, x_center, ROWS["bar"])
+
+    # SP down to the PMOS switch source, with a step when the device sits left of it
+    bottom = contact_column(c, x_center, y0, y1)[0]
+    step_y = ROWS["switch_p"] + SIZES["switch_p"][0] + 0.235
+    vline(c, LI1, x_center, step_y - 0.085, bottom, 0.17)
+    c.rect(LI1, x_center - 0.085, step_y - 0.085, x_source + 0.085, step_y + 0.085)
+    vline(c, LI1, x_source, ROWS["switch_p"] + 0.7 * SIZES["switch_p"][0], step_y + 0.085, 0.17)
 
 
 def draw_stage(cell):
     c = Canvas(cell)
-    draw_inverter(c, 0.0)
-    draw_inverter(c, HALF)
+    y_signal = ROWS["signal"]
+    lp = SIZES["starve_p"][1]
+    half_p = 2 * SD + lp + 0.145
 
-    # straps and wells along the row
-    for y in (VBN_Y, VSS2_Y, PD_Y, VBP_Y):
-        hline(c, MET2, 0, PITCH, y)
+    sources = [draw_switches(c, x) for x in (MID_X, OUT_X)]
+    for source_n, _ in sources:
+        draw_starving_n(c, source_n)
+
+    # The starving PMOS sits over its switch's source unless the slot edge or its neighbour
+    # pushes it left, so both fit at every size.
+    right = min(sources[1][1], PITCH - DIFF_SPACE / 2 - half_p)
+    left = min(sources[0][1], right - 2 * half_p - DIFF_SPACE)
+    draw_starving_p(c, left, sources[0][1])
+    draw_starving_p(c, right, sources[1][1])
+
+    # IN, MID and OUT links; IN and OUT meet the neighbours' by abutment
+    hline(c, LI1, 0, MID_X - 0.42, y_signal, 0.17)
+    hline(c, LI1, MID_X, OUT_X - 0.42, y_signal, 0.17)
+    hline(c, LI1, OUT_X, PITCH, y_signal, 0.17)
+
+    # OUT to its tap wire
+    c.square(MCON, OUT_X, TAP_DROP_Y, CONTACT)
+    via1_stack(c, OUT_X, TAP_DROP_Y)
+
+    # straps, implants and well along the row
     tap_strip(c, "p", 0, PITCH, VSS_Y)
     tap_strip(c, "n", 0, PITCH, VDD_Y)
-    c.rect(NWELL, 0, WELL_Y, PITCH, WELL_TOP)
+    hline(c, MET1, 0, PITCH, ROWS["vbn"], STRAP_W)
+    hline(c, MET1, 0, PITCH, ROWS["pd"], STRAP_W)
+    hline(c, MET2, 0, PITCH, ROWS["bar"], STRAP_W)
+    w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
+    c.rect(NSDM, 0, VSS_Y + 0.33, PITCH, ROWS["switch_n"] + w_switch + 0.125)
+    c.rect(PSDM, 0, ROWS["switch_p"] - 0.125, PITCH, VDD_Y - 0.33)
+    c.rect(NWELL, 0, ROWS["well"], PITCH, WELL_TOP)
 
 
 # RAIL GENERATOR
@@ -216,7 +372,7 @@ def draw_generator(c, x1):
     width = max(sum(m.width for _, m in row) for row in (n_row, p_row))
     x0 = snap(x1 - width)
 
-    for row, y, tracks in ((n_row, LINE_Y + ROW_D, N_TRACKS), (p_row, LINE_Y + GEN_ROW_P, P_TRACKS)):
+    for row, y, tracks in ((n_row, LINE_Y + GEN_ROW_N, N_TRACKS), (p_row, LINE_Y + GEN_ROW_P, P_TRACKS)):
         x = x0
         for _, mos in row:
             for net, terminal, gate in place(c, mos, x, y):
@@ -234,16 +390,20 @@ def draw_generator(c, x1):
             hline(c, MET2, x0, trunk_x.get(net, x1 - 0.5) + 0.2, LINE_Y + y)
     for net, x in trunk_x.items():
         levels = [LINE_Y + N_TRACKS[net], LINE_Y + P_TRACKS[net]]
-        if net == "VBP":
-            levels.append(LINE_Y + VBP_Y)
+        strap = LINE_Y + LINE_STRAPS.get(net, levels[0])
+        if min(abs(strap - y) for y in levels) > 0.2:
+            levels.append(strap)
+            c.rect(MET2, x - PAD_W / 2, strap - PAD_H / 2, x + PAD_W / 2, strap + PAD_H / 2)
         vline(c, MET1, x, min(levels) - 0.16, max(levels) + 0.16, 0.26)
         for y in levels:
             via1(c, x, y)
 
-    # line straps
-    hline(c, MET2, trunk_x["VBP"] - 0.2, 0, LINE_Y + VBP_Y)
-    hline(c, MET2, trunk_x["PD"] - 0.2, 0, LINE_Y + PD_Y)
-    hline(c, MET2, trunk_x["IBIAS"] - 0.2, 0, LINE_Y + VBN_Y)
+    # line straps: VBP on met2 throughout, VBN and PD down to met1 at the line's edge
+    for net, y in LINE_STRAPS.items():
+        hline(c, MET2, trunk_x[net] - 0.2, 0, LINE_Y + y, STRAP_W)
+        if net != "VBP":
+            via1_stack(c, -0.3, LINE_Y + y)
+            hline(c, MET1, -0.3, 0, LINE_Y + y, STRAP_W)
     c.rect(NWELL, x0 - 0.5, LINE_Y + GEN_ROW_P - 0.3, 0, LINE_Y + WELL_TOP)
     return x0, trunk_x
 
@@ -279,29 +439,30 @@ def build(out):
     for k in range(STAGES):
         top.add(gdstk.Reference(stage, (snap(k * PITCH), LINE_Y)))
     line_end = STAGES * PITCH
-    c.rect(NWELL, line_end, LINE_Y + WELL_Y, line_end + 0.4, LINE_Y + WELL_TOP)
+    c.rect(NWELL, line_end, LINE_Y + ROWS["well"], line_end + 0.4, LINE_Y + WELL_TOP)
 
     # TAP WIRES
     # Every stage output, the two dummies' included, gets the same wire down to the port row,
     # so each stage drives the same load.
     tap_bottom = CELL_Y + FLOP_D[1]
     for slot, net in enumerate(TAP_NAMES):
+        x_drop = snap(slot * PITCH + OUT_X)
         x = snap(slot * PITCH + TAP_X)
-        via2(c, x, LINE_Y + SIGNAL_Y)
-        vline(c, MET3, x, tap_bottom - 0.2, LINE_Y + SIGNAL_Y + 0.2, TAP_W)
-        stack(c, x, tap_bottom, mcon=(net == "LINE_IN"))
-        vline(c, MET2, x, 0, tap_bottom, 0.3)
+        vline(c, MET2, x_drop, JOG_Y - STRAP_W / 2, LINE_Y + TAP_DROP_Y, STRAP_W)
+        hline(c, MET2, x_drop - STRAP_W / 2, x + STRAP_W / 2, JOG_Y, STRAP_W)
+        vline(c, MET2, x, 0, JOG_Y, STRAP_W)
         if net.startswith("T"):
-            label(top, c, net, MET2, x - 0.15, 0, x + 0.15, 0.5)
+            label(top, c, net, MET2, x - STRAP_W / 2, 0, x + STRAP_W / 2, 0.5)
         elif net == "LINE_IN":
             # named, not a port, so the tap-delay bench can probe it in a copy with a layout fault
+            via1_stack(c, x, tap_bottom, mcon=True)
             top.add(gdstk.Label(net, (x, snap(tap_bottom / 2)), layer=MET2_LABEL[0], texttype=MET2_LABEL[1]))
 
     # RAIL GENERATOR
     gen_x0, trunk_x = draw_generator(c, -2.4 - TRUNK_PITCH * len(TRUNKS))
-    label(top, c, "PD", MET2, trunk_x["PD"] + 0.3, LINE_Y + PD_Y - 0.13, trunk_x["PD"] + 0.9, LINE_Y + PD_Y + 0.13)
-    label(top, c, "IBIAS", MET2, trunk_x["IBIAS"] + 0.3, LINE_Y + VBN_Y - 0.13,
-          trunk_x["IBIAS"] + 0.9, LINE_Y + VBN_Y + 0.13)
+    for net in ("PD", "IBIAS"):
+        y = LINE_Y + LINE_STRAPS[net]
+        label(top, c, net, MET2, trunk_x[net] + 0.3, y - STRAP_W / 2, trunk_x[net] + 0.9, y + STRAP_W / 2)
 
     # SUPPLY SPINES AND STRAPS
     vdd_x, vss_x = gen_x0 - 3.2, gen_x0 - 1.6
@@ -346,10 +507,11 @@ def build(out):
     label(top, c, "ARM", MET2, arm_d[0] + 0.4, arm_d[1] - 0.13, arm_d[0] + 1.4, arm_d[1] + 0.13)
     q = (LAUNCH_X + LAUNCH_Q[0], CELL_Y + LAUNCH_Q[1])
     stack(c, *q, mcon=True)
-    vline(c, MET3, q[0], q[1] - 0.2, LINE_Y + SIGNAL_Y + 0.2, TAP_W)
-    via2(c, q[0], LINE_Y + SIGNAL_Y)
-    hline(c, MET2, q[0], 0, LINE_Y + SIGNAL_Y)
-    label(top, c, "LAUNCHED", MET2, q[0] + 0.2, LINE_Y + SIGNAL_Y - 0.13, -0.05, LINE_Y + SIGNAL_Y + 0.13)
+    signal_y = LINE_Y + ROWS["signal"]
+    vline(c, MET3, q[0], q[1] - 0.2, signal_y + 0.2, TAP_W)
+    stack(c, q[0], signal_y, mcon=True)
+    hline(c, LI1, q[0] - 0.085, 0, signal_y, 0.17)
+    label(top, c, "LAUNCHED", MET2, q[0] - 0.13, signal_y - 0.13, q[0] + 0.13, signal_y + 0.13)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
