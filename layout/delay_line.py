@@ -53,12 +53,15 @@ def stage_rows():
     w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
     rows = {"starve_n": VSS_Y + 0.205 + DIFF_SPACE}
     rows["vbn"] = rows["starve_n"] + SD + ln / 2
-    rows["switch_n"] = rows["starve_n"] + 2 * SD + ln + DIFF_SPACE
+    # SN is one diffusion from the starving NMOS's drain into the switch's source, tall enough
+    # for the poly spacing between the two gates
+    rows["switch_n"] = rows["starve_n"] + SD + ln + ENDCAP + 0.21
     rows["pd"] = rows["switch_n"] - 0.3
     rows["signal"] = rows["switch_n"] + w_switch + POLY_CONTACT_CLEAR     # p-diffusion needs 0.045 more
     rows["switch_p"] = rows["switch_n"] + w_switch + SWITCH_GAP
-    # the starving PMOS's gate ends clear the switch gate's end by the poly spacing
-    rows["starve_p"] = rows["switch_p"] + w_switch + 2 * ENDCAP + 0.21
+    # The starving PMOS sits 0.3 um higher than the poly spacing needs, which takes half of its
+    # gate's coupling to MID and OUT for a slightly longer SP.
+    rows["starve_p"] = rows["switch_p"] + w_switch + 2 * ENDCAP + 0.51
     rows["bar"] = rows["starve_p"] + SIZES["starve_p"][0] / 2 + BAR_GAP + BAR_H / 2
     rows["well"] = rows["switch_p"] - 0.18
     return {name: snap(y) for name, y in rows.items()}
@@ -70,8 +73,8 @@ LINE_Y = 4.0                # the stages' origin
 # COLUMNS: each inverter is placed by its drain, which MID or OUT joins
 HOLD_L = SIZES["hold"][1]
 OUT_X = snap(PITCH - 0.71 - HOLD_L / 2)                     # the second inverter's hold device ends inside the slot
-MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + 1.53))   # MID's link is shorter than OUT's, which also has the tap wire
-TAP_DROP_Y = ROWS["switch_n"] + 0.2                         # via from OUT's NMOS drain to its tap wire
+MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + 1.6))   # MID's link is shorter than OUT's, which also has the tap wire
+TAP_DROP_Y = snap(ROWS["switch_n"] + 0.75 * SIZES["switch_n"][0])    # via from OUT's NMOS drain to its tap wire
 
 # PORT ROW
 TAP_X = 8.6                 # tap port within the slot, under the sampler's flip-flop input
@@ -228,13 +231,13 @@ def draw_switches(c, x_drain):
     c.rect(POLY, gate_x1 - lsp, y_signal, gate_x1, y_p + wsp + ENDCAP)
     poly_contact(c, contact_x, y_signal)
 
-    # drain strip from the NMOS drain to the PMOS drain
-    bottom = contact_column(c, x_drain, y_n, y_n + wsn)[0]
-    top = contact_column(c, x_drain, y_p, y_p + wsp)[1]
+    # Drain contacts on the inner halves only, where the strip crosses the gap anyway, so less
+    # of it runs along the gate
+    bottom = contact_column(c, x_drain, y_n + wsn / 2, y_n + wsn)[0]
+    top = contact_column(c, x_drain, y_p, y_p + wsp / 2)[1]
     c.rect(LI1, x_drain - 0.085, bottom, x_drain + 0.085, top)
 
-    # Source contacts on the outer halves only, away from the links in the gap
-    contact_column(c, source_n, y_n, y_n + wsn / 2)
+    # SP contacts on the outer half only, away from the gate and the links in the gap
     contact_column(c, source_p, y_p + wsp / 2, y_p + wsp)
 
     # hold device: gate contact below it, source to the VSS strip by li1 right of that contact
@@ -246,26 +249,23 @@ def draw_switches(c, x_drain):
     vss_x = pd_x + 0.34
     c.rect(LI1, hold_source - 0.085, source_bottom, vss_x + 0.085, source_top)
     vline(c, LI1, vss_x, VSS_Y, source_top, 0.17)
-    return source_n, source_p
+    return gate_x1 - lsn, source_p
 
 
-def draw_starving_n(c, x_source):
-    """Starving NMOS under the switches, gate across the row: VSS row below, SN row on top."""
+def draw_starving_n(c, x_gate):
+    """Starving NMOS under the switches, gate across the row, VSS row below. Its drain runs on
+    into the NMOS switch's source, left of that switch's gate at x_gate, so SN needs no contact."""
     wn, ln = SIZES["starve_n"]
-    x1 = x_source + 0.13
+    x1 = x_gate - 0.075
     x0 = x1 - wn
     y0 = ROWS["starve_n"]
-    y1 = y0 + 2 * SD + ln
-    c.rect(DIFF, x0, y0, x1, y1)
-    c.rect(POLY, x0 - 0.41, y0 + SD, x1 + ENDCAP, y1 - SD)
+    c.rect(DIFF, x0, y0, x1, ROWS["switch_n"])
+    c.rect(POLY, x0 - 0.41, y0 + SD, x1 + ENDCAP, y0 + SD + ln)
     contact_row(c, y0 + SD / 2, x0, x1)
-    contact_row(c, y1 - SD / 2, x0, x1)
     c.rect(LI1, x0, VSS_Y, x1, y0 + SD / 2)
     gate_x = x0 - POLY_CONTACT_CLEAR
     poly_contact(c, gate_x, ROWS["vbn"], wide_x=False)
     mcon_pad(c, gate_x, ROWS["vbn"])
-    # SN up to the NMOS switch source
-    vline(c, LI1, x_source, y1 - SD / 2, ROWS["switch_n"] + 0.2, 0.17)
 
 
 def draw_starving_p(c, x_center, x_source):
@@ -305,8 +305,8 @@ def draw_stage(cell):
     half_p = 2 * SD + lp + 0.145
 
     sources = [draw_switches(c, x) for x in (MID_X, OUT_X)]
-    for source_n, _ in sources:
-        draw_starving_n(c, source_n)
+    for gate_n, _ in sources:
+        draw_starving_n(c, gate_n)
 
     # The starving PMOS sits over its switch's source unless the slot edge or its neighbour
     # pushes it left, so both fit at every size.
