@@ -131,8 +131,9 @@ def via1_stack(c, x, y, mcon=False):
         c.square(MCON, x, y, 0.17)
 
 
-def tap_strip(c, kind, x0, x1, y):
-    """A tap strip with its met1 strap: n-tap in the n-well (VDD), p-tap in the substrate (VSS)."""
+def tap_strip(c, kind, x0, x1, y, narrow=None):
+    """A tap strip with its met1 strap: n-tap in the n-well (VDD), p-tap in the substrate (VSS).
+    Over the x range narrow the strap is only 0.2 um wide, where a signal wire crosses it."""
     c.rect(TAP, x0, y - 0.205, x1, y + 0.205)
     c.rect(NSDM if kind == "n" else PSDM, x0, y - 0.33, x1, y + 0.33)
     c.rect(LI1, x0, y - 0.085, x1, y + 0.085)
@@ -140,8 +141,14 @@ def tap_strip(c, kind, x0, x1, y):
     for k in range(count):
         x = x0 + CONTACT_PITCH * (k + 0.5)
         c.square(LICON, x, y, 0.17)
-        c.square(MCON, x, y, 0.17)
-    hline(c, MET1, x0, x1, y, STRAP_H)
+        if not (narrow and narrow[0] - 0.15 < x < narrow[1] + 0.15):
+            c.square(MCON, x, y, 0.17)
+    if narrow:
+        hline(c, MET1, x0, narrow[0], y, STRAP_H)
+        hline(c, MET1, narrow[0], narrow[1], y, 0.2)
+        hline(c, MET1, narrow[1], x1, y, STRAP_H)
+    else:
+        hline(c, MET1, x0, x1, y, STRAP_H)
 
 
 def contact_span(mos, y, terminal, gate=False):
@@ -325,7 +332,7 @@ def draw_stage(cell):
     via1_stack(c, OUT_X, TAP_DROP_Y)
 
     # straps, implants and well along the row
-    tap_strip(c, "p", 0, PITCH, VSS_Y)
+    tap_strip(c, "p", 0, PITCH, VSS_Y, narrow=(OUT_X - 0.4, OUT_X + 0.4))
     tap_strip(c, "n", 0, PITCH, VDD_Y)
     hline(c, MET1, 0, PITCH, ROWS["vbn"], STRAP_W)
     hline(c, MET1, 0, PITCH, ROWS["pd"], STRAP_W)
@@ -391,7 +398,10 @@ def draw_generator(c, x1):
     for net, x in trunk_x.items():
         levels = [LINE_Y + N_TRACKS[net], LINE_Y + P_TRACKS[net]]
         strap = LINE_Y + LINE_STRAPS.get(net, levels[0])
-        if min(abs(strap - y) for y in levels) > 0.2:
+        nearest = min(levels, key=lambda y: abs(strap - y))
+        if abs(strap - nearest) < 0.5:
+            c.rect(MET2, x - 0.2, min(strap, nearest), x + 0.2, max(strap, nearest))
+        else:
             levels.append(strap)
             c.rect(MET2, x - PAD_W / 2, strap - PAD_H / 2, x + PAD_W / 2, strap + PAD_H / 2)
         vline(c, MET1, x, min(levels) - 0.16, max(levels) + 0.16, 0.26)
