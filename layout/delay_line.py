@@ -52,7 +52,7 @@ def stage_rows():
     wn, ln = SIZES["starve_n"]
     w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
     rows = {"starve_n": VSS_Y + 0.205 + DIFF_SPACE}
-    rows["vbn"] = rows["starve_n"] + SD + ln / 2
+    rows["vbn"] = rows["starve_n"] + SD + 0.165      # gate contacts low, clear of the hold devices' contacts
     # SN is one diffusion from the starving NMOS's drain into the switch's source, tall enough
     # for the poly spacing between the two gates
     rows["switch_n"] = rows["starve_n"] + SD + ln + ENDCAP + 0.21
@@ -73,7 +73,8 @@ LINE_Y = 4.0                # the stages' origin
 # COLUMNS: each inverter is placed by its drain, which MID or OUT joins
 HOLD_L = SIZES["hold"][1]
 OUT_X = snap(PITCH - 0.71 - HOLD_L / 2)                     # the second inverter's hold device ends inside the slot
-MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + 1.6))   # MID's link is shorter than OUT's, which also has the tap wire
+# The first hold device's VSS wire passes left of the second starving NMOS's gate contact.
+MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + SIZES["switch_n"][1] + HOLD_L / 2 + 1.37))
 TAP_DROP_Y = snap(ROWS["switch_n"] + 0.75 * SIZES["switch_n"][0])    # via from OUT's NMOS drain to its tap wire
 
 # PORT ROW
@@ -176,7 +177,7 @@ def place(c, mos, x, y):
 # STAGE GEOMETRY
 def contact_column(c, x, y0, y1):
     """Contacts on diffusion from y0 to y1 at x under li1; returns the li1's bottom and top."""
-    rows = licon_column(y0, y1)
+    rows = [snap(y) for y in licon_column(y0, y1)]
     for y in rows:
         c.square(LICON, x, y, CONTACT)
     bottom, top = min(rows) - 0.165, max(rows) + 0.165
@@ -187,7 +188,7 @@ def contact_column(c, x, y0, y1):
 def contact_row(c, y, x0, x1):
     """Contacts on diffusion from x0 to x1 at y under li1."""
     for x in licon_column(x0, x1):
-        c.square(LICON, x, y, CONTACT)
+        c.square(LICON, snap(x), y, CONTACT)
     c.rect(LI1, x0, y - 0.085, x1, y + 0.085)
 
 
@@ -213,19 +214,19 @@ def draw_switches(c, x_drain):
     """One inverter's switch pair and power-down hold, as a column at its drain's x.
 
     The lvt PMOS sits above the NMOS on one poly line, whose contact is in the gap between them,
-    left of the drain strip. The hold device shares the NMOS drain. Returns the x of the NMOS
-    and PMOS sources."""
+    left of the drain strip. The hold device shares the NMOS drain. Returns the left edge of the
+    NMOS gate and the x of the PMOS source."""
     wsn, lsn = SIZES["switch_n"]
     wsp, lsp = SIZES["switch_p"]
     wh, lh = SIZES["hold"]
     y_n, y_p, y_signal = ROWS["switch_n"], ROWS["switch_p"], ROWS["signal"]
     gate_x1 = x_drain - GATE_CLEAR
-    source_n = gate_x1 - lsn - GATE_CLEAR
-    source_p = gate_x1 - lsp - GATE_CLEAR
+    source_n = snap(gate_x1 - lsn - GATE_CLEAR)
+    source_p = snap(gate_x1 - lsp - GATE_CLEAR)
 
     # diffusion, the hold device's narrower part at the bottom
     hold_x0 = x_drain + 0.2
-    hold_source = hold_x0 + lh + GATE_CLEAR
+    hold_source = snap(hold_x0 + lh + GATE_CLEAR)
     drain_x1 = x_drain + 0.125
     c.rect(DIFF, source_n - 0.145, y_n, drain_x1, y_n + wsn)
     c.rect(DIFF, drain_x1, y_n, hold_source + 0.145, y_n + wh)
@@ -248,7 +249,7 @@ def draw_switches(c, x_drain):
     contact_column(c, source_p, y_p + wsp / 2, y_p + wsp)
 
     # hold device: gate contact below it, source to the VSS strip by li1 right of that contact
-    pd_x = hold_x0 + lh / 2
+    pd_x = snap(hold_x0 + lh / 2)
     c.rect(POLY, hold_x0, ROWS["pd"], hold_x0 + lh, y_n + wh + ENDCAP)
     poly_contact(c, pd_x, ROWS["pd"], wide_x=False)
     mcon_pad(c, pd_x, ROWS["pd"])
@@ -259,20 +260,27 @@ def draw_switches(c, x_drain):
     return gate_x1 - lsn, source_p
 
 
-def draw_starving_n(c, x_gate):
+def draw_starving_n(c, x_gate, contact_right):
     """Starving NMOS under the switches, gate across the row, VSS row below. Its drain runs on
-    into the NMOS switch's source, left of that switch's gate at x_gate, so SN needs no contact."""
+    into the NMOS switch's source, left of that switch's gate at x_gate, so SN needs no contact.
+    The gate contact is at the right end, or at the left end where a tap wire passes the right."""
     wn, ln = SIZES["starve_n"]
-    x1 = x_gate - 0.075
-    x0 = x1 - wn
+    x1 = snap(x_gate - 0.075)
+    x0 = snap(x1 - wn)
     y0 = ROWS["starve_n"]
     c.rect(DIFF, x0, y0, x1, ROWS["switch_n"])
-    c.rect(POLY, x0 - 0.41, y0 + SD, x1 + ENDCAP, y0 + SD + ln)
     contact_row(c, y0 + SD / 2, x0, x1)
     c.rect(LI1, x0, VSS_Y, x1, y0 + SD / 2)
-    gate_x = x0 - POLY_CONTACT_CLEAR
+    c.rect(POLY, x0 - ENDCAP, y0 + SD, x1 + ENDCAP, y0 + SD + ln)
+    gate_x = x1 + POLY_CONTACT_CLEAR if contact_right else x0 - POLY_CONTACT_CLEAR
+    c.rect(POLY, min(gate_x, x0), ROWS["vbn"] - 0.165, max(gate_x, x1), ROWS["vbn"] + 0.165)
     poly_contact(c, gate_x, ROWS["vbn"], wide_x=False)
     mcon_pad(c, gate_x, ROWS["vbn"])
+
+
+def starving_p_half():
+    """Half the width of the starving PMOS's diffusion."""
+    return SD / 2 + SIZES["starve_p"][1] + SD
 
 
 def draw_starving_p(c, x_center, x_source):
@@ -281,14 +289,14 @@ def draw_starving_p(c, x_center, x_source):
     finger = wp / 2
     y0 = ROWS["starve_p"]
     y1 = y0 + finger
-    half = 2 * SD + lp + 0.145
+    half = starving_p_half()
     c.rect(DIFF, x_center - half, y0, x_center + half, y1)
     for side in (-1, 1):
         gate = x_center + side * (0.145 + lp / 2)
         c.rect(POLY, gate - lp / 2, y0 - ENDCAP, gate + lp / 2, y1 + BAR_GAP + BAR_H)
         vdd_x = x_center + side * (0.29 + lp)
         bottom = contact_column(c, vdd_x, y0, y1)[0]
-        for y in licon_column(bottom + 0.06, VDD_Y - 0.3, pitch=0.36, margin=0.0):
+        for y in licon_column(bottom + 0.06, VDD_Y - 0.3, pitch=0.37, margin=0.0):
             c.square(MCON, vdd_x, y, CONTACT)
         c.rect(LI1, vdd_x - 0.085, bottom, vdd_x + 0.085, VDD_Y)
         c.rect(MET1, vdd_x - 0.115, bottom, vdd_x + 0.115, VDD_Y)
@@ -308,17 +316,17 @@ def draw_starving_p(c, x_center, x_source):
 def draw_stage(cell):
     c = Canvas(cell)
     y_signal = ROWS["signal"]
-    lp = SIZES["starve_p"][1]
-    half_p = 2 * SD + lp + 0.145
+    half_p = starving_p_half()
 
     sources = [draw_switches(c, x) for x in (MID_X, OUT_X)]
-    for gate_n, _ in sources:
-        draw_starving_n(c, gate_n)
+    draw_starving_n(c, sources[0][0], contact_right=True)
+    draw_starving_n(c, sources[1][0], contact_right=False)
 
     # The starving PMOS sits over its switch's source unless the slot edge or its neighbour
     # pushes it left, so both fit at every size.
     right = min(sources[1][1], PITCH - DIFF_SPACE / 2 - half_p)
     left = min(sources[0][1], right - 2 * half_p - DIFF_SPACE)
+    assert left - half_p >= right + half_p + DIFF_SPACE - PITCH, "starving PMOS do not fit the pitch"
     draw_starving_p(c, left, sources[0][1])
     draw_starving_p(c, right, sources[1][1])
 
