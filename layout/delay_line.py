@@ -71,15 +71,13 @@ ROWS = stage_rows()
 LINE_Y = 4.0                # the stages' origin
 
 # COLUMNS: each inverter is placed by its drain, which MID or OUT joins
-HOLD_L = SIZES["hold"][1]
-OUT_X = snap(PITCH - 0.71 - HOLD_L / 2)                     # the second inverter's hold device ends inside the slot
+OUT_X = 8.35                # the second inverter's hold device stays inside the slot at 1.5 times its size
 # The first hold device's VSS wire passes left of the second starving NMOS's gate contact.
-MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + SIZES["switch_n"][1] + HOLD_L / 2 + 1.37))
+MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + SIZES["switch_n"][1] + SIZES["hold"][1] / 2 + 1.37))
 TAP_DROP_Y = snap(ROWS["switch_n"] + 0.75 * SIZES["switch_n"][0])    # via from OUT's NMOS drain to its tap wire
 
 # PORT ROW
-TAP_X = 8.6                 # tap port within the slot, under the sampler's flip-flop input
-JOG_Y = LINE_Y - 0.4        # tap wire's step from OUT_X to TAP_X
+TAP_X = OUT_X               # tap port within the slot, straight under OUT's drain
 CELL_Y = 0.24               # standard cell origin, so the ground rail starts at the bottom edge
 CELL_H = 2.72
 FLOP_D = (1.51, 0.95)       # contact on the flip-flop's D (li1), clear of its inner met1
@@ -464,11 +462,8 @@ def build(out):
     # so each stage drives the same load.
     tap_bottom = CELL_Y + FLOP_D[1]
     for slot, net in enumerate(TAP_NAMES):
-        x_drop = snap(slot * PITCH + OUT_X)
         x = snap(slot * PITCH + TAP_X)
-        vline(c, MET2, x_drop, JOG_Y - STRAP_W / 2, LINE_Y + TAP_DROP_Y, STRAP_W)
-        hline(c, MET2, x_drop - STRAP_W / 2, x + STRAP_W / 2, JOG_Y, STRAP_W)
-        vline(c, MET2, x, 0, JOG_Y, STRAP_W)
+        vline(c, MET2, x, 0, LINE_Y + TAP_DROP_Y, STRAP_W)
         if net.startswith("T"):
             label(top, c, net, MET2, x - STRAP_W / 2, 0, x + STRAP_W / 2, 0.5)
         elif net == "LINE_IN":
