@@ -71,7 +71,7 @@ ROWS = stage_rows()
 LINE_Y = 4.0                # the stages' origin
 
 # COLUMNS: each inverter is placed by its drain, which MID or OUT joins
-OUT_X = 8.35                # the second inverter's hold device stays inside the slot at 1.5 times its size
+OUT_X = 8.6                 # the tap straight above the sampler's flip-flop input; the hold device overhangs the slot
 # The first hold device's VSS wire passes left of the second starving NMOS's gate contact.
 MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + SIZES["switch_n"][1] + SIZES["hold"][1] / 2 + 1.37))
 TAP_DROP_Y = snap(ROWS["switch_n"] + 0.75 * SIZES["switch_n"][0])    # via from OUT's NMOS drain to its tap wire
@@ -344,7 +344,8 @@ def draw_stage(cell):
     hline(c, MET1, 0, PITCH, ROWS["pd"], STRAP_W)
     hline(c, MET2, 0, PITCH, ROWS["bar"], STRAP_W)
     w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
-    c.rect(NSDM, 0, VSS_Y + 0.33, PITCH, ROWS["switch_n"] + w_switch + 0.125)
+    nsdm_x1 = max(PITCH, OUT_X + 0.61 + SIZES["hold"][1])
+    c.rect(NSDM, 0, VSS_Y + 0.33, nsdm_x1, ROWS["switch_n"] + w_switch + 0.125)
     c.rect(PSDM, 0, ROWS["switch_p"] - 0.125, PITCH, VDD_Y - 0.33)
     c.rect(NWELL, 0, ROWS["well"], PITCH, WELL_TOP)
 
@@ -456,6 +457,7 @@ def build(out):
         top.add(gdstk.Reference(stage, (snap(k * PITCH), LINE_Y)))
     line_end = STAGES * PITCH
     c.rect(NWELL, line_end, LINE_Y + ROWS["well"], line_end + 0.4, LINE_Y + WELL_TOP)
+    tap_strip(c, "p", line_end, line_end + CONTACT_PITCH, LINE_Y + VSS_Y)   # under the last hold device's overhang
 
     # TAP WIRES
     # Every stage output, the two dummies' included, gets the same wire down to the port row,
