@@ -57,7 +57,7 @@ def stage_rows():
     # for the poly spacing between the two gates
     rows["switch_n"] = rows["starve_n"] + SD + ln + ENDCAP + 0.21
     rows["pd"] = rows["switch_n"] - 0.3
-    rows["signal"] = rows["switch_n"] + w_switch + POLY_CONTACT_CLEAR     # p-diffusion needs 0.045 more
+    rows["signal"] = rows["switch_n"] + w_switch + POLY_CONTACT_CLEAR     # nearer the NMOS: p-diffusion needs 0.235
     rows["switch_p"] = rows["switch_n"] + w_switch + SWITCH_GAP
     # The starving PMOS sits 0.3 um higher than the poly spacing needs, which takes half of its
     # gate's coupling to MID and OUT for a slightly longer SP.
@@ -71,13 +71,14 @@ ROWS = stage_rows()
 LINE_Y = 4.0                # the stages' origin
 
 # COLUMNS: each inverter is placed by its drain, which MID or OUT joins
-OUT_X = 8.6                 # the tap straight above the sampler's flip-flop input; the hold device overhangs the slot
-# The first hold device's VSS wire passes left of the second starving NMOS's gate contact.
+OUT_X = 8.6                 # over the sampler's flip-flop input; the hold device overhangs the slot edge
+# 4.3 um between the drains splits the links about evenly, OUT's a little longer. The second
+# starving NMOS's gate contact must also clear the first hold device's VSS wire.
 MID_X = snap(OUT_X - max(4.3, SIZES["starve_n"][0] + SIZES["switch_n"][1] + SIZES["hold"][1] / 2 + 1.37))
 TAP_DROP_Y = snap(ROWS["switch_n"] + 0.75 * SIZES["switch_n"][0])    # via from OUT's NMOS drain to its tap wire
 
 # PORT ROW
-TAP_X = OUT_X               # tap port within the slot, straight under OUT's drain
+TAP_X = OUT_X               # tap port within the slot
 CELL_Y = 0.24               # standard cell origin, so the ground rail starts at the bottom edge
 CELL_H = 2.72
 FLOP_D = (1.51, 0.95)       # contact on the flip-flop's D (li1), clear of its inner met1
@@ -404,13 +405,15 @@ def draw_generator(c, x1):
             hline(c, MET2, x0, trunk_x.get(net, x1 - 0.5) + 0.2, LINE_Y + y)
     for net, x in trunk_x.items():
         levels = [LINE_Y + N_TRACKS[net], LINE_Y + P_TRACKS[net]]
-        strap = LINE_Y + LINE_STRAPS.get(net, levels[0])
-        nearest = min(levels, key=lambda y: abs(strap - y))
-        if abs(strap - nearest) < 0.5:
-            c.rect(MET2, x - 0.2, min(strap, nearest), x + 0.2, max(strap, nearest))
-        else:
-            levels.append(strap)
-            c.rect(MET2, x - PAD_W / 2, strap - PAD_H / 2, x + PAD_W / 2, strap + PAD_H / 2)
+        if net in LINE_STRAPS:
+            # a line strap close to a track of its net joins it on met2, one further off gets a via
+            strap = LINE_Y + LINE_STRAPS[net]
+            nearest = min(levels, key=lambda y: abs(strap - y))
+            if abs(strap - nearest) < 0.5:
+                c.rect(MET2, x - 0.2, min(strap, nearest), x + 0.2, max(strap, nearest))
+            else:
+                levels.append(strap)
+                c.rect(MET2, x - PAD_W / 2, strap - PAD_H / 2, x + PAD_W / 2, strap + PAD_H / 2)
         vline(c, MET1, x, min(levels) - 0.16, max(levels) + 0.16, 0.26)
         for y in levels:
             via1(c, x, y)
