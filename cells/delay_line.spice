@@ -11,9 +11,9 @@ XPDN PDB PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * and a header over the PMOS diode, so both rails can be forced to VDD with no DC path: the NMOS
 * starving devices stay on, the PMOS ones turn off, and a small device in each stage holds every
 * inner node and tap low, whatever the line held when PD rose.
-XND IBIAS IBIAS FOOT_N VSS sky130_fd_pr__nfet_01v8 w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ 30 uA in, 38 uA per starving NMOS (w=2) for a 250 ps tap
+XND IBIAS IBIAS FOOT_N VSS sky130_fd_pr__nfet_01v8 w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ 30 uA in, 53 uA per starving NMOS (w=2.8) for a 250 to 280 ps tap
 XNM VBP IBIAS FOOT_M VSS sky130_fd_pr__nfet_01v8 w=1.58 l=1 ad=0.4582 as=0.4582 pd=3.74 ps=3.74 $ 1:1 copy, VBP branch 30 uA
-XPD VBP VBP HEAD VDD sky130_fd_pr__pfet_01v8 w=4.74 l=1 ad=1.3746 as=1.3746 pd=10.06 ps=10.06 $ 30 uA in, 38 uA per starving PMOS (w=6)
+XPD VBP VBP HEAD VDD sky130_fd_pr__pfet_01v8 w=4.74 l=1 ad=1.3746 as=1.3746 pd=10.06 ps=10.06 $ 30 uA in, 53 uA per starving PMOS (w=8.4)
 
 XFOOT_N FOOT_N PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ footer, about 2 mV at 30 uA, so the copy ratio barely moves
 XFOOT_M FOOT_M PDB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same footer on the copy keeps the two NMOS matched
@@ -23,7 +23,7 @@ XVBN_UP IBIAS PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as
 XVBP_UP VBP PDB VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ VBP to VDD in power-down, so the PMOS starving devices are off and the lvt switches carry no leakage path; hvt as XVBN_UP
 
 * WAKE BOOST ON VBP
-* After PD falls, only the 30 uA copy pulls the 3.6 pF of VBP down. A copy of IBIAS six times
+* After PD falls, only the 30 uA copy pulls the 5 pF of VBP down. A copy of IBIAS six times
 * larger joins it while VBP stands well above the level that IBIAS asks for. SENSE compares a
 * replica of the PMOS diode, gated by VBP, with a small copy of IBIAS. At the operating point the
 * replica can source about 1.5 times what the copy sinks (narrow-width effects, since W/L alone
@@ -41,9 +41,16 @@ XNB NB IBIAS FOOT_M VSS sky130_fd_pr__nfet_01v8 w=9.48 l=1 ad=2.7492 as=2.7492 p
 * LAUNCH FLOP
 XLAUNCH START ARM ARM VSS VSS VDD VDD LAUNCHED sky130_fd_sc_hd__dfrtp_1
 
+* START SKEW
+* Drawn, the STOP tree takes about 190 ps more than the dummy stage that stands against it
+* (parasitics of the tree's wires and of the kit cells). Two of the tree's own buffers give it
+* back in the START path and follow the tree over the corners.
+XSKEW1 LAUNCHED VSS VSS VDD VDD SKEW sky130_fd_sc_hd__clkbuf_4
+XSKEW2 SKEW VSS VSS VDD VDD LINE_START sky130_fd_sc_hd__clkbuf_4
+
 * DUMMY STAGE AT THE INPUT
 * LINE_IN carries a dummy flop D input so stage 1 sees the same load as every other tap.
-XDUMMY_IN LAUNCHED LINE_IN IBIAS VBP VDD VSS PD delay_stage
+XDUMMY_IN LINE_START LINE_IN IBIAS VBP VDD VSS PD delay_stage
 XLOAD_IN VSS LINE_IN VSS VSS VDD VDD LOAD_IN_Q sky130_fd_sc_hd__dfxtp_1 $ clock held low
 
 * STAGES 1 TO 32

@@ -12,19 +12,26 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
 FLOP = "sky130_fd_sc_hd__dfxtp_1"
 LAUNCH_FLOP = "sky130_fd_sc_hd__dfrtp_1"
+SKEW_BUFFER = "sky130_fd_sc_hd__clkbuf_4"
 WELL_TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 
 # STAGE DEVICES (W, L in um)
 # Every dimension of the stage follows from this table, so the devices can be scaled together.
-SIZES = {
-    "starve_p": (6.0, 1.0),     # pfet_01v8, two fingers
-    "switch_p": (0.84, 0.35),   # pfet_01v8_lvt
-    "switch_n": (0.84, 0.15),   # nfet_01v8
-    "starve_n": (2.0, 1.0),     # nfet_01v8
-    "hold": (0.42, 0.15),       # nfet_01v8, power-down hold on MID and OUT
-}
+def stage_sizes(path=ROOT / "cells" / "delay_stage.spice"):
+    """(W, L) of the stage's devices, from the schematic, so a resize is one edit there."""
+    devices = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words and words[0].startswith("X"):
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            devices[words[0]] = (float(values["w"]), float(values["l"]))
+    return {"starve_p": devices["XP1S"], "switch_p": devices["XP1"], "switch_n": devices["XN1"],
+            "starve_n": devices["XN1S"], "hold": devices["XM1PD"]}
+
+
+SIZES = stage_sizes()
 
 PITCH = 9.2                 # one stage, one sampler flip-flop slot
 STAGES = 34                 # input dummy, stages 1 to 32, output dummy
@@ -83,8 +90,11 @@ CELL_Y = 0.24               # standard cell origin, so the ground rail starts at
 CELL_H = 2.72
 FLOP_D = (1.51, 0.95)       # contact on the flip-flop's D (li1), clear of its inner met1
 LOAD_X = TAP_X - FLOP_D[0]  # XLOAD_IN under the input dummy, its D under the tap wire
-LAUNCH_X = -9.58            # XLAUNCH, Q under the LAUNCHED riser
+SKEW_X = -5.005             # XSKEW1 right of XLAUNCH, then XSKEW2, its X under the line's START riser
+LAUNCH_X = SKEW_X - 9.2     # XLAUNCH
 LAUNCH_Q = (8.98, 1.9)
+BUFFER_A = (0.6, 1.04)      # clkbuf_4 pins, clear of its own met1
+BUFFER_X = (1.645, 1.92)
 
 # RAIL GENERATOR CHANNELS (um above LINE_Y)
 N_TRACKS = {"IBIAS": 4.1, "FOOT_N": 4.6, "FOOT_M": 5.1, "NB": 5.6, "PDB": 6.1, "PD": 6.9,
@@ -496,9 +506,11 @@ def build(out):
     label(top, c, "VSS", MET2, vss_x - 0.5, CELL_Y + 0.6, vss_x + 0.5, CELL_Y + 1.6)
 
     # PORT ROW
-    cells = kit_cells(library, [FLOP, LAUNCH_FLOP, WELL_TAP])
-    flop_w, launch_w, tap_w = 7.36, 9.2, 0.46
-    for name, x in ((WELL_TAP, LAUNCH_X - tap_w), (LAUNCH_FLOP, LAUNCH_X), (WELL_TAP, LAUNCH_X + launch_w),
+    cells = kit_cells(library, [FLOP, LAUNCH_FLOP, SKEW_BUFFER, WELL_TAP])
+    flop_w, launch_w, buffer_w, tap_w = 7.36, 9.2, 2.76, 0.46
+    skew2_x = SKEW_X + buffer_w
+    for name, x in ((WELL_TAP, LAUNCH_X - tap_w), (LAUNCH_FLOP, LAUNCH_X), (SKEW_BUFFER, SKEW_X),
+                    (SKEW_BUFFER, skew2_x), (WELL_TAP, skew2_x + buffer_w),
                     (WELL_TAP, LOAD_X - tap_w), (FLOP, LOAD_X), (WELL_TAP, LOAD_X + flop_w)):
         top.add(gdstk.Reference(cells[name], (snap(x), CELL_Y)))
     rail_end = LOAD_X + flop_w + tap_w
@@ -523,13 +535,24 @@ def build(out):
     via1(c, *arm_reset)
     c.rect(MET2, arm_d[0] - 0.16, arm_d[1] - 0.13, arm_reset[0] + 0.16, arm_d[1] + 0.13)
     label(top, c, "ARM", MET2, arm_d[0] + 0.4, arm_d[1] - 0.13, arm_d[0] + 1.4, arm_d[1] + 0.13)
+
+    # START SKEW: XLAUNCH's Q to XSKEW1, XSKEW1 to XSKEW2, on met1 over the buffers
     q = (LAUNCH_X + LAUNCH_Q[0], CELL_Y + LAUNCH_Q[1])
-    stack(c, *q, mcon=True)
+    for source, buffer_x in ((q, SKEW_X), ((SKEW_X + BUFFER_X[0], CELL_Y + BUFFER_X[1]), skew2_x)):
+        a = (buffer_x + BUFFER_A[0], CELL_Y + BUFFER_A[1])
+        for point in (source, a):
+            c.square(MCON, *point, 0.17)
+        hline(c, MET1, source[0] - 0.145, a[0] + 0.145, source[1])
+        vline(c, MET1, a[0], a[1] - 0.145, source[1], 0.29)
+    label(top, c, "LAUNCHED", MET1, q[0] + 0.1, q[1] - 0.13, q[0] + 0.5, q[1] + 0.13)
+
+    # XSKEW2's output up to the input dummy
+    out_x = (skew2_x + BUFFER_X[0], CELL_Y + BUFFER_X[1])
+    stack(c, *out_x, mcon=True)
     signal_y = LINE_Y + ROWS["signal"]
-    vline(c, MET3, q[0], q[1] - 0.2, signal_y + 0.2, TAP_W)
-    stack(c, q[0], signal_y, mcon=True)
-    hline(c, LI1, q[0] - 0.085, 0, signal_y, 0.17)
-    label(top, c, "LAUNCHED", MET2, q[0] - 0.13, signal_y - 0.13, q[0] + 0.13, signal_y + 0.13)
+    vline(c, MET3, out_x[0], out_x[1] - 0.2, signal_y + 0.2, TAP_W)
+    stack(c, out_x[0], signal_y, mcon=True)
+    hline(c, LI1, out_x[0] - 0.085, 0, signal_y, 0.17)
 
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
