@@ -368,10 +368,11 @@ def generator_devices():
         ("XPDN", Mos("n", "nfet_01v8", 0.42, 0.15, 1, ("PDB", "PD", "VSS", "VSS"))),
         ("XFOOT_N", Mos("n", "nfet_01v8", 2, 0.15, 4, ("FOOT_N", "PDB", "VSS", "VSS"))),
     ]
-    # mirror interdigitated ABBA, footers alike on both sides
-    for name, drain, source in (("XND", "IBIAS", "FOOT_N"), ("XNM", "VBP", "FOOT_M"),
-                                ("XNM", "VBP", "FOOT_M"), ("XND", "IBIAS", "FOOT_N")):
-        n_row.append((name, Mos("n", "nfet_01v8", 0.79, 1, 1, (drain, "IBIAS", source, "VSS"))))
+    # The mirror's two devices sit side by side, each one finger of its full width, between
+    # footers alike. Split into narrower fingers they fall in another width bin of the kit's
+    # models than the starving devices, and the line's drift grew by about one point.
+    for name, drain, source in (("XND", "IBIAS", "FOOT_N"), ("XNM", "VBP", "FOOT_M")):
+        n_row.append((name, Mos("n", "nfet_01v8", 1.58, 1, 1, (drain, "IBIAS", source, "VSS"))))
     n_row += [
         ("XFOOT_M", Mos("n", "nfet_01v8", 2, 0.15, 4, ("FOOT_M", "PDB", "VSS", "VSS"))),
         ("XNB", Mos("n", "nfet_01v8", 1.58, 1, 6, ("NB", "IBIAS", "FOOT_M", "VSS"))),
