@@ -36,8 +36,12 @@ DRAWN := bias_core delay_line sampler
 layout: venv
 	for cell in $(DRAWN); do python3 layout/$$cell.py --out build/gds/$$cell.gds || exit 1; done
 
+# The line and the sampler are long and thin, so their pictures show the input end and the
+# first slots.
 layout-png: layout
-	for cell in $(DRAWN); do klayout -zz -r layout/png.py -rd gds=build/gds/$$cell.gds -rd png=doc/$${cell}_layout.png || exit 1; done
+	klayout -zz -r layout/png.py -rd gds=build/gds/bias_core.gds -rd png=doc/bias_core_layout.png
+	klayout -zz -r layout/png.py -rd gds=build/gds/delay_line.gds -rd png=doc/delay_line_layout.png -rd window=-54,-0.5,38,19.6 -rd width=900
+	klayout -zz -r layout/png.py -rd gds=build/gds/sampler.gds -rd png=doc/sampler_layout.png -rd window=-3,-1.4,75,9.8 -rd width=900
 
 # TESTS AND SIGN-OFF
 test: rtl venv

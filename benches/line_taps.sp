@@ -50,7 +50,7 @@ XLOAD31 VSS T31 VSS VSS VDD VDD LOAD_Q31 sky130_fd_sc_hd__dfxtp_1
 .options klu
 .control
 save v(vdd) v(xline.line_in) v(t0) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
-tran 2p 15n 0 10p
+tran 2p 12.5n 0 10p
 let half=v(vdd)[0]/2
 
 meas tran arrival0 when v(xline.line_in)=$&half rise=1

@@ -363,6 +363,48 @@ Bias core layout
   nets stay in one channel, and the reference rows sit under the resistor array and the
   converter rows over it. pm_pos is then 63.2 degrees at ff_hot.
 
+Delay line and sampler layout
+-----------------------------
+
+- **Wiring of the first drawn stage.** The first stage layout ran each inverter's output
+  collector on met2 0.5 um from the IN/OUT track, dropped MID across the PD strap and brought
+  the tap down on met3 0.4 um wide over every strap of the stage. Extracted (C only), MID carried
+  3.29 fF of wiring and each tap 4.70 fF, and the line ran at 489 ps a stage against 276 ps with
+  the old estimates of 0.3 and 2 fF (``taps`` bench of signoff/delay_line.toml, tt, 30 uA bench
+  current). MID switches against IN and OUT, so its coupling to them counts about twice. Each
+  inverter is now a column (lvt PMOS over NMOS on one poly line, drains joined by li1), IN, MID
+  and OUT are li1 links in the gap between the two, SN is one diffusion from the starving NMOS
+  into the switch, and the tap is a 0.14 um met2 drop. MID carries 0.73 fF, a tap 1.51 fF, and
+  MID couples 0.05 fF to IN and to OUT.
+- **No room for real wiring in the LSB.** At tt each fF on MID or on a tap adds about 28 ps to
+  the stage (schematic runs with lumped capacitors, 30 uA), and the LSB of 275.0 ps left 12.5 ps
+  under the 287.5 ps of the typical row. Even the compact stage, with the sampler's own 1.05 fF
+  of D wiring on each tap, adds about 2 fF over the old estimates. The stage's devices are now
+  1.4 times their first widths, switches and starving devices alike, so the current density and
+  the drift law stay while the wiring's share of each node falls. The stages draw no static
+  current, so the active current does not move, and the gate load on VBP grows to about 5 pF.
+  With the stage at 1.2 times and lumped wiring, the drift at 1.8 V was 0.63, 0.34 and 0.96 %
+  against 0.69, 0.24 and 0.96 % at the first sizes (drift bench, tt, ss_cold, ff_hot, schematic,
+  outside CI), and the wake row did not move (330 ns at ss_cold).
+- **Mirror fingers in another width bin.** The rail generator's mirror was first drawn ABBA from
+  fingers of 0.79 um, half the schematic's width. The extracted line drifted 2.00 % at tt,
+  1.8 V, and schematic runs with the same split gave 3.28 % against 2.18 % unsplit, because the
+  kit's models are binned by width and the copy ratio to the 2.8 um starving devices then moves
+  with temperature. XND and XNM are now one finger each, side by side, as in the schematic, and
+  the extracted drift at 1.8 V is 1.14, 0.46 and 1.45 % at tt, ss_cold and ff_hot (9 supply and
+  corner points 0.25 to 1.79 %, outside CI, tree of 2adf14b). That is more than the 0.68, 0.47
+  and 1.07 % of the schematic line with estimates, and the cause is not yet established.
+- **The drawn STOP tree is slower.** Extracted, the sampler takes 402 ps from STOP to HIT and
+  531 ps from HIT to the flops' clock, against 250 and 338 ps on its schematic without wire loads
+  (tt). The drawn launch flop matches the stop flop, but the tree's extra 190 ps would have put
+  the code 0 to 1 transition about 0.6 LSB early. Two clkbuf_4, the tree's own cell, now sit
+  between the launch flop and the input dummy, and the model's block runs put the transition
+  0.15, 0.20 and 0.04 LSB after one LSB at tt, ss_cold and ff_hot.
+- **Kit cells without rail metal.** In the kit's layout library the fill cells, clkbuf_4 and
+  dfrtp_1 carry no met1 on their rails, which a router normally adds. LVS and pex passed on a
+  sampler whose rails were open in those cells, and the flattened GDS that signoff extracted
+  had met1 there. DRC checks the GDS as drawn, so both scripts draw every rail end to end.
+
 Conversion control
 ------------------
 
@@ -543,6 +585,15 @@ Benches
   64 to 128 uA in power-down at ff_hot, because the operating point left tap flip-flop latches
   near mid-rail. Both power-down currents are now taken after a transient entry, with one STOP
   that clocks every tap flip-flop first.
+
+- **Sampler's own row.** Each flop's decision time against STOP comes from a bisection that
+  moves every flop's D edge on its own, one transient a step (``tdc.sampling``). With the
+  model's 2 ps step cap a corner took about 4 CPU minutes. A 5 ps cap gave the same decisions to
+  within one bisection step (0.4 ps) and the same 1.17 ps spread at tt, extracted, in about half
+  the time, and STOP 1 ns into the run leaves ARM 0.2 ns to settle.
+- **Tap-delay deck.** The deck of the mismatch row also serves the line's own row at every
+  corner, on its 30 uA bench current. The first drawn line ran at 489 ps a stage and its last
+  tap missed the 12.5 ns run. The final line's last tap crosses by 10.9 ns at every corner (CI run of a0118e4).
 
 Kit against the plan
 --------------------

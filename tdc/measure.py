@@ -18,6 +18,19 @@ def _finite(values, what):
     return values
 
 
+
+def split_by_bit(offsets, captured, what):
+    """Offsets whose flop read 0 and those whose flop read 1, each list non-empty."""
+    offsets = _finite(offsets, what)
+    if len(offsets) != len(captured):
+        raise MeasureError(f"{what}: {len(offsets)} offsets but {len(captured)} captured bits")
+    zeros = [offset for offset, bit in zip(offsets, captured) if not bit]
+    ones = [offset for offset, bit in zip(offsets, captured) if bit]
+    if not ones or not zeros:
+        raise MeasureError(f"{what}: the bits do not bracket the flops' decision")
+    return zeros, ones
+
+
 # SWEEP
 
 def check_sweep(intervals, codes):

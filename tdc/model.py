@@ -140,13 +140,7 @@ def aperture(offsets, captured):
 
     Offsets are CLK crossing minus D crossing; a flop reads 1 when D came early enough.
     """
-    offsets = measure._finite(offsets, "aperture offsets")
-    if len(offsets) != len(captured):
-        raise measure.MeasureError(f"{len(offsets)} offsets but {len(captured)} captured bits")
-    ones = [offset for offset, bit in zip(offsets, captured) if bit]
-    zeros = [offset for offset, bit in zip(offsets, captured) if not bit]
-    if not ones or not zeros:
-        raise measure.MeasureError("the offsets do not bracket the aperture")
+    zeros, ones = measure.split_by_bit(offsets, captured, "aperture offsets")
     if max(zeros) >= min(ones):
         raise measure.MeasureError("captured bits are not ordered by offset")
     return 0.5 * (max(zeros) + min(ones)), min(ones) - max(zeros)

@@ -21,13 +21,7 @@ def coarse_window(offsets, captured):
 
     A flop reads 1 when D came early enough, so the window runs from the latest offset that read 0
     to the earliest that read 1, widened by MARGIN."""
-    offsets = measure._finite(offsets, "coarse offsets")
-    if len(offsets) != len(captured):
-        raise measure.MeasureError(f"{len(offsets)} offsets but {len(captured)} captured bits")
-    ones = [offset for offset, bit in zip(offsets, captured) if bit]
-    zeros = [offset for offset, bit in zip(offsets, captured) if not bit]
-    if not ones or not zeros:
-        raise measure.MeasureError("the coarse run does not bracket the flops' decisions")
+    zeros, ones = measure.split_by_bit(offsets, captured, "coarse offsets")
     return max(zeros) - MARGIN, min(ones) + MARGIN
 
 

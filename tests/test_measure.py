@@ -358,3 +358,24 @@ def test_mid_code_shift(codes, shift):
 def test_mid_code_shift_refuses(codes):
     with pytest.raises(measure.MeasureError):
         measure.mid_code_shift(codes)
+
+
+# FLOP DECISIONS
+
+def test_split_by_bit_keeps_each_offset_with_its_bit_in_either_order():
+    offsets, bits = [3e-12, -2e-12, 1e-12, -5e-12], [True, False, True, False]
+    for order in (slice(None), slice(None, None, -1)):
+        zeros, ones = measure.split_by_bit(offsets[order], bits[order], "test")
+        assert sorted(zeros) == [-5e-12, -2e-12]
+        assert sorted(ones) == [1e-12, 3e-12]
+
+
+@pytest.mark.parametrize("offsets, bits", [
+    ([], []),
+    ([1e-12], [True, False]),
+    ([1e-12, math.nan], [True, False]),
+    ([1e-12, 2e-12], [False, False]),
+])
+def test_split_by_bit_rejects_bad_input(offsets, bits):
+    with pytest.raises(measure.MeasureError):
+        measure.split_by_bit(offsets, bits, "test")

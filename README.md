@@ -23,7 +23,7 @@ wakes, settles and converts within 530 ns of PD falling.
   │ held across 20 lvt switch replicas ─> I_line│        │
   └────────────────────┬───────────────────────┘        │
                        v I_line                          v
- START ─(50 Ω)─> [launch flop] ─> delay_line: dummy, 32 stages, dummy ─> taps T[0:31]
+ START ─(50 Ω)─> [launch flop] ─> 2 × clkbuf_4 ─> delay_line: dummy, 32 stages, dummy ─> taps T[0:31]
                                                           │
  STOP ──(50 Ω)─> [stop flop] ─> STOP tree ─> sampler: 32 × dfxtp_1 ─> tdc_ctrl
 ```
@@ -182,8 +182,9 @@ with OVF. A STOP with no START gives no result. In every case ARM then drops for
 clears both flops and the line, and the macro re-arms.
 
 Code k is ideally reported for intervals from k to k + 1 LSB, counted from zero interval at the
-START and STOP pins. The START path (launch flop and input dummy stage) and the STOP path (stop flop
-and clock tree) are balanced so that the code 0 to 1 transition sits at one LSB.
+START and STOP pins. The START path (launch flop, two clkbuf_4 and the input dummy stage) and the
+STOP path (stop flop and clock tree) are balanced so that the code 0 to 1 transition sits at one
+LSB. The two buffers stand for the delay that the drawn tree's wiring adds (design notes).
 
 ## Bias core and the specification's wording
 
@@ -255,16 +256,49 @@ and the design review (B1 to B6) the review before its last sizing.
 
 ## Layout
 
-`make layout` runs `layout/bias_core.py`, a gdstk script that reads the bias core's netlist,
-places the delta-Vgs pair as a 3 x 3 common centroid with its unit in the centre and a ring of
-dummies, the resistor strings as one interdigitated array with end dummies, and the OTA pairs and
-mirrors interdigitated, each group in a guard ring. Devices whose body is not a supply, such as
-the four translinear PMOS and the VNEG stack, each get their own well and ring. Every net has one
-track in the channel beside its row and one trunk at the left. Resistors and MIM capacitors come
-from Magic's kit generators. The core is 89.6 x 181.3 um, with 69 MOS, 20 resistor units and 2 MIM
-capacitors. The line and the sampler are not drawn yet (`signoff/pending`).
+`make layout` builds the three drawn blocks from their scripts, and CI builds them before
+`signoff run`. Each block is extracted flat (C only), kit cells included, and every bench of the
+macro's configuration simulates all three extracted.
+
+| Block | Script | Size (um) | Contents |
+|---|---|---|---|
+| bias core | `layout/bias_core.py` | 89.6 x 181.3 | 69 MOS, 20 resistor units, 2 MIM capacitors |
+| delay line | `layout/delay_line.py` | 358.1 x 19.3 | 34 stages at 9.2 um, rail generator, launch flop, two skew buffers, load flop |
+| sampler | `layout/sampler.py` | 298.6 x 9.6 | 32 tap flip-flops at 9.2 um, stop flip-flop, clkbuf_4 tree of 11 buffers |
+| line_bias | not drawn | | schematic with wire estimates (`signoff/pending`) |
+| tdc_ctrl | `flow/run.sh` (OpenROAD) | 107.5 x 107.5 | synthesised control |
+
+The bias core script reads the core's netlist, places the delta-Vgs pair as a 3 x 3 common
+centroid with its unit in the centre and a ring of dummies, the resistor strings as one
+interdigitated array with end dummies, and the OTA pairs and mirrors interdigitated, each group
+in a guard ring. Devices whose body is not a supply each get their own well and ring. Resistors
+and MIM capacitors come from Magic's kit generators.
+
+The line script draws the delay stage once and steps it 34 times at the 9.2 um pitch of a
+flip-flop slot. Each inverter is a column, its lvt PMOS over its NMOS on one poly line, with the
+starving devices above and below, and IN, MID and OUT are short li1 links, so a stage's switching
+nodes carry 0.73 fF (MID) and 1.51 fF (tap) of wiring. VBN, VBP, PD and the supplies run as
+straps along the row, and every tap drops on an identical met2 wire to the port row at the
+bottom edge. The rail generator, the launch flop, the two START skew buffers and the input
+dummy's load flop sit at the input end. The stage's sizes are read from its schematic.
+
+The sampler script places the kit's flip-flops at the same pitch in the top row, the clkbuf_4
+tree in the row below it and the stop flip-flop under the tree's root. The tree is an H-tree on
+met2 and met3, so every branch of a level has the same shape and every clock pin sees the same
+wire.
+
+The macro's floorplan puts the line over the sampler, each tap port on its flip-flop's D column,
+so no wire crosses between them. The bias core and line_bias sit left of the line's input end,
+and tdc_ctrl under the sampler's left part, between the launch flop and the stop flop. The
+wires between the blocks are estimates in `cells/ulltick.spice`, each with its length on this
+floorplan. The bounding box is about 460 x 185 um (0.085 mm2), which holds until line_bias is
+drawn.
 
 ![Bias core layout](doc/bias_core_layout.png)
+
+![Input end of the delay line: rail generator, launch flop, skew buffers and the first stages](doc/delay_line_layout.png)
+
+![First eight slots of the sampler: flip-flops, clock tree and its met3 branches](doc/sampler_layout.png)
 
 ## Model
 

@@ -32,7 +32,7 @@ line current 282, 399 and 207 ns, active current 194.2 uA, power-down 0.413 uA, 
   └────────────────────┬───────────────────────┘    └──┬───────┬────┬───┘
                        v ITOTAL                     ARM │  CODE[4:0], DONE, READY, OVF
                                                         v
- START ─(50 Ω)─> [launch flop] ─> delay_line: dummy, 32 stages, dummy ─> taps T[0:31]
+ START ─(50 Ω)─> [launch flop] ─> 2 × clkbuf_4 ─> delay_line: dummy, 32 stages, dummy ─> taps T[0:31]
                                                           │
  STOP ──(50 Ω)─> [stop flop] ─> STOP tree ─> sampler: 32 × dfxtp_1 ─> tdc_ctrl
 ```
@@ -54,8 +54,8 @@ stopped. When PD falls, the bias core starts and settles, and a self-timed boost
 down from VDD until it nears its working level. The control counts 50 CLK cycles and then raises
 ARM and READY.
 
-The first START edge while ARM is high clocks the launch flop, which drives a step into the line
-and holds it until ARM falls. The first STOP edge clocks the stop flop, whose output runs through
+The first START edge while ARM is high clocks the launch flop, which drives a step through two
+clock buffers into the line and holds it until ARM falls. The first STOP edge clocks the stop flop, whose output runs through
 a clock-buffer tree to the 32 tap flip-flops. The control synchronises both flop outputs, reads
 the held taps, applies a 3-input majority filter, counts ones, saturates at 31, sets OVF from T31
 and pulses DONE. ARM then drops for 2 CLK cycles, which clears both flops and the line, and the
