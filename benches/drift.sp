@@ -23,39 +23,13 @@ xline vdd 0 pd arm start ibias launched
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 delay_line
 
-* TAP FLIP-FLOP LOADS
-xload0 0 t0 0 0 vdd vdd q0 sky130_fd_sc_hd__dfxtp_1
-xload1 0 t1 0 0 vdd vdd q1 sky130_fd_sc_hd__dfxtp_1
-xload2 0 t2 0 0 vdd vdd q2 sky130_fd_sc_hd__dfxtp_1
-xload3 0 t3 0 0 vdd vdd q3 sky130_fd_sc_hd__dfxtp_1
-xload4 0 t4 0 0 vdd vdd q4 sky130_fd_sc_hd__dfxtp_1
-xload5 0 t5 0 0 vdd vdd q5 sky130_fd_sc_hd__dfxtp_1
-xload6 0 t6 0 0 vdd vdd q6 sky130_fd_sc_hd__dfxtp_1
-xload7 0 t7 0 0 vdd vdd q7 sky130_fd_sc_hd__dfxtp_1
-xload8 0 t8 0 0 vdd vdd q8 sky130_fd_sc_hd__dfxtp_1
-xload9 0 t9 0 0 vdd vdd q9 sky130_fd_sc_hd__dfxtp_1
-xload10 0 t10 0 0 vdd vdd q10 sky130_fd_sc_hd__dfxtp_1
-xload11 0 t11 0 0 vdd vdd q11 sky130_fd_sc_hd__dfxtp_1
-xload12 0 t12 0 0 vdd vdd q12 sky130_fd_sc_hd__dfxtp_1
-xload13 0 t13 0 0 vdd vdd q13 sky130_fd_sc_hd__dfxtp_1
-xload14 0 t14 0 0 vdd vdd q14 sky130_fd_sc_hd__dfxtp_1
-xload15 0 t15 0 0 vdd vdd q15 sky130_fd_sc_hd__dfxtp_1
-xload16 0 t16 0 0 vdd vdd q16 sky130_fd_sc_hd__dfxtp_1
-xload17 0 t17 0 0 vdd vdd q17 sky130_fd_sc_hd__dfxtp_1
-xload18 0 t18 0 0 vdd vdd q18 sky130_fd_sc_hd__dfxtp_1
-xload19 0 t19 0 0 vdd vdd q19 sky130_fd_sc_hd__dfxtp_1
-xload20 0 t20 0 0 vdd vdd q20 sky130_fd_sc_hd__dfxtp_1
-xload21 0 t21 0 0 vdd vdd q21 sky130_fd_sc_hd__dfxtp_1
-xload22 0 t22 0 0 vdd vdd q22 sky130_fd_sc_hd__dfxtp_1
-xload23 0 t23 0 0 vdd vdd q23 sky130_fd_sc_hd__dfxtp_1
-xload24 0 t24 0 0 vdd vdd q24 sky130_fd_sc_hd__dfxtp_1
-xload25 0 t25 0 0 vdd vdd q25 sky130_fd_sc_hd__dfxtp_1
-xload26 0 t26 0 0 vdd vdd q26 sky130_fd_sc_hd__dfxtp_1
-xload27 0 t27 0 0 vdd vdd q27 sky130_fd_sc_hd__dfxtp_1
-xload28 0 t28 0 0 vdd vdd q28 sky130_fd_sc_hd__dfxtp_1
-xload29 0 t29 0 0 vdd vdd q29 sky130_fd_sc_hd__dfxtp_1
-xload30 0 t30 0 0 vdd vdd q30 sky130_fd_sc_hd__dfxtp_1
-xload31 0 t31 0 0 vdd vdd q31 sky130_fd_sc_hd__dfxtp_1
+* SAMPLER AS THE TAPS' LOAD, STOP IDLE
+xsampler vdd 0 arm 0
++ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
++ t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ hit
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ q16 q17 q18 q19 q20 q21 q22 q23 q24 q25 q26 q27 q28 q29 q30 q31 sampler
 
 .control
 save xline.line_in t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 half
