@@ -593,7 +593,13 @@ Benches
   the time, and STOP 1 ns into the run leaves ARM 0.2 ns to settle.
 - **Tap-delay deck.** The deck of the mismatch row also serves the line's own row at every
   corner, on its 30 uA bench current. The first drawn line ran at 489 ps a stage and its last
-  tap missed the 12.5 ns run. The final line's last tap crosses by 10.9 ns at every corner (CI run of a0118e4).
+  tap missed the 12.5 ns run. The final line's last tap crosses by 10.9 ns at every corner
+  (CI run of a0118e4).
+- **Drift deck loads.** The drift deck loaded the taps with 32 schematic flip-flops, so the
+  sampler's own D wiring (about 1.05 fF a tap) was missing from the drift row. It now loads
+  them with the extracted sampler, STOP idle. The drift over the nine locked combinations went
+  from 0.25 to 1.79 % to 0.27 to 1.50 % (``signoff sim ... drift``, outside CI, trees of 2adf14b
+  and 53a5f5b). We have not separated the cause.
 
 Kit against the plan
 --------------------

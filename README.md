@@ -29,32 +29,32 @@ wakes, settles and converts within 530 ns of PD falling.
 ```
 ## Results
 
-Every figure below is from the CI run of commit 5ca6ffe (`.ci/run` in a clean clone with an empty
-HOME, 2026-12-25, started together with a run of 1085fad to compare their CPU time), which ended
-in `SIGNOFF PASS` for both configurations. The bias core is
-simulated extracted (C only, from `make layout`), and line_bias, the line and the sampler on their
-schematics with estimated wire loads. model_agreement compares the model with transistors,
-logic_bench and logic_reset run the model and the RTL in Icarus, and the flow rows come from the
-routed tdc_ctrl. The wake row reads the line current, the output of line_bias.
+Every figure below is from the CI run of commit 53a5f5b (`.ci/run` in a clean clone with an empty
+HOME, 2026-12-25), which ended in `SIGNOFF PASS` for all four configurations. The bias core, the
+delay line and the sampler are drawn and simulated extracted (C only, from `make layout`, kit
+cells included), and line_bias is a schematic with estimated wire loads. model_agreement compares
+the model with transistors, logic_bench and logic_reset run the model and the RTL in Icarus, and
+the flow rows come from the routed tdc_ctrl. The wake row reads the line current, the output of
+line_bias.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (missing codes) | 0 | 0 | 0 | 0 | met |
-| code_error (LSB) | ≤ 1 | 0.80 | 0.75 | 0.42 | met |
+| code_error (LSB) | ≤ 1 | 0.50 | 0.50 | 0.36 | met |
 | monotonic (steps) | 0 | 0 | 0 | 0 | met |
-| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 275.0 | | | met |
-| lsb_drift (%), 1.71 V | ≤ 2 | 0.68 | 0.80 | 0.76 | met |
-| lsb_drift (%), 1.8 V | ≤ 2 | 0.68 | 0.47 | 1.07 | met |
-| lsb_drift (%), 1.89 V | ≤ 2 | 1.10 | 0.38 | 1.46 | met |
-| wake_up (ns) | ≤ 500 | 282 | 399 | 207 | met |
-| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.413 | met |
-| active_current (uA) | ≤ 200 | 194.2 | | | met |
-| mismatch_dnl (LSB, 20 seeds) | ≤ 0.5 | 0.066 | | | met |
+| lsb_typical (ps, endpoint fit) | 212.5 to 287.5 | 273.1 | | | met |
+| lsb_drift (%), 1.71 V | ≤ 2 | 0.67 | 0.90 | 0.74 | met |
+| lsb_drift (%), 1.8 V | ≤ 2 | 0.58 | 0.27 | 1.04 | met |
+| lsb_drift (%), 1.89 V | ≤ 2 | 1.07 | 0.41 | 1.50 | met |
+| wake_up (ns) | ≤ 500 | 283 | 399 | 206 | met |
+| pd_current (uA), the worse of idle and launched entry | ≤ 1 | | | 0.415 | met |
+| active_current (uA) | ≤ 200 | 194.6 | | | met |
+| mismatch_dnl (LSB, 20 seeds, extracted line) | ≤ 0.5 | 0.058 | | | met |
 | pm_pos, tracking converter (degrees) | ≥ 60 | 73.5 | 81.6 | 68.5 | met |
 | pm_neg (degrees) | ≥ 60 | 82.7 | 94.0 | 73.9 | met |
 | pm_line, line_bias converter (degrees, the project's own row) | ≥ 60 | 74.2 | 75.2 | 67.7 | met |
 | startup (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | met |
-| model_agreement (LSB, largest code difference over 9 shots) | ≤ 1 | 1 | 1 | 1 | met |
+| model_agreement (LSB, largest code difference over 9 shots) | ≤ 1 | 0 | 0 | 1 | met |
 | logic_bench (failed checks of 1925) | 0 | 0 | | | met |
 | logic_reset (unknown output bits) | 0 | 0 | | | met |
 | flow_setup_slow, flow_hold_slow (ns) | ≥ 0 | 0.413, 0.168 | | | met |
@@ -62,47 +62,58 @@ routed tdc_ctrl. The wake row reads the line current, the output of line_bias.
 | flow_route (violations) | 0 | 0 | | | met |
 | rtl_cases (failed checks, the project's own row) | 0 | 0 | | | met |
 | first_shot (code difference, the project's own row) | 0 | 0 | 0 | 0 | met |
-| lsb_drift_stretch (%) | ≤ 0.5 | 1.10 | 0.80 | 1.46 | missed (stretch) |
-| wake_up_stretch (ns) | ≤ 150 | 282 | 399 | 207 | missed (stretch) |
+| lsb_drift_stretch (%) | ≤ 0.5 | 1.07 | 0.90 | 1.50 | missed (stretch) |
+| wake_up_stretch (ns) | ≤ 150 | 283 | 399 | 206 | missed (stretch) |
 
-The bias core's own configuration passed DRC (KLayout and Magic), LVS (netgen), extraction and its
-wake row in the same run. The four planted faults were caught: startup_removed (wake_up fails),
-r4_one_unit (one R4 unit in place of eleven, active_current fails), filter_zero_fill (the bubble
-filter reads 0 below T0, logic_bench fails) and layout_pair_source (one delta-Vgs unit drawn
-without source contacts, LVS fails in the bias core's own run). first_shot is read from the
-sweep's own first shots: the code 30 interval 1.7 to 1.8 ns after READY, its neighbours at
-+-0.25 LSB, and the same interval three shots later.
+Each drawn block's own configuration passed DRC (KLayout and Magic), LVS (netgen), extraction and
+its own row on the block alone in the same run:
 
-The code error at tt and ss_cold and the LSB at tt read 0.70, 0.66 LSB and 279.7 ps in the run of
-60383e8. The circuit is the same. The sweep now stops half an LSB past each end, each shot sits
-80 ns earlier in the run, and three shots a corner that sit at a transition read the other code,
-which moved transition 31 at tt by one bracket (design notes, sweep ends).
+| Configuration and row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| bias_core: wake_up, the core with the rails' gate load (ns) | ≤ 500 | 212 | 336 | 194 |
+| delay_line: tap_deviation, largest tap delay from the mean, 30 uA bench current, no mismatch (LSB) | ≤ 0.1 | 0.008 | 0.006 | 0.015 |
+| sampler: sampling_spread, spread of the 32 flip-flops' decision times against STOP, 0.5 ps steps (ps) | ≤ 5 | 1.0 | 2.5 | 0.5 |
 
-The endpoint-fit LSB is 365.7 ps at ss_cold and 221.2 ps at ff_hot. The specification binds the
-LSB at typical only. The drift rows run the bias core and line_bias into the line at five
-temperatures at each process corner and supply. The LSB in the same CI run, in ps:
+The five planted faults were caught: startup_removed (wake_up fails), r4_one_unit (one R4 unit in
+place of eleven, active_current fails), filter_zero_fill (the bubble filter reads 0 below T0,
+logic_bench fails), layout_pair_source (one delta-Vgs unit drawn without source contacts, LVS fails
+in the bias core's own run) and tap_wire_long (one tap wire drawn with 3 fF more metal, which LVS
+cannot see, so tap_deviation fails in the line's own run, 0.15 LSB at tt). first_shot is read
+from the sweep's own first shots: the code 30 interval 1.7 to 1.8 ns after READY, its neighbours
+at +-0.25 LSB, and the same interval three shots later.
+
+Against the CI run of 5ca6ffe, whose line and sampler were schematics with estimated wire loads,
+the code error fell from 0.80, 0.75 and 0.42 LSB to 0.50, 0.50 and 0.36, and the LSB at tt moved
+from 275.0 to 273.1 ps. To keep the LSB with the drawn wiring, the stage's devices are 1.4 times
+their first sizes at the same current density, and two clkbuf_4 in the START path give back the
+drawn STOP tree's extra delay (design notes). The drift rose at tt and ff (worst 1.50 % against
+1.46 %), and its cause is not separated.
+
+The endpoint-fit LSB is 358.7 ps at ss_cold and 217.8 ps at ff_hot. The specification binds the
+LSB at typical only. The drift rows run the bias core and line_bias into the line, loaded by the
+sampler, at five temperatures at each process corner and supply. The LSB in the same CI run, in
+ps:
 
 | Corner, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|
-| tt, 1.71 V | 309.8 | 308.9 | 307.7 | 307.1 | 307.6 |
-| tt, 1.8 V | 278.5 | 278.2 | 277.9 | 278.3 | 279.8 |
-| tt, 1.89 V | 254.8 | 254.7 | 254.8 | 255.8 | 257.6 |
-| ss, 1.71 V | 368.9 | 368.2 | 366.1 | 364.2 | 363.2 |
-| ss, 1.8 V | 332.3 | 331.7 | 330.7 | 330.1 | 330.5 |
-| ss, 1.89 V | 304.2 | 303.8 | 303.3 | 303.4 | 304.5 |
-| ff, 1.71 V | 264.8 | 263.8 | 262.8 | 262.8 | 263.7 |
-| ff, 1.8 V | 237.7 | 237.2 | 237.1 | 237.9 | 239.6 |
-| ff, 1.89 V | 217.2 | 216.9 | 217.2 | 218.3 | 220.3 |
+| tt, 1.71 V | 302.4 | 301.7 | 300.4 | 299.5 | 299.6 |
+| tt, 1.8 V | 270.8 | 270.6 | 270.3 | 270.6 | 271.9 |
+| tt, 1.89 V | 247.1 | 247.1 | 247.3 | 248.1 | 249.9 |
+| ss, 1.71 V | 355.7 | 355.6 | 353.9 | 351.9 | 350.7 |
+| ss, 1.8 V | 319.1 | 319.0 | 318.3 | 317.7 | 318.0 |
+| ss, 1.89 V | 291.3 | 291.3 | 291.0 | 291.2 | 292.2 |
+| ff, 1.71 V | 260.6 | 259.7 | 258.6 | 258.4 | 259.2 |
+| ff, 1.8 V | 233.2 | 232.9 | 232.8 | 233.6 | 235.3 |
+| ff, 1.89 V | 212.7 | 212.6 | 212.9 | 214.1 | 216.1 |
 
-The drift row is met at all nine combinations with attempt 5 (line_bias, below). At the crossings
-of the resistor corner against the transistors, 11 of 12 points meet 2 % and the worst is 2.16 %,
-against 6.21 % for attempt 4 (table below). Under mismatch attempt 5 is worse than attempt 4: on
-30 fixed-seed samples at tt, 1.8 V (`make drift-mismatch`, seeds 30001 to 30030, tree of
-60383e8, extracted core) the drift reads 0.46 to 2.81 %, mean 1.59 %, sigma 0.65 %, mean plus
-three sigma 3.55 %, and 8 of 30 samples exceed 2 %, where attempt 4 read 0.69 to 2.32 %, mean
-1.38 %, sigma 0.49 % and 3 of 30 on another seed. Both misses stand in `signoff/pending`. The LSB
-still falls 17 % from 1.71 to 1.89 V at tt, because the line current follows the switches'
-drive.
+The drift row is met at all nine combinations. At the crossings of the resistor corner against the
+transistors all 12 points now meet 2 %, at worst 1.92 % with tt transistors and low R and C at
+1.89 V (`make crossings`, tree of c2a6012, whose drift deck still loaded the taps with schematic
+flip-flops), against 2.16 % with the schematic line. Under mismatch, on 30 fixed-seed samples at
+tt, 1.8 V (`make drift-mismatch`, seeds 30001 to 30030, the same tree), the drift reads 0.46 to
+2.72 %, mean 1.49 %, sigma 0.69 %, and 7 of 30 samples exceed 2 %. That miss, and the active
+current of 216.2 uA at tt with low R and C, stand in `signoff/pending`. The LSB still falls 18 %
+from 1.71 to 1.89 V at tt, because the line current follows the switches' drive.
 
 ![Code transfer at tt](doc/code_transfer_tt.png)
 
@@ -346,6 +357,14 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI, first run with the drawn line and sampler | `.ci/run` in a clean clone of a0118e4, empty HOME; it shared the machine with `make crossings` and `make drift-mismatch` (7 processes) | all three drawn blocks extracted, schematic line_bias, model, RTL | 52.9 minutes, 195.2 CPU minutes (11576 s user, 137 s system), `SIGNOFF PASS` for all four configurations, five faults caught, exit 0; sweep 38.2, 37.0, 37.9, model 8.20, 8.36, 8.13 and sampling 1.45, 1.52, 1.50 CPU minutes. Its drift deck still loaded the taps with schematic flip-flops (drift 0.25 to 1.79 %); every other figure equals the run of 53a5f5b |
+| crossings and drift mismatch with the drawn line | `make crossings JOBS=3` and `make drift-mismatch JOBS=4`, outside CI, tree of c2a6012 (taps loaded by schematic flip-flops in the drift deck) | all three drawn blocks extracted, schematic line_bias | crossings drift 0.56 to 1.92 %, 12 of 12 met; active current 216.2 uA at tt with low R and C; drift under mismatch 0.46 to 2.72 %, mean 1.49 %, sigma 0.69 %, 7 of 30 above 2 % |
+| drift with the sampler as the taps' load | `signoff sim signoff/ulltick.toml drift --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89`, outside CI, trees of 2adf14b and 53a5f5b | all three drawn blocks extracted | 0.25 to 1.79 % with 32 schematic flip-flops, 0.27 to 1.50 % with the extracted sampler |
+| 10-shot sweep, schematic against extracted line and sampler | `signoff sim` of the sweep with `--thin 8` at tt and ss_cold, both trees' four runs started together, outside CI, trees of 36501da and 153ee96 | extracted core; schematic (without wire loads) or extracted line and sampler | 6.81 and 7.17 CPU minutes schematic, 8.80 and 8.77 extracted (29 and 22 % more); one drift point at 1.8 V took 2.22 and 2.28 CPU minutes schematic and 2.27 and 2.38 extracted, in runs that were not side by side |
+| first drawn line | `signoff sim signoff/delay_line.toml taps --corner tt`, tree of e1b9306 | extracted line, 30 uA bench current | 489 ps a stage against 276 ps with the old estimates; 3.29 fF of wiring on MID and 4.70 fF on a tap (design notes) |
+| stage size against wiring | `signoff sim signoff/delay_line.toml taps --schematic` on copies of the stage scaled by 1.0 to 1.4 with lumped wiring, and the drift bench on the 1.2 copy, outside CI | schematic line, 30 uA bench current | 294.4, 282.8, 273.0, 263.3, 255.1 ps a stage at 1.0 to 1.4 with 0.6 fF on MID and 2.35 fF on a tap; drift at 1.8 V 0.63, 0.34, 0.96 % at 1.2 against 0.69, 0.24, 0.96 % at 1.0 with the old estimates |
+| mirror fingers | drift bench at tt, 1.8 V on copies of the 1.4 schematic with XND and XNM split in two, the PMOS starving devices split, or both, outside CI | schematic | 2.18 % unsplit, 3.28 % mirror split, 2.17 % PMOS split, 3.24 % both |
+| sampling bench step cap | `signoff sim signoff/sampler.toml sampling --corner tt` with 2 and 5 ps caps, outside CI, tree of 10020db with local changes | extracted sampler | spread 1.17 ps both, each flop's decision within 0.39 ps (one step); 4.12 and 2.14 CPU minutes on a busy machine |
 | `make test` and `make sim` in a fresh clone | clean clone of 2f78a13 with no build folder, PATH of the system's folders only, empty HOME | extracted core | 223 tests passed, environment and layout built first, the sweep's tt figures of the CI run of 5ca6ffe (275.0 ps, code error 0.80 LSB, no missing codes, first shot 0), 24.3 minutes, 24.2 CPU minutes, exit 0 |
 | whole CI, second side-by-side pair | `.ci/run` in fresh clones of 5ca6ffe and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | 5ca6ffe: 54 minutes, 146.9 CPU minutes (8693 s user, 124 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 27.7, 30.0, 28.1 (67 and 68 shots) and model 6.68, 6.83, 6.46 CPU minutes (9 shots). 1085fad: 57 minutes, 221.6 CPU minutes (13172 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 28.6, 30.6, 28.9, model 11.3, 11.9, 11.0 and first_shot 3.25, 3.36, 5.23 CPU minutes. Ratio 66.3 % |
 | whole CI, first side-by-side pair | `.ci/run` in fresh clones of c4febc3 and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | c4febc3: 46 minutes, 145.5 CPU minutes (8600 s user, 131 s system), `SIGNOFF PASS` for both configurations, exit 0; sweep 27.0, 28.7, 27.1 and model 6.54, 6.88, 6.53 CPU minutes (11 shots). 1085fad: 48 minutes, 201.5 CPU minutes (11977 s user, 112 s system), `SIGNOFF PASS` for both, exit 0; sweep 27.2, 29.5, 26.5, model 10.8, 11.4, 10.1 and first_shot 2.97, 3.07, 4.90 CPU minutes. Ratio 72 % |
@@ -476,8 +495,9 @@ Eleven of the twelve points meet 2 %. The ff point at 1.71 V misses by 0.16 % an
 | `model/` | real-number model of the macro |
 | `benches/` | ngspice decks of the signoff benches, the `bias_tc` and `jitter` block benches, and the SystemVerilog benches of the model and the logic |
 | `flow/` | OpenROAD flow script, configuration and constraints of tdc_ctrl |
-| `tdc/` | measurement code: sweep, model and logic commands, figures from bench logs and flow reports, code transfer |
+| `tdc/` | measurement code: sweep, model, sampler decision and logic commands, figures from bench logs and flow reports, code transfer |
 | `tools/` | gm/ID, stage delay, required current, line current prediction, sizing and datasheet plot scripts, and the crossing and drift mismatch configurations |
 | `tests/` | pytest tests of the measurement code, the RTL testbench, test cases and planted faults |
 | `doc/` | datasheet, design review, design notes, generated tables and plots |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | gdstk scripts of the bias core, the delay line and the sampler, their shared device drawing, and the KLayout picture script |
+| `signoff/` | the macro's configuration with the locked limits, one configuration for each drawn block, and the pending list |

@@ -13,12 +13,10 @@ not move it. ITRK is a VDD-referenced tracking current, INEG a negative-TC curre
 from the VNEG stack, ISQ = 2 I1²/INEG a translinear branch and I1 the reference current. Between
 shots the macro sits in power-down and draws leakage only.
 
-This sheet's tables and curves below are from the CI run of abcc2a4 (attempt 4, the line on
-ITOTAL directly) unless a table names another run. The rows of the present macro (attempt 5,
-line_bias between the bias core and the line) are in the README's Results, from the CI run of
-60383e8: LSB 279.7 ps at tt, drift 0.38 to 1.46 % at the nine locked combinations, wake-up of the
-line current 282, 399 and 207 ns, active current 194.2 uA, power-down 0.413 uA, and code error
-0.70, 0.66 and 0.42 LSB at tt, ss_cold and ff_hot. The curves have not been redrawn for attempt 5.
+Unless a table names another run, every figure and curve in this sheet is from the CI run of
+53a5f5b (`.ci/run` in a clean clone, empty HOME), in which the bias core, the delay line and the
+sampler are drawn and simulated extracted (C only) and line_bias is still a schematic with
+estimated wire loads.
 
 ```
            PD ──────────────┬──────────────────────────────┐
@@ -89,16 +87,16 @@ Special cases:
 
 CLK is 100 MHz. Cycle counts follow from the conversion control's RTL. A CLK cycle range comes
 from the phase of an asynchronous input against CLK. The wake time and the interval range are
-from the CI run of abcc2a4 (extracted bias core, schematic line and sampler).
+from the CI run of 53a5f5b (bias core, line and sampler extracted).
 
 | Parameter | Value |
 |---|---|
 | PD falling to READY and ARM rising | 51 to 52 cycles (510 to 520 ns) |
 | PD rising to READY and ARM falling | asynchronous, no CLK needed |
-| ITOTAL within 1 % after PD falls (wake bench, worst corner) | 336 ns (ss_cold) |
+| Line current within 1 % after PD falls (wake bench, worst corner) | 399 ns (ss_cold) |
 | START and STOP accepted | first rising edge of each while ARM is high |
 | START pulse width | any, because the launch flop holds the step until ARM falls |
-| STOP after START, codes 0 to 31 | 0 to 32 LSB (8.6 ns at tt, 11.0 ns at ss_cold, 6.9 ns at ff_hot) |
+| STOP after START, codes 0 to 31 | 0 to 32 LSB (8.7 ns at tt, 11.5 ns at ss_cold, 7.0 ns at ff_hot) |
 | STOP rising to DONE rising | 3 to 4 cycles, or 4 to 5 when START is seen one cycle after STOP |
 | START rising to DONE with OVF when no STOP comes | 6 to 7 cycles |
 | DONE width | 1 cycle |
@@ -130,52 +128,63 @@ fixed-seed samples at tt.
 
 ## Results
 
-Every figure in the first table is from the CI run of abcc2a4 (its values.csv and bench logs).
-The bias core is simulated extracted (C only, from the layout script), and the line and the
-sampler on their schematics with estimated wire loads. The tap and control flip-flops are the
-kit's transistor netlists. No figure in this table comes from the model. A blank cell is a corner
-that the bench does not run. CPU and CI times are in the README's table of runs.
+Every figure in the first table is from the CI run of 53a5f5b (its values.csv and bench logs). The
+bias core, the delay line and the sampler are extracted (C only, from the layout scripts), with
+the kit's flip-flops and buffers extracted inside the line and the sampler, and line_bias is a
+schematic. The control's flip-flops are the kit's transistor netlists. No figure in this table
+comes from the model. A blank cell is a corner that the bench does not run. CPU and CI times are
+in the README's table of runs.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Netlist | Status |
-|---|---|---|---|---|---|---|
-| Missing codes, repeated-shot sweep (74 shots at tt, 73 at ss_cold and ff_hot) | 0 | 0 | 0 | 0 | extracted core, schematic line and sampler | met |
-| Code error (LSB) | ≤ 1 | 0.58 | 0.50 | 0.50 | extracted core, schematic line and sampler | met |
-| Code decreases over the sweep | 0 | 0 | 0 | 0 | extracted core, schematic line and sampler | met |
-| LSB, endpoint fit (ps) | 212.5 to 287.5 at tt | 268.2 | 342.4 | 215.7 | extracted core, schematic line and sampler | met |
-| LSB drift from 27 C, 1.71 V (%) | ≤ 2 | 0.93 | 0.79 | 0.97 | extracted core, schematic line | met |
-| LSB drift from 27 C, 1.8 V (%) | ≤ 2 | 0.97 | 0.82 | 1.03 | extracted core, schematic line | met |
-| LSB drift from 27 C, 1.89 V (%) | ≤ 2 | 1.17 | 0.82 | 1.28 | extracted core, schematic line | met |
-| LSB drift, stretch, all three supplies (%) | ≤ 0.5 | 0.93 to 1.17 | 0.79 to 0.82 | 0.97 to 1.28 | extracted core, schematic line | **missed** (stretch) |
-| Wake-up, ITOTAL within 1 % (ns) | ≤ 500 | 212 | 336 | 195 | extracted core, schematic line | met |
-| Wake-up, stretch (ns) | ≤ 150 | 212 | 336 | 195 | extracted core, schematic line | **missed** (stretch) |
-| Settled ITOTAL (uA) | | 32.2 | 22.2 | 51.1 | extracted core, schematic line | |
-| Power-down current, worse of idle and launched entry (uA) | ≤ 1 at ff_hot | 0.011 | | 0.206 | extracted core, schematic line and sampler | met |
-| Active current, line idle (uA) | ≤ 200 at tt | 145.6 | | 214.6 | extracted core, schematic line and sampler | met |
-| Phase margin, tracking converter (degrees) | ≥ 60 | 73.7 | 81.8 | 68.7 | extracted core, schematic line as load | met |
-| Phase margin, VNEG converter (degrees) | ≥ 60 | 83.1 | 94.4 | 74.3 | extracted core, schematic line as load | met |
-| Unity-gain frequency, tracking and VNEG loops (MHz) | | 33, 36 | 28, 34 | 35, 29 | extracted core, schematic line as load | |
-| Start-up from a 0 V supply ramp, reference error (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | extracted core, schematic line | met |
-| Mismatch DNL, worst of 20 samples (LSB) | ≤ 0.5 | 0.066 | | | schematic line on a 30 uA bench current | met |
-| First full-scale shot after READY against the same interval three shots later (codes) | 0 | 0 | 0 | 0 | extracted core, schematic line and sampler | met |
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Missing codes, repeated-shot sweep (67 shots at tt and ff_hot, 68 at ss_cold) | 0 | 0 | 0 | 0 | met |
+| Code error (LSB) | ≤ 1 | 0.50 | 0.50 | 0.36 | met |
+| Code decreases over the sweep | 0 | 0 | 0 | 0 | met |
+| LSB, endpoint fit (ps) | 212.5 to 287.5 at tt | 273.1 | 358.7 | 217.8 | met |
+| LSB drift from 27 C, 1.71 V (%) | ≤ 2 | 0.67 | 0.90 | 0.74 | met |
+| LSB drift from 27 C, 1.8 V (%) | ≤ 2 | 0.58 | 0.27 | 1.04 | met |
+| LSB drift from 27 C, 1.89 V (%) | ≤ 2 | 1.07 | 0.41 | 1.50 | met |
+| LSB drift, stretch, all three supplies (%) | ≤ 0.5 | 0.58 to 1.07 | 0.27 to 0.90 | 0.74 to 1.50 | **missed** (stretch) |
+| Wake-up, line current within 1 % (ns) | ≤ 500 | 283 | 399 | 206 | met |
+| Wake-up, stretch (ns) | ≤ 150 | 283 | 399 | 206 | **missed** (stretch) |
+| Settled line current (uA) | | 29.8 | 19.1 | 48.0 | |
+| Power-down current, worse of idle and launched entry (uA) | ≤ 1 at ff_hot | 0.026 | | 0.415 | met |
+| Active current, line idle (uA) | ≤ 200 at tt | 194.6 | | 296.7 | met |
+| Phase margin, tracking converter (degrees) | ≥ 60 | 73.5 | 81.6 | 68.5 | met |
+| Phase margin, VNEG converter (degrees) | ≥ 60 | 82.7 | 94.0 | 73.9 | met |
+| Phase margin, line_bias converter (degrees, the project's own row) | ≥ 60 | 74.2 | 75.2 | 67.7 | met |
+| Unity-gain frequency, tracking and VNEG loops (MHz) | | 32, 36 | 28, 34 | 34, 29 | |
+| Start-up from a 0 V supply ramp, reference error (%) | ≤ 2 | 9e-6 | 1e-5 | 3e-6 | met |
+| Mismatch DNL, worst of 20 samples (LSB) | ≤ 0.5 | 0.058 | | | met |
+| First full-scale shot after READY against the same interval three shots later (codes) | 0 | 0 | 0 | 0 | met |
 
-The drift row is met at all nine process and supply combinations, at worst 1.28 % at ff, 1.89 V.
-At tt with the resistor and capacitor corners high and low, which lie outside the locked corners,
-the drift is 2.08 to 2.85 % (`make crossings` outside CI, extracted core), and that crossing
-stands in `signoff/pending` (lsb_drift_rc_corners). The drift rows hold no mismatch (design
-review, A3). In the drift rows, the ss_cold and ff_hot columns are the ss and ff process with the
-resistors and capacitors of that corner, at the row's supply and over the whole temperature range.
+The drawn blocks' own configurations ran in the same CI run, each on its block alone:
+
+| Figure | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Largest tap-delay deviation from the mean, extracted line, 30 uA bench current, no mismatch (LSB) | ≤ 0.1 | 0.008 | 0.006 | 0.015 | met |
+| Spread of the flip-flops' decision times against STOP, extracted sampler, 0.5 ps steps (ps) | ≤ 5 | 1.0 | 2.5 | 0.5 | met |
+| Bias core wake-up with the rails' gate load (ns) | ≤ 500 | 212 | 336 | 194 | met |
+
+The drift rows run the bias core and line_bias into the line, loaded by the sampler, at five
+temperatures at each process corner and supply. In the drift rows the ss_cold and ff_hot columns
+are the ss and ff process with the resistors and capacitors of that corner, at the row's supply
+and over the whole temperature range. At the crossings of the resistor corner against the
+transistors all twelve points meet 2 % (README), and under mismatch 7 of 30 fixed-seed samples
+exceed it (`signoff/pending`).
 
 The active current at ff_hot is above 200 uA, and the specification states it at typical only.
 In the first_shot row the first START comes 1.7 to 1.8 ns after READY, and the first shot and the
 shot three later both read code 30 at every corner. The three planted faults of the macro's
-configuration (startup_removed, r4_one_unit, filter_zero_fill) and the layout fault of the bias
-core (layout_pair_source) were caught in the same run.
+configuration (startup_removed, r4_one_unit, filter_zero_fill), the layout fault of the bias core
+(layout_pair_source, LVS fails) and the layout fault of the line (tap_wire_long, one tap wire
+3 fF longer, the tap-deviation row fails at 0.15 LSB) were caught in the same run.
 
 The model, the logic and the control's flow were judged in the same CI run:
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
-| Model against transistors, largest code difference over 19 shots (LSB) | ≤ 1 | 1 | 0 | 1 | model, extracted core, schematic line and sampler | met |
+| Model against transistors, largest code difference over 9 shots (LSB) | ≤ 1 | 0 | 0 | 1 | model, extracted blocks | met |
 | Logic bench around the model, failed checks of 1925 | 0 | 0 | | | model and RTL in Icarus | met |
 | Unknown output bits after reset | 0 | 0 | | | model and RTL in Icarus | met |
 | RTL testbench of the control, failed checks of 437 | 0 | 0 | | | RTL in Icarus | met |
@@ -191,31 +200,24 @@ the 4th CLK edge after STOP.
 
 ### LSB over temperature and supply
 
-The LSB in the drift bench of the same CI run is the mean tap delay, in ps (extracted core,
-schematic line):
+The LSB in the drift bench of the same CI run is the mean tap delay, in ps (all three drawn
+blocks extracted, schematic line_bias):
 
 | Process, supply | -20 C | 0 C | 27 C | 55 C | 85 C |
 |---|---|---|---|---|---|
-| tt, 1.71 V | 290.9 | 289.3 | 288.2 | 288.4 | 289.7 |
-| tt, 1.8 V | 269.5 | 268.0 | 266.9 | 267.2 | 268.6 |
-| tt, 1.89 V | 253.6 | 251.9 | 250.7 | 250.7 | 251.9 |
-| ss, 1.71 V | 339.7 | 338.5 | 337.0 | 336.5 | 337.1 |
-| ss, 1.8 V | 314.0 | 312.6 | 311.4 | 311.3 | 312.3 |
-| ss, 1.89 V | 294.0 | 292.6 | 291.6 | 291.6 | 292.7 |
-| ff, 1.71 V | 247.2 | 246.1 | 245.7 | 246.5 | 248.1 |
-| ff, 1.8 V | 229.1 | 227.8 | 227.2 | 228.0 | 229.6 |
-| ff, 1.89 V | 216.0 | 214.3 | 213.3 | 213.6 | 214.9 |
+| tt, 1.71 V | 302.4 | 301.7 | 300.4 | 299.5 | 299.6 |
+| tt, 1.8 V | 270.8 | 270.6 | 270.3 | 270.6 | 271.9 |
+| tt, 1.89 V | 247.1 | 247.1 | 247.3 | 248.1 | 249.9 |
+| ss, 1.71 V | 355.7 | 355.6 | 353.9 | 351.9 | 350.7 |
+| ss, 1.8 V | 319.1 | 319.0 | 318.3 | 317.7 | 318.0 |
+| ss, 1.89 V | 291.3 | 291.3 | 291.0 | 291.2 | 292.2 |
+| ff, 1.71 V | 260.6 | 259.7 | 258.6 | 258.4 | 259.2 |
+| ff, 1.8 V | 233.2 | 232.9 | 232.8 | 233.6 | 235.3 |
+| ff, 1.89 V | 212.7 | 212.6 | 212.9 | 214.1 | 216.1 |
 
-The 27 C LSB from the same runs, in ps:
-
-| Process | 1.71 V | 1.8 V | 1.89 V | Fall from 1.71 to 1.89 V |
-|---|---|---|---|---|
-| tt | 288.2 | 266.9 | 250.7 | 13.0 % |
-| ss | 337.0 | 311.4 | 291.6 | 13.5 % |
-| ff | 245.7 | 227.2 | 213.3 | 13.2 % |
-
-The LSB falls with the supply because ITOTAL rises with it. At ff, 1.89 V the 27 C LSB of
-213.3 ps gives a range of 6.8 ns, short of 8 ns. The specification binds the LSB at typical only.
+The 27 C LSB falls by about 18 % from 1.71 to 1.89 V at each process corner (300.4 to 247.3 ps
+at tt), because the line current follows the switches' drive. At ff, 1.89 V the 27 C LSB of
+212.9 ps gives a range of 6.8 ns, short of 8 ns. The specification binds the LSB at typical only.
 
 ### Bias branches
 
@@ -236,34 +238,32 @@ Over the nine process and supply combinations of the same runs, the 27 C ITOTAL 
 ### Model
 
 The real-number model (`model/ulltick_model.sv`) takes its parameters from block runs that the
-model bench makes at each corner: one START edge through the extracted bias core and the schematic
-line, and two STOP edges through the schematic sampler. The figures below are from the model
-bench of the CI run of abcc2a4 (command.log and parameters.txt at each corner). Delays count from
-the start of the 100 ps pin edge.
+model bench makes at each corner: one START edge through the extracted bias core, line_bias and
+the extracted line, loaded by the extracted sampler, and two STOP edges through the extracted
+sampler. The figures below are from the model bench of the CI run of 53a5f5b (command.log and
+parameters.txt at each corner). Delays count from the start of the 100 ps pin edge.
 
 | Parameter (block run) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Settled ITOTAL (uA) | 32.18 | 22.16 | 51.06 |
-| ITOTAL within 1 % after PD release, 4 ns average (ns) | 213.7 | 512.2 | 224.9 |
-| START pin to the line input (ps) | 551 | 733 | 453 |
-| Mean tap-to-tap delay (ps) | 267.5 | 341.9 | 215.0 |
-| Smallest and largest tap-to-tap delay (ps) | 264.4, 270.9 | 337.2, 344.0 | 212.9, 217.8 |
-| STOP pin to the capture clocks, earliest and latest (ps) | 638.0, 638.1 | 877.7, 877.9 | 523.2, 523.3 |
-| Capture aperture, D ahead of CLK, resolution about 2 ps (ps) | 69.0 | 126.1 | 44.4 |
-| START pin to LAUNCHED, STOP pin to HIT (ps) | 311, 300 | 416, 401 | 263, 252 |
-| Offset of the code 1 transition (LSB) | -0.074 | -0.053 | -0.119 |
+| Settled line current (uA) | 29.88 | 19.15 | 48.00 |
+| Line current within 1 % after PD release, charge mean (ns) | 283.1 | 404.3 | 219.9 |
+| START pin to the line input, through the two skew buffers and the input dummy (ps) | 1033 | 1467 | 816 |
+| Mean tap-to-tap delay (ps) | 272.6 | 357.5 | 218.3 |
+| Smallest and largest tap-to-tap delay (ps) | 268.2, 276.6 | 348.1, 362.4 | 213.1, 221.7 |
+| STOP pin to the capture clocks, earliest and latest (ps) | 1068.5, 1068.8 | 1538.5, 1539.0 | 850.6, 850.9 |
+| Capture aperture, D ahead of CLK, resolution about 2 ps (ps) | 85.5 | 167.1 | 48.9 |
+| START pin to LAUNCHED, STOP pin to HIT (ps) | 506, 511 | 722, 722 | 413, 413 |
+| Offset of the code 1 transition (LSB) | 0.179 | 0.239 | 0.066 |
 
-At ss_cold that model bench put the wake time at 512 ns, against 336 ns from the wake bench on the
-same core, because its 4 ns average kept part of the trapezoidal ringing of the line run. The
-model bench now takes a charge mean, and gives 212.2, 337.4 and 221.7 ns at tt, ss_cold and
-ff_hot (outside CI, trees of a6120ae and 64292c6, extracted core) against 212.1, 336.0 and
-194.7 ns from the wake bench. The ff_hot difference comes from the device bypass of the sweep's solver options,
-which the line run keeps (design notes).
+In an earlier CI run (abcc2a4, attempt 4) the model bench put the wake time at ss_cold at 512 ns,
+against 336 ns from the wake bench on the same core, because its 4 ns average kept part of the
+trapezoidal ringing of the line run. The model bench has since taken a charge mean, and in the run
+above it reads 283, 404 and 220 ns against 283, 399 and 206 ns from the wake bench.
 
-The model converts every fourth shot of the sweep's plan (19 shots) at each corner, and the
-transistors convert the same shots. The plan places every shot on an ideal transition of that
-corner, so a difference of one code marks a transition that the model and the transistors place
-a few ps apart. They differ by one code at 6 of 19 shots at tt, none at ss_cold and 4 at ff_hot
+The model and the transistors convert 9 shots 4 LSB apart at each corner, from STOP one LSB
+ahead of START to about 31 LSB, each on an ideal transition of that corner, so a difference of
+one code marks a transition that the two place a few ps apart. They agree at every shot at tt and
+ss_cold, and differ by one code at 8 of 9 shots at ff_hot, where the model reads one code lower
 (compare.csv of the same run).
 
 `make model-fine` runs the model over intervals 1/16 LSB apart at each corner, outside CI. Its
@@ -321,9 +321,8 @@ where the band ends, close to a peak of the ITOTAL noise near 60 MHz.
 ## Curves
 
 The plots below are drawn by `tools/datasheet_plots.py` (`make datasheet-plots`) from the build
-folder of the CI run of abcc2a4, with the bias core extracted and the line and the sampler on
-their schematics. Each names its run in its title. The model's DNL and INL plot is older, as its
-caption says.
+folder of the CI run of 53a5f5b, with the bias core, the line and the sampler extracted. Each
+names its run in its title. The model's DNL and INL plot is older, as its caption says.
 
 ![LSB over temperature](plots/lsb_temperature.png)
 
@@ -357,8 +356,33 @@ ITOTAL after PD release at each corner, with its 1 % band and wake time (wake be
 below zero after release, because the I1 sinks come up before the tracking copy (design review,
 A5).
 
-The bias core layout (89.6 x 181.3 um, 69 MOS, 20 resistor units and 2 MIM capacitors) is drawn by
-the layout script. It passed DRC, LVS and its own wake row (212, 336 and 194 ns, the core alone
-with the rails' gate load) in the bias core's sign-off within the CI run of abcc2a4.
+## Layout and floorplan
+
+The bias core, the delay line and the sampler are drawn by their layout scripts and passed DRC
+(KLayout and Magic), LVS (netgen) and extraction in their own sign-off within the CI run of
+53a5f5b. line_bias is not drawn yet.
+
+| Block | Size (um) | Area (um2) | Contents |
+|---|---|---|---|
+| Bias core | 89.6 x 181.3 | 16245 | 69 MOS, 20 resistor units, 2 MIM capacitors |
+| Delay line | 358.1 x 19.3 | 6912 | 34 stages at a 9.2 um pitch, rail generator, launch flop, two skew buffers, load flop |
+| Sampler | 298.6 x 9.6 | 2867 | 32 tap flip-flops at 9.2 um, stop flip-flop, 11 clkbuf_4 in an H-tree |
+| tdc_ctrl | 107.5 x 107.5 | 11546 | routed by the OpenROAD flow |
+
+The line sits on the sampler, each tap port on its flip-flop's D column. The bias core and
+line_bias sit left of the line's input end, and tdc_ctrl under the sampler's left part, between
+the launch and the stop flip-flops. The macro's bounding box is about 460 x 185 um (0.085 mm2)
+until line_bias is drawn. The wires between the blocks are estimates with their lengths on this
+floorplan (`cells/ulltick.spice`).
 
 ![Bias core layout](bias_core_layout.png)
+
+![Input end of the delay line](delay_line_layout.png)
+
+The input end of the delay line: the rail generator with its straps, the launch flop and the two
+skew buffers in the port row, the load flop under the input dummy, and the first stages.
+
+![First eight slots of the sampler](sampler_layout.png)
+
+The sampler's first eight slots: the tap flip-flops, the level-2 and level-3 clock buffers and
+the met3 branches of the tree.
