@@ -261,14 +261,18 @@ One more reviewer read the revised plan. Their findings are M1 to M13.
      - The layout script is a netlist-driven placer with a channel router, more than the core's
        matching needs.
      - minor
-     - No rewrite of the bias core. The line and the sampler are to be drawn by short tiled
-       scripts.
-     - open (``signoff/pending``: delay_line_layout, sampler_layout)
+     - No rewrite of the bias core. The line draws its stage once and steps it at 9.2 um, and
+       the sampler places kit flip-flops at the same pitch with an H-tree of clkbuf_4. The line's
+       rail generator still has a small channel of its own.
+     - signoff/delay_line.toml and signoff/sampler.toml (DRC, LVS, pex)
    * - M8
      - The line and the sampler rest on estimated wire loads.
      - minor
-     - Open: both blocks are to be drawn and extracted.
-     - open (``signoff/pending``)
+     - Both are drawn, and every bench of the macro that holds them simulates them extracted. The first
+       stage layout carried 3.29 fF on MID and 4.70 fF on a tap. The compact stage carries 0.73
+       and 1.51 fF, its devices are 1.4 times larger to keep the LSB, and two clkbuf_4 in the
+       START path balance the drawn STOP tree.
+     - every row of signoff/ulltick.toml on the extracted blocks
    * - M9
      - The plan's curvature arithmetic was wrong: linear branches sum to a current whose logarithm
        bends downward.
@@ -296,13 +300,17 @@ One more reviewer read the revised plan. Their findings are M1 to M13.
    * - M12
      - CI had 39 CPU minutes of room, and nine drift runs and the extracted blocks add to it.
      - serious
-     - CI's CPU minutes are recorded with each landing.
+     - CI's CPU minutes are recorded with each landing. A 10-shot sweep and a drift point were
+       measured extracted before the layouts landed (29 and 22 % more for the sweep at tt and
+       ss_cold). The sweep did not come back to 25 CPU minutes a corner.
      - the README's table of runs
    * - M13
      - No row catches a tap-wire slip of believable size.
      - serious
-     - Open: the line's own row and its planted slip come with the drawn line.
-     - open (``signoff/pending``: delay_line_layout)
+     - The line's own row holds the largest tap-delay deviation to 0.1 LSB on the extracted line
+       (0.006 to 0.015 LSB). A planted tap wire with 3 fF more metal reads 0.15 LSB, and the
+       sampler's own row holds the flip-flops' decision spread to 5 ps (0.5 to 2.5 ps).
+     - ``tap_deviation`` and ``tap_wire_long`` in signoff/delay_line.toml, ``sampling_spread``
 
 Attempt 4's first law had an independent review before it was built, given the specification,
 the plan, the required-current table, the branch figures and the prediction. It is A1 to A5. The
