@@ -55,6 +55,24 @@ def test_a_missing_input_fails(tmp_path, lost):
     assert plots.main([str(tmp_path), "--label", "test run", "--out", str(tmp_path / "plots")]) == 1
 
 
+@pytest.mark.parametrize("text, kind", [
+    (EXTRACTED, "extracted bias core"),
+    (EXTRACTED + "* sampler, extracted by Magic\n", "extracted bias core and sampler"),
+    ("* delay_line, extracted by Magic\n* sampler, extracted by Magic\n" + EXTRACTED,
+     "extracted bias core, line and sampler"),
+    (".subckt bias_core VDD VSS\n", "schematic bias core"),
+])
+def test_the_title_names_the_extracted_blocks(tmp_path, text, kind):
+    (tmp_path / "cells.spice").write_text(text)
+    assert plots.drawn_netlists(tmp_path) == kind
+
+
+def test_a_run_without_a_bias_core_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt sampler VDD VSS\n")
+    with pytest.raises(plots.measure.MeasureError):
+        plots.drawn_netlists(tmp_path)
+
+
 def test_a_missing_run_fails(tmp_path):
     assert plots.main([str(tmp_path / "nothing"), "--label", "test run", "--out", str(tmp_path / "plots")]) == 1
 

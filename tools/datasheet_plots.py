@@ -3,6 +3,7 @@ import argparse
 import os
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -27,6 +28,9 @@ SIZE = (6, 4)
 DPI = 100
 
 
+DRAWN = [("bias_core", "bias core"), ("delay_line", "line"), ("sampler", "sampler")]
+
+
 def spec_folder(run):
     folder = Path(run) / "ulltick" / "spec"
     if not folder.is_dir():
@@ -34,11 +38,13 @@ def spec_folder(run):
     return folder
 
 
-def bias_core_netlist(bench_run):
-    """Whether the run simulated the bias core extracted or on its schematic, from the cells that signoff wrote."""
+def drawn_netlists(bench_run):
+    """Which drawn blocks the run simulated extracted, from the cells that signoff wrote."""
     text = (bench_run / "cells.spice").read_text(errors="replace")
-    if "* bias_core, extracted" in text:
-        return "extracted bias core"
+    extracted = [name for cell, name in DRAWN if f"* {cell}, extracted" in text]
+    if extracted:
+        return "extracted " + (" and ".join(extracted) if len(extracted) < 3
+                               else f"{extracted[0]}, {extracted[1]} and {extracted[2]}")
     if ".subckt bias_core " in text:
         return "schematic bias core"
     raise measure.MeasureError(f"{bench_run} simulated no bias core")
@@ -54,7 +60,7 @@ def new_figure(rows=1):
 
 
 def finish(figure, title, output):
-    figure.suptitle(title, fontsize=9)
+    figure.suptitle(textwrap.fill(title, 90), fontsize=9)
     figure.tight_layout()
     figure.savefig(output, dpi=DPI)
     pyplot.close(figure)
@@ -71,7 +77,7 @@ def tidy(axes):
 def drift_lsb(spec, corner, vdd, kinds):
     """LSB at each temperature of one drift run, in ps."""
     bench_run = spec / "drift" / f"{corner}_vdd_{vdd}"
-    kinds.add(bias_core_netlist(bench_run))
+    kinds.add(drawn_netlists(bench_run))
     values = post_values(bench_run)
     return [measure.need(values, f"lsb_ps_at_{temperature}".replace("-", "m")) for temperature in TEMPERATURES]
 
@@ -126,7 +132,7 @@ def code_transfer(spec, label, output):
     kinds = set()
     for corner in CORNERS:
         bench_run, intervals, codes = sweep_run(spec, corner)
-        kinds.add(bias_core_netlist(bench_run))
+        kinds.add(drawn_netlists(bench_run))
         shown = [(interval * 1e9, code) for interval, code in zip(intervals, codes) if code is not None]
         axes.step([x for x, _ in shown], [y for _, y in shown], where="post", label=corner)
     axes.set_xlabel("START to STOP interval (ns)", fontsize=8)
@@ -166,7 +172,7 @@ def dnl_inl_sweep(spec, label, output):
     kinds, tables = set(), {}
     for corner in CORNERS:
         bench_run, intervals, codes = sweep_run(spec, corner)
-        kinds.add(bias_core_netlist(bench_run))
+        kinds.add(drawn_netlists(bench_run))
         tables[corner] = (intervals, codes)
     plot_dnl_inl(tables, f"Sweep DNL and INL, endpoint fit, {{step}} LSB shot step, {label}, {' and '.join(sorted(kinds))}",
                  output, 1.0)
@@ -194,7 +200,7 @@ def wake_itotal(spec, label, output):
     kinds = set()
     for corner in CORNERS:
         bench_run = spec / "wake" / corner
-        kinds.add(bias_core_netlist(bench_run))
+        kinds.add(drawn_netlists(bench_run))
         release = release_time(bench_run)
         times, total, _, _ = post.wake_table(bench_run / "wake.txt")
         wake_ns = measure.need(post_values(bench_run), "wake_ns")

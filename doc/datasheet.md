@@ -336,10 +336,10 @@ The 27 C LSB against the supply at tt, ss and ff (drift bench).
 
 Code against the START to STOP interval at tt, ss_cold and ff_hot (sweep bench).
 
-The sweep steps the interval by half an LSB, so a transition is placed to a quarter of an LSB. At
-ss_cold and ff_hot each code spans exactly two shots. At tt code 1 spans three shots and code 3
-one, a DNL of +0.5 and -0.5 LSB, which is one shot step. The mismatch bench resolves the line's
-DNL more finely (0.066 LSB worst of 20 samples).
+The sweep steps the interval by half an LSB, so a transition is placed to a quarter of an LSB.
+In this run every code spans exactly two shots at every corner, so the sweep's DNL and INL are
+zero at its resolution. The mismatch bench resolves the line's DNL more finely (0.058 LSB worst of
+20 samples).
 
 ![Sweep DNL and INL](plots/dnl_inl_sweep.png)
 
@@ -352,9 +352,9 @@ stage, not rerun on the present circuits.
 
 ![ITOTAL after PD release](plots/wake_itotal.png)
 
-ITOTAL after PD release at each corner, with its 1 % band and wake time (wake bench). ITOTAL dips
-below zero after release, because the I1 sinks come up before the tracking copy (design review,
-A5).
+The wake bench's current after PD release at each corner, with its 1 % band and wake time. It is
+the line current, line_bias's output, which the plot's title still calls ITOTAL. It dips a few uA
+below zero for some ns before it rises, and we have not traced that dip in the present circuit.
 
 ## Layout and floorplan
 
