@@ -107,13 +107,13 @@ ps:
 | ff, 1.89 V | 212.7 | 212.6 | 212.9 | 214.1 | 216.1 |
 
 The drift row is met at all nine combinations. At the crossings of the resistor corner against the
-transistors all 12 points now meet 2 %, at worst 1.92 % with tt transistors and low R and C at
-1.89 V (`make crossings`, tree of c2a6012, whose drift deck still loaded the taps with schematic
-flip-flops), against 2.16 % with the schematic line. Under mismatch, on 30 fixed-seed samples at
-tt, 1.8 V (`make drift-mismatch`, seeds 30001 to 30030, the same tree), the drift reads 0.46 to
-2.72 %, mean 1.49 %, sigma 0.69 %, and 7 of 30 samples exceed 2 %. That miss, and the active
-current of 216.2 uA at tt with low R and C, stand in `signoff/pending`. The LSB still falls 18 %
-from 1.71 to 1.89 V at tt, because the line current follows the switches' drive.
+transistors 11 of 12 points meet 2 %, and ff transistors with high R and C at 1.71 V read 2.29 %
+(`make crossings`, tree of b01394c), against 2.16 % with the schematic line. Under mismatch, on
+30 fixed-seed samples at tt, 1.8 V (`make drift-mismatch`, seeds 30001 to 30030, the same tree),
+the drift reads 0.43 to 3.49 %, mean 1.56 %, sigma 0.77 %, and 7 of 30 samples exceed 2 %. Both
+misses, and the active current of 216.2 uA at tt with low R and C, stand in `signoff/pending`.
+The LSB still falls 18 % from 1.71 to 1.89 V at tt, because the line current follows the
+switches' drive.
 
 ![Code transfer at tt](doc/code_transfer_tt.png)
 
@@ -358,7 +358,8 @@ synchroniser or is read as held data two cycles after HIT.
 |---|---|---|---|
 | whole CI | `.ci/run` in a clean clone of 53a5f5b on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 37.6 minutes, 174.7 CPU minutes (10371 s user, 113 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; sweep 33.4, 33.1, 33.8 (67, 68 and 67 shots), model 6.55, 6.58, 6.39 and sampling 1.20, 1.22, 1.22 CPU minutes (tt, ss_cold, ff_hot). On 2 cores of this machine that is about 90 minutes |
 | whole CI, first run with the drawn line and sampler | `.ci/run` in a clean clone of a0118e4, empty HOME; it shared the machine with `make crossings` and `make drift-mismatch` (7 processes) | all three drawn blocks extracted, schematic line_bias, model, RTL | 52.9 minutes, 195.2 CPU minutes (11576 s user, 137 s system), `SIGNOFF PASS` for all four configurations, five faults caught, exit 0; sweep 38.2, 37.0, 37.9, model 8.20, 8.36, 8.13 and sampling 1.45, 1.52, 1.50 CPU minutes. Its drift deck still loaded the taps with schematic flip-flops (drift 0.25 to 1.79 %); every other figure equals the run of 53a5f5b |
-| crossings and drift mismatch with the drawn line | `make crossings JOBS=3` and `make drift-mismatch JOBS=4`, outside CI, tree of c2a6012 (taps loaded by schematic flip-flops in the drift deck) | all three drawn blocks extracted, schematic line_bias | crossings drift 0.56 to 1.92 %, 12 of 12 met; active current 216.2 uA at tt with low R and C; drift under mismatch 0.46 to 2.72 %, mean 1.49 %, sigma 0.69 %, 7 of 30 above 2 % |
+| crossings and drift mismatch, final tree | `make crossings JOBS=3` and `make drift-mismatch JOBS=5`, outside CI, tree of b01394c (circuits and decks of 53a5f5b) | all three drawn blocks extracted, schematic line_bias | crossings drift 0.22 to 2.29 %, 11 of 12 met (ff, high R and C, 1.71 V missed); active current 216.2 uA at tt with low R and C; drift under mismatch 0.43 to 3.49 %, mean 1.56 %, sigma 0.77 %, mean plus three sigma 3.87 %, 7 of 30 above 2 %, every sample gave a figure |
+| crossings and drift mismatch with the drawn line, taps loaded by schematic flip-flops | the same commands, outside CI, tree of c2a6012 | all three drawn blocks extracted in the blocks that the decks held | crossings drift 0.56 to 1.92 %, 12 of 12 met; drift under mismatch 0.46 to 2.72 %, mean 1.49 %, sigma 0.69 %, 7 of 30 above 2 %. Superseded by the row above |
 | drift with the sampler as the taps' load | `signoff sim signoff/ulltick.toml drift --corner tt,ss_cold,ff_hot --at vdd=1.71,1.8,1.89`, outside CI, trees of 2adf14b and 53a5f5b | all three drawn blocks extracted | 0.25 to 1.79 % with 32 schematic flip-flops, 0.27 to 1.50 % with the extracted sampler |
 | 10-shot sweep, schematic against extracted line and sampler | `signoff sim` of the sweep with `--thin 8` at tt and ss_cold, both trees' four runs started together, outside CI, trees of 36501da and 153ee96 | extracted core; schematic (without wire loads) or extracted line and sampler | 6.81 and 7.17 CPU minutes schematic, 8.80 and 8.77 extracted (29 and 22 % more); one drift point at 1.8 V took 2.22 and 2.28 CPU minutes schematic and 2.27 and 2.38 extracted, in runs that were not side by side |
 | first drawn line | `signoff sim signoff/delay_line.toml taps --corner tt`, tree of e1b9306 | extracted line, 30 uA bench current | 489 ps a stage against 276 ps with the old estimates; 3.29 fF of wiring on MID and 4.70 fF on a tap (design notes) |
@@ -471,32 +472,31 @@ settings and 53 s with the new.
 
 The crossings run each block's shortest benches, and the drift, at the corners that the
 specification's ranges allow beyond the three of the lock (`make crossings`, outside CI, tree of
-60383e8, extracted core, schematic line_bias). The wake figure is the line current's, and the
-active current at tt with low R and C misses the 200 uA of the active row, which binds at typical
-only. It stands in `signoff/pending`.
+b01394c, all three drawn blocks extracted, schematic line_bias). The wake figure is the line
+current's, and the active current at tt with low R and C misses the 200 uA of the active row,
+which binds at typical only. It stands in `signoff/pending`.
 
 | Crossing | wake (ns) | pm_pos, pm_neg, pm_line (deg) | start error (%) | pd current (uA) | active current (uA) |
 |---|---|---|---|---|---|
-| ss, -20 C, 1.71 V, res and cap low | 336.0 | 72.7, 87.8, 70.4 | 3e-6 | 0.020 | 173.8 |
-| ff, 85 C, 1.71 V, res and cap low | 211.1 | 69.6, 74.0, 67.2 | 4e-6 | 0.373 | 250.7 |
-| tt, res and cap high | 311.0 | 76.7, 87.0, 76.0 | 7e-6 | 0.024 | 178.8 |
-| tt, res and cap low | 242.6 | 69.5, 77.6, 72.2 | 6e-6 | 0.024 | 215.9 |
+| ss, -20 C, 1.71 V, res and cap low | 336.0 | 72.7, 87.8, 70.4 | 3e-6 | 0.022 | 174.0 |
+| ff, 85 C, 1.71 V, res and cap low | 210.8 | 69.6, 74.0, 67.2 | 4e-6 | 0.375 | 254.1 |
+| tt, res and cap high | 310.9 | 76.7, 87.0, 76.0 | 7e-6 | 0.025 | 179.2 |
+| tt, res and cap low | 242.8 | 69.5, 77.6, 72.2 | 6e-6 | 0.025 | 216.2 |
 
-The drift at the four crossings and three supplies, attempt 5 against attempt 4 (both extracted
-core; attempt 4 from the review of the fourth landing and the crossing run of f9f64cd), in %:
+The drift at the four crossings and three supplies with the drawn line and sampler, against the
+schematic line of 60383e8 and attempt 4 (attempt 4 from the review of the fourth landing and the
+crossing run of f9f64cd), in %:
 
-| MOS corner | R and C | Attempt 5 at 1.71, 1.8, 1.89 V | LSB at 27 C, 1.8 V (ps) | Attempt 4 at 1.71, 1.8, 1.89 V |
-|---|---|---|---|---|
-| ss | low | 0.55, 0.55, 0.98 | 328.1 | 2.29, 2.77, 3.04 |
-| ff | high | 2.16, 1.61, 1.32 | 237.7 | 5.16, 5.66, 6.21 |
-| tt | high | 1.22, 0.72, 0.77 | 278.7 | 2.54, 2.63, 2.85 |
-| tt | low | 0.39, 1.09, 1.49 | 277.0 | 2.08, 2.41, 2.45 |
+| MOS corner | R and C | Drawn, 1.71, 1.8, 1.89 V | LSB at 27 C, 1.8 V (ps) | Schematic line (60383e8) | Attempt 4 |
+|---|---|---|---|---|---|
+| ss | low | 0.90, 0.75, 1.07 | 315.5 | 0.55, 0.55, 0.98 | 2.29, 2.77, 3.04 |
+| ff | high | 2.29, 1.63, 1.28 | 233.5 | 2.16, 1.61, 1.32 | 5.16, 5.66, 6.21 |
+| tt | high | 1.24, 0.72, 0.71 | 271.2 | 1.22, 0.72, 0.77 | 2.54, 2.63, 2.85 |
+| tt | low | 0.22, 1.04, 1.50 | 269.3 | 0.39, 1.09, 1.49 | 2.08, 2.41, 2.45 |
 
-Eleven of the twelve points meet 2 %. The ff point at 1.71 V misses by 0.16 % and stands in
-`signoff/pending`. The 27 C LSB at tt moves by 0.6 % between the resistor corners, and the line current by 1.1 %
-(29.7 and 30.0 uA against 29.8 uA in the wake bench), where attempt 4's current moved -11.5 and
-+15.9 %. The wake of the line current at ff and at tt with high R and C, 1.71 V,
--20 C is 353 and 389 ns (`signoff sim tools/crossings.toml wake --at vdd=1.71 --at temp=-20`).
+Eleven of the twelve points meet 2 %. The ff point at 1.71 V misses by 0.29 % and stands in
+`signoff/pending`. The 27 C LSB at tt moves by 0.7 % between the resistor corners (271.2 and
+269.3 ps against 270.3 ps in the CI run).
 
 ## Layout of the repository
 

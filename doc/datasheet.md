@@ -170,8 +170,9 @@ The drift rows run the bias core and line_bias into the line, loaded by the samp
 temperatures at each process corner and supply. In the drift rows the ss_cold and ff_hot columns
 are the ss and ff process with the resistors and capacitors of that corner, at the row's supply
 and over the whole temperature range. At the crossings of the resistor corner against the
-transistors all twelve points meet 2 % (README), and under mismatch 7 of 30 fixed-seed samples
-exceed it (`signoff/pending`).
+transistors 11 of 12 points meet 2 %, at worst 2.29 % with ff transistors and high R and C at
+1.71 V (README), and under mismatch 7 of 30 fixed-seed samples exceed it. Both misses stand in
+`signoff/pending`.
 
 The active current at ff_hot is above 200 uA, and the specification states it at typical only.
 In the first_shot row the first START comes 1.7 to 1.8 ns after READY, and the first shot and the
