@@ -392,8 +392,10 @@ Delay line and sampler layout
   kit's models are binned by width and the copy ratio to the 2.8 um starving devices then moves
   with temperature. XND and XNM are now one finger each, side by side, as in the schematic, and
   the extracted drift at 1.8 V is 1.14, 0.46 and 1.45 % at tt, ss_cold and ff_hot (9 supply and
-  corner points 0.25 to 1.79 %, outside CI, tree of 2adf14b). That is more than the 0.68, 0.47
-  and 1.07 % of the schematic line with estimates, and the cause is not yet established.
+  corner points 0.25 to 1.79 %, outside CI, tree of 2adf14b, taps still loaded by schematic
+  flip-flops). That was more than the 0.68, 0.47 and 1.07 % of the schematic line with
+  estimates. With the sampler as the taps' load (below) the CI run of 53a5f5b reads 0.58, 0.27
+  and 1.04 % at 1.8 V.
 - **The drawn STOP tree is slower.** Extracted, the sampler takes 402 ps from STOP to HIT and
   531 ps from HIT to the flops' clock, against 250 and 338 ps on its schematic without wire loads
   (tt). The drawn launch flop matches the stop flop, but the tree's extra 190 ps would have put
