@@ -13,7 +13,7 @@ SETTLE = 2.5e-9                 # STOP to reading Q: the slowest decision, 1.5 n
 MARGIN = 10e-12                 # each side of the coarse window, for flops that differ from the rest
 ROUNDS = 7                      # 0.51 ps from the 65 ps coarse window
 TMAX = 5e-12                    # the decisions of 2 ps to within one bisection step, in half the time
-TAP_RAMP = 220e-12              # 0 to 100 % of a tap's rising edge at tt, from the line's run
+TAP_RAMP = 450e-12              # 0 to 100 % of a tap edge at tt: the model bench's line run gives 269 ps from 20 to 80 %
 
 
 def coarse_window(offsets, captured):
