@@ -398,10 +398,10 @@ Delay line and sampler layout
   and 1.04 % at 1.8 V.
 - **The drawn STOP tree is slower.** Extracted, the sampler takes 402 ps from STOP to HIT and
   531 ps from HIT to the flops' clock, against 250 and 338 ps on its schematic without wire loads
-  (tt). The drawn launch flop matches the stop flop, but the tree's extra 190 ps would have put
+  (tt, 5 fF on HIT). The drawn launch flop matches the stop flop, but the tree's extra 190 ps would have put
   the code 0 to 1 transition about 0.6 LSB early. Two clkbuf_4, the tree's own cell, now sit
   between the launch flop and the input dummy, and the model's block runs put the transition
-  0.15, 0.20 and 0.04 LSB after one LSB at tt, ss_cold and ff_hot.
+  0.18, 0.24 and 0.07 LSB after one LSB at tt, ss_cold and ff_hot (CI run of 53a5f5b).
 - **Kit cells without rail metal.** In the kit's layout library the fill cells, clkbuf_4 and
   dfrtp_1 carry no met1 on their rails, which a router normally adds. LVS and pex passed on a
   sampler whose rails were open in those cells, and the flattened GDS that signoff extracted
