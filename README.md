@@ -367,6 +367,7 @@ synchroniser or is read as held data two cycles after HIT.
 | mirror fingers | drift bench at tt, 1.8 V on copies of the 1.4 schematic with XND and XNM split in two, the PMOS starving devices split, or both, outside CI | schematic | 2.18 % unsplit, 3.28 % mirror split, 2.17 % PMOS split, 3.24 % both |
 | sampling bench step cap | `signoff sim signoff/sampler.toml sampling --corner tt` with 2 and 5 ps caps, outside CI, tree of 10020db with local changes | extracted sampler | spread 1.17 ps both, each flop's decision within 0.39 ps (one step); 4.12 and 2.14 CPU minutes on a busy machine |
 | `make test` and `make sim` in a fresh clone | clean clone of 8b7a672 with no build folder, PATH of the system's folders only, empty HOME | all three drawn blocks extracted | 253 tests passed; environment, control and the three layouts built first; the sweep's tt figures of the CI run of 53a5f5b (273.1 ps, code error 0.50 LSB, no missing codes, first shot 0); 39.5 minutes, 36.7 CPU minutes, exit 0 |
+| `make test` and `make sim` in a fresh clone | clean clone of 2f78a13 with no build folder, PATH of the system's folders only, empty HOME | extracted core | 223 tests passed, environment and layout built first, the sweep's tt figures of the CI run of 5ca6ffe (275.0 ps, code error 0.80 LSB, no missing codes, first shot 0), 24.3 minutes, 24.2 CPU minutes, exit 0 |
 | whole CI, second side-by-side pair | `.ci/run` in fresh clones of 5ca6ffe and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | 5ca6ffe: 54 minutes, 146.9 CPU minutes (8693 s user, 124 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 27.7, 30.0, 28.1 (67 and 68 shots) and model 6.68, 6.83, 6.46 CPU minutes (9 shots). 1085fad: 57 minutes, 221.6 CPU minutes (13172 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 28.6, 30.6, 28.9, model 11.3, 11.9, 11.0 and first_shot 3.25, 3.36, 5.23 CPU minutes. Ratio 66.3 % |
 | whole CI, first side-by-side pair | `.ci/run` in fresh clones of c4febc3 and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | c4febc3: 46 minutes, 145.5 CPU minutes (8600 s user, 131 s system), `SIGNOFF PASS` for both configurations, exit 0; sweep 27.0, 28.7, 27.1 and model 6.54, 6.88, 6.53 CPU minutes (11 shots). 1085fad: 48 minutes, 201.5 CPU minutes (11977 s user, 112 s system), `SIGNOFF PASS` for both, exit 0; sweep 27.2, 29.5, 26.5, model 10.8, 11.4, 10.1 and first_shot 2.97, 3.07, 4.90 CPU minutes. Ratio 72 % |
 | benches side by side | `signoff sim -j 1 signoff/ulltick.toml BENCH --corner C` for each bench and corner, both trees interleaved on 8 processes, outside CI | extracted core | the CPU table below. The supply runs at ff_hot exit 1, because `--corner` also runs the active current row there, which only holds at tt |
