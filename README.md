@@ -356,6 +356,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI, final tree | `.ci/run` in a clean clone of 010a068 on 8 cores, empty HOME; for its first 18 minutes a `make sim` ran beside it (load about 3) | all three drawn blocks extracted, schematic line_bias, model, RTL | 46.5 minutes, 205.4 CPU minutes (12186 s user, 136 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 39.6, 39.6, 39.4, model 8.09, 8.11, 8.17 and sampling 1.77, 1.93, 1.71 CPU minutes |
 | whole CI | `.ci/run` in a clean clone of 53a5f5b on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 37.6 minutes, 174.7 CPU minutes (10371 s user, 113 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; sweep 33.4, 33.1, 33.8 (67, 68 and 67 shots), model 6.55, 6.58, 6.39 and sampling 1.20, 1.22, 1.22 CPU minutes (tt, ss_cold, ff_hot). On 2 cores of this machine that is about 90 minutes |
 | whole CI, first run with the drawn line and sampler | `.ci/run` in a clean clone of a0118e4, empty HOME; it shared the machine with `make crossings` and `make drift-mismatch` (7 processes) | all three drawn blocks extracted, schematic line_bias, model, RTL | 52.9 minutes, 195.2 CPU minutes (11576 s user, 137 s system), `SIGNOFF PASS` for all four configurations, five faults caught, exit 0; sweep 38.2, 37.0, 37.9, model 8.20, 8.36, 8.13 and sampling 1.45, 1.52, 1.50 CPU minutes. Its drift deck still loaded the taps with schematic flip-flops (drift 0.25 to 1.79 %); every other figure equals the run of 53a5f5b |
 | crossings and drift mismatch, final tree | `make crossings JOBS=3` and `make drift-mismatch JOBS=5`, outside CI, tree of b01394c (circuits and decks of 53a5f5b) | all three drawn blocks extracted, schematic line_bias | crossings drift 0.22 to 2.29 %, 11 of 12 met (ff, high R and C, 1.71 V missed); active current 216.2 uA at tt with low R and C; drift under mismatch 0.43 to 3.49 %, mean 1.56 %, sigma 0.77 %, mean plus three sigma 3.87 %, 7 of 30 above 2 %, every sample gave a figure |
@@ -411,7 +412,10 @@ synchroniser or is read as held data two cycles after HIT.
 
 With the line and the sampler drawn and extracted, CI took 174.7 CPU minutes and 37.6 minutes in
 a clean clone of 53a5f5b with nothing else of ours running, under the 200 CPU minutes of the
-budget. The sweep takes 33.1 to 33.8 CPU minutes a corner, not the 25 that the design review
+budget. The final tree (010a068, whose only change to a bench is the sampler bench's D ramp) took
+205.4 CPU minutes in a run that shared the machine with one `make sim` for its first 18 minutes,
+with every figure the same and every bench about 20 % dearer. So CI sits at the 200 CPU minute
+limit, within the spread between runs on this machine, and is over it in one of the two runs. The sweep takes 33.1 to 33.8 CPU minutes a corner, not the 25 that the design review
 asked for. Before the layouts landed, a 10-shot sweep took 29 % more CPU time at tt and 22 % more
 at ss_cold extracted than on the schematics without wire loads (both trees' runs started
 together), and one drift point about 3 % more. No simulator or extraction setting was tried in
