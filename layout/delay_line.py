@@ -18,7 +18,7 @@ MET2_LABEL = (69, 5)
 MET2_PIN = (69, 16)
 
 # STAGE DEVICES (W, L in um)
-# Every dimension of the stage follows from this table, so the devices can be scaled together.
+# Every dimension of the stage follows from these sizes, so the devices can be scaled together.
 def stage_sizes(path=ROOT / "cells" / "delay_stage.spice"):
     """(W, L) of the stage's devices, from the schematic, so a resize is one edit there."""
     devices = {}
@@ -56,7 +56,7 @@ WELL_TOP = 15.3
 
 def stage_rows():
     """Heights of the stage's rows, from the device sizes."""
-    wn, ln = SIZES["starve_n"]
+    ln = SIZES["starve_n"][1]
     w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
     rows = {"starve_n": VSS_Y + 0.205 + DIFF_SPACE}
     rows["vbn"] = rows["starve_n"] + SD + 0.165      # gate contacts low, clear of the hold devices' contacts
@@ -106,7 +106,7 @@ GEN_ROW_P = 12.3
 TRUNKS = ["PDB", "SENSE", "BOOST", "PD", "IBIAS", "VBP"]    # left to right
 TRUNK_PITCH = 0.6
 LINE_STRAPS = {"IBIAS": ROWS["vbn"], "PD": ROWS["pd"], "VBP": ROWS["bar"]}
-TAP_W = 0.4                 # met3 of the LAUNCHED riser
+TAP_W = 0.4                 # met3 of the riser from XSKEW2 to the input dummy
 
 
 # DRAWING HELPERS

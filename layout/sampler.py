@@ -5,6 +5,7 @@ from pathlib import Path
 import gdstk
 
 from devices import MCON, MET1, MET2, MET3, VIA1, VIA2, Canvas, snap
+from devices import via1 as cut_via1
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd"
@@ -102,8 +103,8 @@ def contact(c, x, y):
 
 
 def via1(c, x, y):
-    c.square(VIA1, x, y, 0.15)
-    c.rect(MET1, x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+    """The kit's via1 with its met1 pad, and a met2 pad as wide as a riser."""
+    cut_via1(c, x, y)
     c.rect(MET2, x - 0.15, y - 0.19, x + 0.15, y + 0.19)
 
 

@@ -18,7 +18,6 @@ def _finite(values, what):
     return values
 
 
-
 def split_by_bit(offsets, captured, what):
     """Offsets whose flop read 0 and those whose flop read 1, each list non-empty."""
     offsets = _finite(offsets, what)
