@@ -125,7 +125,7 @@ model's parameters and the bias branches.
 
 Two commands cover the work:
 
-- `make sim` builds the control and the bias core's layout, then runs the repeated-shot sweep at
+- `make sim` builds the control and the three drawn blocks' layouts, then runs the repeated-shot sweep at
   the typical corner and prints its code transfer.
 - `make check` runs the tests, then `signoff run` on every configuration in `signoff/`.
 
@@ -142,8 +142,8 @@ does only that). It puts `build/venv/bin` first on PATH, so its recipes and the 
 signoff runs from the configurations use that environment. A command run outside make needs the
 same PATH.
 
-Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core into
-`build/gds/bias_core.gds` (`make layout-png` redraws its picture), `make flow` runs the control's
+Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core, the line and the
+sampler into `build/gds/` (`make layout-png` redraws their pictures), `make flow` runs the control's
 OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
 corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
 build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's branch and temperature bench at tt, ss_cold and ff_hot at 1.71, 1.8 and 1.89 V (schematic core),
