@@ -593,6 +593,13 @@ Benches
   model's 2 ps step cap a corner took about 4 CPU minutes. A 5 ps cap gave the same decisions to
   within one bisection step (0.4 ps) and the same 1.17 ps spread at tt, extracted, in about half
   the time, and STOP 1 ns into the run leaves ARM 0.2 ns to settle.
+- **Reading Q at the run's last point.** The tree deck read each flop's Q with ``meas ... at``
+  the stop time of ``tran``, and on the extracted sampler ngspice's last point fell just short of
+  it, so every measure failed as out of interval. The run now goes 10 ps past the reading time.
+- **D ramp of the sampler bench.** The bench first drove each D with a 220 ps ramp, a value that
+  no run had measured. The model bench's line run gives 269 ps from 20 to 80 % at tt on the
+  extracted line, so the ramp is now 450 ps from 0 to 100 %. The spreads did not move (1.0, 2.5
+  and 0.5 ps, ``signoff sim signoff/sampler.toml sampling``, outside CI, tree of 010a068).
 - **Tap-delay deck.** The deck of the mismatch row also serves the line's own row at every
   corner, on its 30 uA bench current. The first drawn line ran at 489 ps a stage and its last
   tap missed the 12.5 ns run. The final line's last tap crosses by 10.9 ns at every corner
