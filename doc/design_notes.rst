@@ -374,8 +374,9 @@ Delay line and sampler layout
   current). MID switches against IN and OUT, so its coupling to them counts about twice. Each
   inverter is now a column (lvt PMOS over NMOS on one poly line, drains joined by li1), IN, MID
   and OUT are li1 links in the gap between the two, SN is one diffusion from the starving NMOS
-  into the switch, and the tap is a 0.14 um met2 drop. MID carries 0.73 fF, a tap 1.51 fF, and
-  MID couples 0.05 fF to IN and to OUT.
+  into the switch, and the tap is a 0.14 um met2 drop. At the first device sizes MID carries
+  0.73 fF, a tap 1.51 fF, and MID couples 0.05 fF to IN and to OUT. With the devices 1.4 times
+  larger (below) MID carries 0.75 fF and a tap 1.52 fF (``signoff extract``, tree of 4564a82).
 - **No room for real wiring in the LSB.** At tt each fF on MID or on a tap adds about 28 ps to
   the stage (schematic runs with lumped capacitors, 30 uA), and the LSB of 275.0 ps left 12.5 ps
   under the 287.5 ps of the typical row. Even the compact stage, with the sampler's own 1.05 fF

@@ -269,8 +269,8 @@ One more reviewer read the revised plan. Their findings are M1 to M13.
      - The line and the sampler rest on estimated wire loads.
      - minor
      - Both are drawn, and every bench of the macro that holds them simulates them extracted. The first
-       stage layout carried 3.29 fF on MID and 4.70 fF on a tap. The compact stage carries 0.73
-       and 1.51 fF, its devices are 1.4 times larger to keep the LSB, and two clkbuf_4 in the
+       stage layout carried 3.29 fF on MID and 4.70 fF on a tap. The compact stage carries 0.75
+       and 1.52 fF, its devices are 1.4 times larger to keep the LSB, and two clkbuf_4 in the
        START path balance the drawn STOP tree.
      - every row of signoff/ulltick.toml on the extracted blocks
    * - M9

@@ -287,7 +287,7 @@ and MIM capacitors come from Magic's kit generators.
 The line script draws the delay stage once and steps it 34 times at the 9.2 um pitch of a
 flip-flop slot. Each inverter is a column, its lvt PMOS over its NMOS on one poly line, with the
 starving devices above and below, and IN, MID and OUT are short li1 links, so a stage's switching
-nodes carry 0.73 fF (MID) and 1.51 fF (tap) of wiring. VBN, VBP, PD and the supplies run as
+nodes carry 0.75 fF (MID) and 1.52 fF (tap) of wiring (extracted, `signoff extract` on the tree of 4564a82). VBN, VBP, PD and the supplies run as
 straps along the row, and every tap drops on an identical met2 wire to the port row at the
 bottom edge. The rail generator, the launch flop, the two START skew buffers and the input
 dummy's load flop sit at the input end. The stage's sizes are read from its schematic.
