@@ -4,8 +4,10 @@ Ulltick is a 5-bit fine time-to-digital converter hard macro on SKY130 for a dut
 time-of-flight ranging chip. A START edge runs down a line of 32 current-starved delay stages, and
 a STOP edge samples the 32 taps into sky130_fd_sc_hd flip-flops. The LSB is 250 ps and the range
 8 ns. The LSB holds over temperature without trim, because every stage is biased from the sum of a
-positive-TC and a negative-TC current, whose magnitude a replica of the stages' own switches sets. Between laser shots the macro sits in power-down, and it
-wakes, settles and converts within 530 ns of PD falling.
+positive-TC and a negative-TC current, whose magnitude a replica of the stages' own switches sets.
+Between laser shots the macro sits in power-down. It wakes and settles within 530 ns of PD falling,
+when READY rises, and each code follows its STOP by 3 to 4 CLK cycles, when DONE rises. PD raised
+before DONE drops the shot with no result.
 
 ```
            PD ──────────────┬──────────────────────────────┐
@@ -194,8 +196,11 @@ clears both flops and the line, and the macro re-arms.
 
 Code k is ideally reported for intervals from k to k + 1 LSB, counted from zero interval at the
 START and STOP pins. The START path (launch flop, two clkbuf_4 and the input dummy stage) and the
-STOP path (stop flop and clock tree) are balanced so that the code 0 to 1 transition sits at one
-LSB. The two buffers stand for the delay that the drawn tree's wiring adds (design notes).
+STOP path (stop flop and clock tree) are balanced so that no offset is trimmed. The code 0 to 1
+transition sits 0.07 to 0.24 LSB past one LSB at the three corners (model bench on the extracted
+blocks, CI run of 53a5f5b), because the tap flops' capture aperture grows at the slow corner and
+the START path does not follow it. The two buffers stand for the delay that the drawn tree's wiring
+adds (design notes).
 
 ## Bias core and the specification's wording
 

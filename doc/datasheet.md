@@ -60,7 +60,9 @@ and pulses DONE. ARM then drops for 2 CLK cycles, which clears both flops and th
 macro re-arms.
 
 Code k is ideally reported for intervals from k to k + 1 LSB, counted from zero interval at the
-START and STOP pins. The START and STOP paths are balanced so that no offset is trimmed.
+START and STOP pins. The START and STOP paths are balanced so that no offset is trimmed. The code 0
+to 1 transition sits 0.07 to 0.24 LSB past one LSB at the three corners (model bench on the
+extracted blocks, CI run of 53a5f5b, Model below).
 
 Special cases:
 
