@@ -361,7 +361,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
-| whole CI, another machine | `.ci/run` in a clean clone of 83d3819 (the circuits, benches and limits of 010a068; documents changed since) on a later session's machine, 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 51.5 minutes, 235.7 CPU minutes (13996 s user, 145 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 45.2, 43.6, 44.4, model 8.94, 8.28, 8.09 and sampling 2.17, 2.38, 2.19 CPU minutes (tt, ss_cold, ff_hot). Each bench took 1.3 to 1.9 times its CPU time in the run of 53a5f5b on another machine, and no other tree ran beside it here, so this run is not compared with those below |
+| whole CI, another machine | `.ci/run` in a clean clone of 83d3819 (the circuits, benches and limits of 010a068; documents changed since) on another machine, 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 51.5 minutes, 235.7 CPU minutes (13996 s user, 145 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 45.2, 43.6, 44.4, model 8.94, 8.28, 8.09 and sampling 2.17, 2.38, 2.19 CPU minutes (tt, ss_cold, ff_hot). Each bench took 1.3 to 1.9 times its CPU time in the run of 53a5f5b on another machine, and no other tree ran beside it here, so this run is not compared with those below |
 | whole CI, final tree | `.ci/run` in a clean clone of 010a068 on 8 cores, empty HOME; for its first 18 minutes a `make sim` ran beside it (load about 3) | all three drawn blocks extracted, schematic line_bias, model, RTL | 46.5 minutes, 205.4 CPU minutes (12186 s user, 136 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 39.6, 39.6, 39.4, model 8.09, 8.11, 8.17 and sampling 1.77, 1.93, 1.71 CPU minutes |
 | whole CI | `.ci/run` in a clean clone of 53a5f5b on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 37.6 minutes, 174.7 CPU minutes (10371 s user, 113 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; sweep 33.4, 33.1, 33.8 (67, 68 and 67 shots), model 6.55, 6.58, 6.39 and sampling 1.20, 1.22, 1.22 CPU minutes (tt, ss_cold, ff_hot). On 2 cores of this machine that is about 90 minutes |
 | whole CI, first run with the drawn line and sampler | `.ci/run` in a clean clone of a0118e4, empty HOME; it shared the machine with `make crossings` and `make drift-mismatch` (7 processes) | all three drawn blocks extracted, schematic line_bias, model, RTL | 52.9 minutes, 195.2 CPU minutes (11576 s user, 137 s system), `SIGNOFF PASS` for all four configurations, five faults caught, exit 0; sweep 38.2, 37.0, 37.9, model 8.20, 8.36, 8.13 and sampling 1.45, 1.52, 1.50 CPU minutes. Its drift deck still loaded the taps with schematic flip-flops (drift 0.25 to 1.79 %); every other figure equals the run of 53a5f5b |
@@ -428,7 +428,7 @@ together), and one drift point about 3 % more. No simulator or extraction settin
 this landing to win that back. The new benches cost little: the sampler's own row 1.2 CPU
 minutes a corner, the line's own row and its fault under a minute each. The first CI run with
 the drawn blocks (a0118e4) took 195.2 CPU minutes while `make crossings` and
-`make drift-mismatch` ran beside it. On a later session's machine, alone, the same circuits and
+`make drift-mismatch` ran beside it. On another machine, alone, the same circuits and
 benches (tree of 83d3819) took 235.7 CPU minutes and 51.5 minutes, over the budget. Each bench
 there took 1.3 to 1.9 times the CPU time of the run of 53a5f5b, and no other tree was run beside
 it, so the two machines' figures are not a ratio of trees.
