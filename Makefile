@@ -10,7 +10,7 @@ VENV := build/venv
 # environment's python3 first on PATH.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all venv rtl test test-rtl check sim bias-tc crossings drift-mismatch tables layout layout-png flow datasheet-plots model-fine
+.PHONY: all venv rtl test test-rtl check sim bias-tc crossings drift-mismatch tables layout implants layout-png flow datasheet-plots model-fine
 
 all: rtl
 
@@ -36,6 +36,13 @@ DRAWN := bias_core delay_line sampler
 layout: venv
 	for cell in $(DRAWN); do python3 layout/$$cell.py --out build/gds/$$cell.gds || exit 1; done
 
+# nsd.5a and psd.5a, which the sign-off's DRC does not report
+implants: layout
+	@status=0; for cell in $(DRAWN); do \
+		echo "== implant enclosure of $$cell"; \
+		klayout -b -rd gds=build/gds/$$cell.gds -r layout/implant_enclosure.py || status=1; \
+	done; exit $$status
+
 # The line and the sampler are long and thin, so their pictures show the input end and the
 # first slots.
 layout-png: layout
@@ -50,7 +57,7 @@ test: rtl venv
 test-rtl: venv
 	python3 -m pytest -q tests/test_tdc_ctrl_rtl.py
 
-check: test layout
+check: test layout implants
 	@status=0; for config in $(CONFIGS); do \
 		echo "== signoff run $$config"; \
 		signoff run $$config || status=1; \

@@ -47,6 +47,7 @@ STRAP_W = 0.14              # VBN, PD and VBP straps, and the tap wires
 TRACK_H = 0.26
 STRAP_H = 0.48
 CONTACT_PITCH = 0.46
+IMPLANT_END = 0.125         # implant past the end of a tap strip
 
 # ROWS OF THE STAGE (um above the stage's origin)
 VSS_Y = 0.4                 # p-tap strip and met1 strap
@@ -143,9 +144,11 @@ def via1_stack(c, x, y, mcon=False):
 
 def tap_strip(c, kind, x0, x1, y, narrow=None):
     """A tap strip with its met1 strap: n-tap in the n-well (VDD), p-tap in the substrate (VSS).
-    Over the x range narrow the strap is only 0.2 um wide, where a signal wire crosses it."""
+    Over the x range narrow the strap is only 0.2 um wide, where a signal wire crosses it.
+    The implant runs IMPLANT_END past both ends, so an open end is enclosed (nsd.5a, psd.5a);
+    where strips abut, it overlaps the neighbour's implant of the same kind."""
     c.rect(TAP, x0, y - 0.205, x1, y + 0.205)
-    c.rect(NSDM if kind == "n" else PSDM, x0, y - 0.33, x1, y + 0.33)
+    c.rect(NSDM if kind == "n" else PSDM, x0 - IMPLANT_END, y - 0.33, x1 + IMPLANT_END, y + 0.33)
     c.rect(LI1, x0, y - 0.085, x1, y + 0.085)
     count = int((x1 - x0) / CONTACT_PITCH + 1e-6)
     for k in range(count):
