@@ -407,6 +407,12 @@ Delay line and sampler layout
   dfrtp_1 carry no met1 on their rails, which a router normally adds. LVS and pex passed on a
   sampler whose rails were open in those cells, and the flattened GDS that signoff extracted
   had met1 there. DRC checks the GDS as drawn, so both scripts draw every rail end to end.
+- **Tap strip ends out of their implant.** The line's VDD and VSS tap strips had their implant
+  flush with the tap, so the four open ends, left of the rail generator and at the line's end,
+  broke nsd.5a and psd.5a (0.125 um enclosure). The sign-off's DRC passed the line: the kit's
+  KLayout deck has no such rule, and Magic takes a tap's kind from its implant. The strips'
+  implant now runs 0.125 um past both ends, and ``make implants`` counts both rules on every
+  drawn block within ``make check``.
 
 Conversion control
 ------------------

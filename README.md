@@ -67,8 +67,8 @@ line_bias.
 | lsb_drift_stretch (%) | ≤ 0.5 | 1.07 | 0.90 | 1.50 | missed (stretch) |
 | wake_up_stretch (ns) | ≤ 150 | 283 | 399 | 206 | missed (stretch) |
 
-Each drawn block's own configuration passed DRC (KLayout and Magic), LVS (netgen), extraction and
-its own row on the block alone in the same run:
+Each drawn block's own configuration passed the sign-off's DRC (the kit's KLayout deck and
+Magic), LVS (netgen), extraction and its own row on the block alone in the same run:
 
 | Configuration and row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -129,7 +129,8 @@ Two commands cover the work:
 
 - `make sim` builds the control and the three drawn blocks' layouts, then runs the repeated-shot sweep at
   the typical corner and prints its code transfer.
-- `make check` runs the tests, then `signoff run` on every configuration in `signoff/`.
+- `make check` runs the tests and the implant enclosure check of the three drawn layouts, then `signoff run` on
+  every configuration in `signoff/`.
 
 `signoff` is a tool the project needs; it is installed on the project's machines and is not part
 of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. While rows stand
@@ -145,7 +146,8 @@ signoff runs from the configurations use that environment. A command run outside
 same PATH.
 
 Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core, the line and the
-sampler into `build/gds/` (`make layout-png` redraws their pictures), `make flow` runs the control's
+sampler into `build/gds/` (`make layout-png` redraws their pictures, `make implants` checks their
+implant enclosure), `make flow` runs the control's
 OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
 corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
 build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's branch and temperature bench at tt, ss_cold and ff_hot at 1.71, 1.8 and 1.89 V (schematic core),
@@ -275,10 +277,18 @@ The design notes give the attempt with its predicted and measured figures, and t
 `signoff run`. Each block is extracted flat (C only), kit cells included, and every bench of the
 macro's configuration simulates all three extracted.
 
+The sign-off's DRC runs the kit's KLayout deck and Magic's rules, and neither reports the
+enclosure of diffusion and tap by their implant, nsd.5a and psd.5a of the SkyWater periphery rules
+(0.125 um): the deck has no such rule, and Magic takes a tap's kind from its implant.
+`layout/implant_enclosure.py` counts both rules on a GDS and fails on a miss, and `make implants`,
+a part of `make check`, runs it on the three blocks. On the tree of 8ad1742 it counts no miss in
+any of them. It does not make the rules' exception for a butting edge (nsdm meeting psdm across a
+butted tap), which none of the blocks has, so such an edge would count as a miss.
+
 | Block | Script | Size (um) | Contents |
 |---|---|---|---|
 | bias core | `layout/bias_core.py` | 89.6 x 181.3 | 69 MOS, 20 resistor units, 2 MIM capacitors |
-| delay line | `layout/delay_line.py` | 358.1 x 19.3 | 34 stages at 9.2 um, rail generator, launch flop, two skew buffers, load flop |
+| delay line | `layout/delay_line.py` | 358.3 x 19.3 | 34 stages at 9.2 um, rail generator, launch flop, two skew buffers, load flop |
 | sampler | `layout/sampler.py` | 298.6 x 9.6 | 32 tap flip-flops at 9.2 um, stop flip-flop, clkbuf_4 tree of 11 buffers |
 | line_bias | not drawn | | schematic with wire estimates (`signoff/pending`) |
 | tdc_ctrl | `flow/run.sh` (OpenROAD) | 107.5 x 107.5 | synthesised control |
@@ -295,7 +305,9 @@ starving devices above and below, and IN, MID and OUT are short li1 links, so a 
 nodes carry 0.75 fF (MID) and 1.52 fF (tap) of wiring (extracted, `signoff extract` on the tree of 4564a82). VBN, VBP, PD and the supplies run as
 straps along the row, and every tap drops on an identical met2 wire to the port row at the
 bottom edge. The rail generator, the launch flop, the two START skew buffers and the input
-dummy's load flop sit at the input end. The stage's sizes are read from its schematic.
+dummy's load flop sit at the input end. The stage's sizes are read from its schematic. The VDD
+and VSS tap strips carry their implant 0.125 um past both ends, so the open ends at the rail
+generator and at the line's end are enclosed.
 
 The sampler script places the kit's flip-flops at the same pitch in the top row, the clkbuf_4
 tree in the row below it and the stop flip-flop under the tree's root. The tree is an H-tree on
@@ -525,5 +537,5 @@ Eleven of the twelve points meet 2 %. The ff point at 1.71 V misses by 0.29 % an
 | `tools/` | gm/ID, stage delay, required current, line current prediction, sizing and datasheet plot scripts, and the crossing and drift mismatch configurations |
 | `tests/` | pytest tests of the measurement code, the RTL testbench, test cases and planted faults |
 | `doc/` | datasheet, design review, design notes, generated tables and plots |
-| `layout/` | gdstk scripts of the bias core, the delay line and the sampler, their shared device drawing, and the KLayout picture script |
+| `layout/` | gdstk scripts of the bias core, the delay line and the sampler, their shared device drawing, the KLayout implant enclosure check and the KLayout picture script |
 | `signoff/` | the macro's configuration with the locked limits, one configuration for each drawn block, and the pending list |

@@ -361,14 +361,17 @@ below zero for some ns before it rises, and we have not traced that dip in the p
 
 ## Layout and floorplan
 
-The bias core, the delay line and the sampler are drawn by their layout scripts and passed DRC
-(KLayout and Magic), LVS (netgen) and extraction in their own sign-off within the CI run of
-53a5f5b. line_bias is not drawn yet.
+The bias core, the delay line and the sampler are drawn by their layout scripts and passed the
+sign-off's DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction in their own
+sign-off within the CI run of 53a5f5b. That DRC does not report the enclosure of diffusion and tap
+by their implant (nsd.5a and psd.5a, 0.125 um); the project's own check of both rules
+(`make implants`) counts no miss in the three blocks on the tree of 8ad1742. line_bias is not
+drawn yet.
 
 | Block | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
 | Bias core | 89.6 x 181.3 | 16245 | 69 MOS, 20 resistor units, 2 MIM capacitors |
-| Delay line | 358.1 x 19.3 | 6912 | 34 stages at a 9.2 um pitch, rail generator, launch flop, two skew buffers, load flop |
+| Delay line | 358.3 x 19.3 | 6914 | 34 stages at a 9.2 um pitch, rail generator, launch flop, two skew buffers, load flop |
 | Sampler | 298.6 x 9.6 | 2867 | 32 tap flip-flops at 9.2 um, stop flip-flop, 11 clkbuf_4 in an H-tree |
 | tdc_ctrl | 107.5 x 107.5 | 11546 | routed by the OpenROAD flow |
 
