@@ -55,35 +55,22 @@ def p_diff(cell, left, right, x0=4.0, x1=5.0, y=0.0):
     rect(cell, PSDM, x0 - left, y - 0.335, x1 + right, y + 0.335)
 
 
-def test_enclosed_by_the_rule_passes(tmp_path):
-    gds = write(tmp_path, lambda c: (n_tap(c, 0.125, 0.125), p_diff(c, 0.125, 0.125)))
-    result = run(f"gds={gds}")
-    assert result.returncode == 0, result.stdout + result.stderr
-    assert counts(result) == {"nsd.5a": 0, "psd.5a": 0}
-
-
-def test_wider_enclosure_passes(tmp_path):
+@pytest.mark.parametrize("tap_ends, diff_ends, expected, misses", [
+    # both at the rule
+    ((0.125, 0.125), (0.125, 0.125), {"nsd.5a": 0, "psd.5a": 0}, []),
     # 0.2 um is inside twice the rule, so a check of 0.25 would count it
-    gds = write(tmp_path, lambda c: (n_tap(c, 0.2, 0.2), p_diff(c, 0.2, 0.2)))
+    ((0.2, 0.2), (0.2, 0.2), {"nsd.5a": 0, "psd.5a": 0}, []),
+    # the tap's right end flush with its nsdm
+    ((0.125, 0.0), (0.125, 0.125), {"nsd.5a": 1, "psd.5a": 0}, [("nsd.5a", "2.000", "0.000")]),
+    # the diffusion 5 nm short of the rule on the left, 5 nm to spare on the right
+    ((0.125, 0.125), (0.12, 0.13), {"nsd.5a": 0, "psd.5a": 1}, [("psd.5a", "4.000", "0.000")]),
+])
+def test_enclosure_of_a_tap_and_a_diffusion(tmp_path, tap_ends, diff_ends, expected, misses):
+    gds = write(tmp_path, lambda c: (n_tap(c, *tap_ends), p_diff(c, *diff_ends)))
     result = run(f"gds={gds}")
-    assert result.returncode == 0 and counts(result) == {"nsd.5a": 0, "psd.5a": 0}
-
-
-def test_flush_right_end_of_a_tap_is_one_nsd_miss_there(tmp_path):
-    gds = write(tmp_path, lambda c: (n_tap(c, 0.125, 0.0), p_diff(c, 0.125, 0.125)))
-    result = run(f"gds={gds}")
-    assert result.returncode == 1
-    assert counts(result) == {"nsd.5a": 1, "psd.5a": 0}
-    assert places(result) == [("nsd.5a", "2.000", "0.000")]
-
-
-def test_short_left_end_of_a_diffusion_is_one_psd_miss_there(tmp_path):
-    # 5 nm short of the rule on the left only; the right end has 5 nm to spare
-    gds = write(tmp_path, lambda c: (n_tap(c, 0.125, 0.125), p_diff(c, 0.12, 0.13)))
-    result = run(f"gds={gds}")
-    assert result.returncode == 1
-    assert counts(result) == {"nsd.5a": 0, "psd.5a": 1}
-    assert places(result) == [("psd.5a", "4.000", "0.000")]
+    assert result.returncode == (1 if misses else 0), result.stdout + result.stderr
+    assert counts(result) == expected
+    assert places(result) == misses
 
 
 def test_abutting_strips_count_only_their_open_ends(tmp_path):
