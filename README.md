@@ -37,7 +37,9 @@ delay line and the sampler are drawn and simulated extracted (C only, from `make
 cells included), and line_bias is a schematic with estimated wire loads. model_agreement compares
 the model with transistors, logic_bench and logic_reset run the model and the RTL in Icarus, and
 the flow rows come from the routed tdc_ctrl. The wake row reads the line current, the output of
-line_bias.
+line_bias. The CI run of 89f6c3a, whose one change to a circuit is the implant at the ends of the
+line's tap strips (Magic's extraction of the line is byte-identical), gave every figure of this
+section again (its values.csv files, read row by row).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
@@ -281,7 +283,7 @@ The sign-off's DRC runs the kit's KLayout deck and Magic's rules, and neither re
 enclosure of diffusion and tap by their implant, nsd.5a and psd.5a of the SkyWater periphery rules
 (0.125 um): the deck has no such rule, and Magic takes a tap's kind from its implant.
 `layout/implant_enclosure.py` counts both rules on a GDS and fails on a miss, and `make implants`,
-a part of `make check`, runs it on the three blocks. On the tree of 8ad1742 it counts no miss in
+a part of `make check`, runs it on the three blocks. In the CI run of 89f6c3a it counts no miss in
 any of them. It does not make the rules' exception for a butting edge (nsdm meeting psdm across a
 butted tap), which none of the blocks has, so such an edge would count as a miss.
 
@@ -373,6 +375,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
+| whole CI | `.ci/run` in a clean clone of 89f6c3a (since 6fd22c2: the implant at the line's tap strip ends, the implant enclosure check and its tests) on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 44.9 minutes, 212.1 CPU minutes (12589 s user, 136 s system), 264 tests passed, `make implants` no nsd.5a or psd.5a miss in the three blocks, `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 38.8, 38.9, 37.9, model 8.69, 8.68, 8.48 and sampling 1.54, 1.69, 1.74 CPU minutes (tt, ss_cold, ff_hot). No other tree ran beside it, so it is not compared with the runs below |
 | whole CI, another machine | `.ci/run` in a clean clone of 83d3819 (the circuits, benches and limits of 010a068; documents changed since) on another machine, 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 51.5 minutes, 235.7 CPU minutes (13996 s user, 145 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 45.2, 43.6, 44.4, model 8.94, 8.28, 8.09 and sampling 2.17, 2.38, 2.19 CPU minutes (tt, ss_cold, ff_hot). Each bench took 1.3 to 1.9 times its CPU time in the run of 53a5f5b on another machine, and no other tree ran beside it here, so this run is not compared with those below |
 | whole CI, final tree | `.ci/run` in a clean clone of 010a068 on 8 cores, empty HOME; for its first 18 minutes a `make sim` ran beside it (load about 3) | all three drawn blocks extracted, schematic line_bias, model, RTL | 46.5 minutes, 205.4 CPU minutes (12186 s user, 136 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 39.6, 39.6, 39.4, model 8.09, 8.11, 8.17 and sampling 1.77, 1.93, 1.71 CPU minutes |
 | whole CI | `.ci/run` in a clean clone of 53a5f5b on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 37.6 minutes, 174.7 CPU minutes (10371 s user, 113 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; sweep 33.4, 33.1, 33.8 (67, 68 and 67 shots), model 6.55, 6.58, 6.39 and sampling 1.20, 1.22, 1.22 CPU minutes (tt, ss_cold, ff_hot). On 2 cores of this machine that is about 90 minutes |
@@ -443,7 +446,10 @@ the drawn blocks (a0118e4) took 195.2 CPU minutes while `make crossings` and
 `make drift-mismatch` ran beside it. On another machine, alone, the same circuits and
 benches (tree of 83d3819) took 235.7 CPU minutes and 51.5 minutes, over the budget. Each bench
 there took 1.3 to 1.9 times the CPU time of the run of 53a5f5b, and no other tree was run beside
-it, so the two machines' figures are not a ratio of trees.
+it, so the two machines' figures are not a ratio of trees. The tree of 89f6c3a, whose circuits
+and benches are those of 83d3819 but for the implant at the line's tap strip ends, took 212.1 CPU
+minutes and 44.9 minutes alone in this landing's session, over the budget, with no other tree run
+beside it.
 
 The rest of this section is the previous landing's comparison: CI's CPU time (user plus system)
 against 1085fad, both on this machine in that landing's session. The

@@ -363,10 +363,10 @@ below zero for some ns before it rises, and we have not traced that dip in the p
 
 The bias core, the delay line and the sampler are drawn by their layout scripts and passed the
 sign-off's DRC (the kit's KLayout deck and Magic), LVS (netgen) and extraction in their own
-sign-off within the CI run of 53a5f5b. That DRC does not report the enclosure of diffusion and tap
+sign-off within the CI run of 89f6c3a. That DRC does not report the enclosure of diffusion and tap
 by their implant (nsd.5a and psd.5a, 0.125 um); the project's own check of both rules
-(`make implants`) counts no miss in the three blocks on the tree of 8ad1742. line_bias is not
-drawn yet.
+(`make implants`) counts no miss in the three blocks in the same run. line_bias is not drawn
+yet.
 
 | Block | Size (um) | Area (um2) | Contents |
 |---|---|---|---|
