@@ -388,6 +388,7 @@ synchroniser or is read as held data two cycles after HIT.
 | stage size against wiring | `signoff sim signoff/delay_line.toml taps --schematic` on copies of the stage scaled by 1.0 to 1.4 with lumped wiring, and the drift bench on the 1.2 copy, outside CI | schematic line, 30 uA bench current | 294.4, 282.8, 273.0, 263.3, 255.1 ps a stage at 1.0 to 1.4 with 0.6 fF on MID and 2.35 fF on a tap; drift at 1.8 V 0.63, 0.34, 0.96 % at 1.2 against 0.69, 0.24, 0.96 % at 1.0 with the old estimates |
 | mirror fingers | drift bench at tt, 1.8 V on copies of the 1.4 schematic with XND and XNM split in two, the PMOS starving devices split, or both, outside CI | schematic | 2.18 % unsplit, 3.28 % mirror split, 2.17 % PMOS split, 3.24 % both |
 | sampling bench step cap | `signoff sim signoff/sampler.toml sampling --corner tt` with 2 and 5 ps caps, outside CI, tree of 10020db with local changes | extracted sampler | spread 1.17 ps both, each flop's decision within 0.39 ps (one step); 4.12 and 2.14 CPU minutes on a busy machine |
+| `make sim` in a fresh clone | clean clone of bc271f8 with no build folder, PATH of the system's folders only, empty HOME, after the CI run of 89f6c3a (`make test` ran there) | all three drawn blocks extracted | environment, control and the three layouts built first; the sweep's tt figures of the CI run of 89f6c3a (273.1 ps, code error 0.50 LSB, no missing codes, first shot 0); 38.1 minutes, 38.2 CPU minutes (2281 s user, 10 s system), exit 0 |
 | `make test` and `make sim` in a fresh clone | clean clone of 8b7a672 with no build folder, PATH of the system's folders only, empty HOME | all three drawn blocks extracted | 253 tests passed; environment, control and the three layouts built first; the sweep's tt figures of the CI run of 53a5f5b (273.1 ps, code error 0.50 LSB, no missing codes, first shot 0); 39.5 minutes, 36.7 CPU minutes, exit 0 |
 | `make test` and `make sim` in a fresh clone | clean clone of 2f78a13 with no build folder, PATH of the system's folders only, empty HOME | extracted core | 223 tests passed, environment and layout built first, the sweep's tt figures of the CI run of 5ca6ffe (275.0 ps, code error 0.80 LSB, no missing codes, first shot 0), 24.3 minutes, 24.2 CPU minutes, exit 0 |
 | whole CI, second side-by-side pair | `.ci/run` in fresh clones of 5ca6ffe and of 1085fad, started together on this machine (8 cores, load about 16), empty HOMEs | extracted core, schematic line_bias, model, RTL | 5ca6ffe: 54 minutes, 146.9 CPU minutes (8693 s user, 124 s system), `SIGNOFF PASS` for bias_core and for ulltick, four faults caught, exit 0; sweep 27.7, 30.0, 28.1 (67 and 68 shots) and model 6.68, 6.83, 6.46 CPU minutes (9 shots). 1085fad: 57 minutes, 221.6 CPU minutes (13172 s user, 121 s system), `SIGNOFF PASS` for both, exit 0; sweep 28.6, 30.6, 28.9, model 11.3, 11.9, 11.0 and first_shot 3.25, 3.36, 5.23 CPU minutes. Ratio 66.3 % |
