@@ -149,9 +149,8 @@ same PATH.
 
 Other targets: `make rtl` builds the control for d_cosim, `make layout` draws the bias core, the line and the
 sampler into `build/gds/` (`make layout-png` redraws their pictures, `make implants` checks their
-implant enclosure), `make flow` runs the control's
-OpenROAD flow into `build/flow`, `make model-fine` runs the model's fine sweep at the three
-corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
+implant enclosure), `make flow` runs the control's OpenROAD flow into `build/flow`,
+`make model-fine` runs the model's fine sweep at the three corners, `make datasheet-plots RUN=... LABEL=...` redraws the datasheet's curves from a signoff
 build folder (with `MODEL_FINE=build/model_fine MODEL_LABEL=...` the model's DNL and INL too), `make bias-tc` runs the bias core's branch and temperature bench at tt, ss_cold and ff_hot at 1.71, 1.8 and 1.89 V (schematic core),
 and `make tables` rebuilds the gm/ID and stage delay tables in `doc/tables`.
 `python3 tools/required_current.py` rebuilds the table of bias current needed for a constant tap
