@@ -4,9 +4,9 @@ from pathlib import Path
 
 import gdstk
 
-from devices import (BAR_GAP, BAR_H, DIFF, ENDCAP, LI1, LICON, LVTN, MCON, MET1, MET1_LABEL, MET1_PIN, MET2,
-                     MET3, NPC, NSDM, NWELL, PAD_H, PAD_W, POLY, PSDM, SD, TAP, VIA2, Canvas, Mos, licon_column,
-                     snap, via1)
+from devices import (BAR_GAP, BAR_H, DIFF, ENDCAP, IMPLANT, LI1, LICON, LVTN, MCON, MET1, MET1_LABEL,
+                     MET1_PIN, MET2, MET3, NPC, NSDM, NWELL, PAD_H, PAD_W, POLY, PSDM, SD, TAP, VIA2, Canvas,
+                     Mos, licon_column, snap, via1)
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gds"
@@ -47,7 +47,6 @@ STRAP_W = 0.14              # VBN, PD and VBP straps, and the tap wires
 TRACK_H = 0.26
 STRAP_H = 0.48
 CONTACT_PITCH = 0.46
-IMPLANT_END = 0.125         # implant past the end of a tap strip
 
 # ROWS OF THE STAGE (um above the stage's origin)
 VSS_Y = 0.4                 # p-tap strip and met1 strap
@@ -145,10 +144,10 @@ def via1_stack(c, x, y, mcon=False):
 def tap_strip(c, kind, x0, x1, y, narrow=None):
     """A tap strip with its met1 strap: n-tap in the n-well (VDD), p-tap in the substrate (VSS).
     Over the x range narrow the strap is only 0.2 um wide, where a signal wire crosses it.
-    The implant runs IMPLANT_END past both ends, so an open end is enclosed (nsd.5a, psd.5a);
+    The implant runs IMPLANT past both ends, so an open end is enclosed (nsd.5a, psd.5a);
     where strips abut, it overlaps the neighbour's implant of the same kind."""
     c.rect(TAP, x0, y - 0.205, x1, y + 0.205)
-    c.rect(NSDM if kind == "n" else PSDM, x0 - IMPLANT_END, y - 0.33, x1 + IMPLANT_END, y + 0.33)
+    c.rect(NSDM if kind == "n" else PSDM, x0 - IMPLANT, y - 0.33, x1 + IMPLANT, y + 0.33)
     c.rect(LI1, x0, y - 0.085, x1, y + 0.085)
     count = int((x1 - x0) / CONTACT_PITCH + 1e-6)
     for k in range(count):
@@ -359,8 +358,8 @@ def draw_stage(cell):
     hline(c, MET2, 0, PITCH, ROWS["bar"], STRAP_W)
     w_switch = max(SIZES["switch_n"][0], SIZES["switch_p"][0])
     nsdm_x1 = max(PITCH, OUT_X + 0.61 + SIZES["hold"][1])
-    c.rect(NSDM, 0, VSS_Y + 0.33, nsdm_x1, ROWS["switch_n"] + w_switch + 0.125)
-    c.rect(PSDM, 0, ROWS["switch_p"] - 0.125, PITCH, VDD_Y - 0.33)
+    c.rect(NSDM, 0, VSS_Y + 0.33, nsdm_x1, ROWS["switch_n"] + w_switch + IMPLANT)
+    c.rect(PSDM, 0, ROWS["switch_p"] - IMPLANT, PITCH, VDD_Y - 0.33)
     c.rect(NWELL, 0, ROWS["well"], PITCH, WELL_TOP)
 
 

@@ -35,6 +35,7 @@ DIFF_X = 0.9         # left edge of the diffusion in the device frame
 DEVICE_GAP = 0.5     # diffusion of one device to the frame of the next
 RING_CLEAR = 0.6     # device outline to the inner edge of its guard ring
 RING_W = 0.41        # tap width of a guard ring
+IMPLANT = 0.125      # nsdm or psdm past the diffusion or tap it covers (nsd.5a, psd.5a)
 DROP_W = 0.23
 PAD_W, PAD_H = 0.26, 0.32   # met1 round a via1
 
@@ -93,7 +94,7 @@ class Mos:
         x1 = x + self.diff_x1
         c.rect(DIFF, x0, y, x1, y + wf)
         implant = PSDM if self.kind == "p" else NSDM
-        c.rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + wf + 0.125)
+        c.rect(implant, x0 - IMPLANT, y - IMPLANT, x1 + IMPLANT, y + wf + IMPLANT)
         if self.model.endswith("_lvt"):
             c.rect(LVTN, x0 - 0.18, y - 0.18, x1 + 0.18, y + wf + 0.18)
         if self.model.endswith("_hvt"):
@@ -137,7 +138,7 @@ class Group:
         self.inner_w = sum(d.width for d in devices) - DEVICE_GAP + 0.1
         self.inner_top = max(d.top for d in devices)
         self.inner_bottom = min(d.bottom for d in devices)
-        edge = RING_CLEAR + RING_W + (0.18 if kind == "p" else 0.125)
+        edge = RING_CLEAR + RING_W + (0.18 if kind == "p" else IMPLANT)
         self.edge = edge
         self.width = self.inner_w + 2 * edge
         self.height = self.inner_top - self.inner_bottom + 2 * edge
@@ -170,7 +171,7 @@ def draw_ring(c, kind, net, rx0, ry0, rx1, ry1):
              (rx0, ry0, rx0 + w, ry1), (rx1 - w, ry0, rx1, ry1)]
     for sx0, sy0, sx1, sy1 in sides:
         c.rect(TAP, sx0, sy0, sx1, sy1)
-        c.rect(implant, sx0 - 0.125, sy0 - 0.125, sx1 + 0.125, sy1 + 0.125)
+        c.rect(implant, sx0 - IMPLANT, sy0 - IMPLANT, sx1 + IMPLANT, sy1 + IMPLANT)
         c.rect(LI1, sx0 + 0.12, sy0 + 0.12, sx1 - 0.12, sy1 - 0.12)
     # contacts along each side, 0.6 um apart, clear of the corners
     for horizontal, (sx0, sy0, sx1, sy1) in zip([True, True, False, False], sides):
