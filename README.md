@@ -139,7 +139,8 @@ of this repository. Only a run whose last line is `SIGNOFF PASS` is signed off. 
 in `signoff/pending`, the run ends in `SIGNOFF OPEN`, and CI prints that list. The other tools
 are ngspice 45 with its d_cosim code model and `ivlng.so`, Icarus Verilog 13, the sky130A PDK
 under `$PDK_ROOT`, Magic, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under
-`$FLOW_HOME`, and Python 3 with its venv module (Debian's python3-venv).
+`$FLOW_HOME`, Python 3 with its venv module (Debian's python3-venv), and git, with which a
+planted layout test applies its patch.
 
 The Makefile installs the Python packages of `requirements.txt` into its own environment in
 `build/venv` the first time a target needs them, and again when that file changes (`make venv`
