@@ -375,7 +375,7 @@ synchroniser or is read as held data two cycles after HIT.
 
 | Run | Where | Kind | Result |
 |---|---|---|---|
-| whole CI, final tree | `.ci/run` in a clean clone of d67422a (since 89f6c3a: one implant constant shared by the layout scripts, with identical polygons in all three GDS files, git in `.ci/run`'s installs, and documents) on 8 cores, empty HOME, nothing else of ours running, the same session as the run of 89f6c3a | all three drawn blocks extracted, schematic line_bias, model, RTL | 50.0 minutes, 220.7 CPU minutes (13100 s user, 143 s system), 264 tests passed, `make implants` no miss, `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every row of the four values.csv files equal to the run of 89f6c3a; sweep 43.5, 41.5, 41.1, model 8.27, 7.75, 8.32 and sampling 1.93, 1.83, 1.90 CPU minutes. The same benches took 4 % more CPU time in all than in the run of 89f6c3a, one run after the other on one machine |
+| whole CI, final tree | `.ci/run` in a clean clone of d67422a (since 89f6c3a: one implant constant shared by the layout scripts, with identical polygons in all three GDS files, git in `.ci/run`'s installs, and documents) on 8 cores, empty HOME, nothing else of ours running, the same session as the run of 89f6c3a | all three drawn blocks extracted, schematic line_bias, model, RTL | 50.0 minutes, 220.7 CPU minutes (13100 s user, 143 s system), 264 tests passed, `make implants` no miss, `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every row of the four values.csv files equal to the run of 89f6c3a; sweep 43.5, 41.5, 41.1, model 8.27, 7.75, 8.32 and sampling 1.93, 1.83, 1.90 CPU minutes. It ran after the run of 89f6c3a, not beside it, so the two are not a CPU ratio |
 | whole CI | `.ci/run` in a clean clone of 89f6c3a (since 6fd22c2: the implant at the line's tap strip ends, the implant enclosure check and its tests) on 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 44.9 minutes, 212.1 CPU minutes (12589 s user, 136 s system), 264 tests passed, `make implants` no nsd.5a or psd.5a miss in the three blocks, `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 38.8, 38.9, 37.9, model 8.69, 8.68, 8.48 and sampling 1.54, 1.69, 1.74 CPU minutes (tt, ss_cold, ff_hot). No other tree ran beside it, so it is not compared with the runs below |
 | whole CI, another machine | `.ci/run` in a clean clone of 83d3819 (the circuits, benches and limits of 010a068; documents changed since) on another machine, 8 cores, empty HOME, nothing else of ours running | all three drawn blocks extracted, schematic line_bias, model, RTL | 51.5 minutes, 235.7 CPU minutes (13996 s user, 145 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 45.2, 43.6, 44.4, model 8.94, 8.28, 8.09 and sampling 2.17, 2.38, 2.19 CPU minutes (tt, ss_cold, ff_hot). Each bench took 1.3 to 1.9 times its CPU time in the run of 53a5f5b on another machine, and no other tree ran beside it here, so this run is not compared with those below |
 | whole CI, final tree | `.ci/run` in a clean clone of 010a068 on 8 cores, empty HOME; for its first 18 minutes a `make sim` ran beside it (load about 3) | all three drawn blocks extracted, schematic line_bias, model, RTL | 46.5 minutes, 205.4 CPU minutes (12186 s user, 136 s system), `SIGNOFF PASS` for bias_core, delay_line, sampler and ulltick, five faults caught, exit 0; every figure equal to the run of 53a5f5b; sweep 39.6, 39.6, 39.4, model 8.09, 8.11, 8.17 and sampling 1.77, 1.93, 1.71 CPU minutes |
